@@ -1,0 +1,113 @@
+# narrowswing-tiler: build the cells' views, run the own checks and both signoff runs.
+#   make          build cmlgen, the site and every built cell; print where the views are
+#   make test     Rust and Python tests, the cells, the template check, lock, both signoff runs
+# Build output stays in build/ and target/; only lef/ (make lef-commit) is committed from it.
+
+# The cells that have a symbolic cell and a CDL today; the rest of the library is in signoff/pending.
+BUILT_CELLS := cml_buf cml_tap cml_end
+
+# KLayout's Python module runs the own checks: the tools' Python where the machine names one.
+PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+CARGO ?= cargo
+SIGNOFF ?= signoff
+
+CMLGEN := target/release/cmlgen
+SITE_LEF := build/lef/cml_site.lef
+CELL_GDS := $(BUILT_CELLS:%=build/gds/%.gds)
+CELL_LEF := $(BUILT_CELLS:%=build/lef/%.lef)
+
+# The steps of `make test`, in order. A signoff run that ends OPEN passes; FAIL or ERROR fails,
+# and the other signoff run still goes, so that both verdicts are printed.
+TEST_STEPS := test-rust test-checks cells check-template lock signoff-cml signoff-chain16
+
+.PHONY: all cells check-template check-klayout test test-rust test-checks \
+        lock signoff-cml signoff-chain16 pending lef-commit clean FORCE
+.DEFAULT_GOAL := all
+
+all: cells
+	@echo "cmlgen:        $(CMLGEN)"
+	@echo "site LEF:      $(SITE_LEF)"
+	@for c in $(BUILT_CELLS); do echo "$$c:$$(printf '%*s' $$((14 - $${#c})) '')build/gds/$$c.gds build/lef/$$c.lef"; done
+	@echo "not built yet: the cells, macros and benches in signoff/pending"
+
+cells: $(SITE_LEF) $(CELL_GDS) $(CELL_LEF)
+
+# Step: the generator. Cargo is asked every time; it touches the binary only when a source changed,
+# so the cells below are redrawn only then.
+$(CMLGEN): FORCE
+	$(CARGO) build --release --locked
+
+# Step: the site, from the template.
+$(SITE_LEF): $(CMLGEN) tech/template.toml
+	$(CMLGEN) site
+
+# Step: each cell's GDS and LEF, from its symbolic cell and the template (one run writes both).
+# A rule a cell, since a pattern's prerequisite takes its stem only once (cells/%/%.sym.toml).
+define cell_rule
+build/gds/$(1).gds build/lef/$(1).lef &: cells/$(1)/$(1).sym.toml tech/template.toml $(CMLGEN)
+	$(CMLGEN) cell cells/$(1)
+endef
+$(foreach c,$(BUILT_CELLS),$(eval $(call cell_rule,$(c))))
+
+# Step: the template check over every built cell (the architecture, section 5). Each LEF takes its
+# own --lef; a stale view of a cell no longer built is not judged.
+check-template: cells check-klayout
+	$(PYTHON) checks/template.py $(addprefix --lef ,$(SITE_LEF) $(CELL_LEF)) $(CELL_GDS)
+
+check-klayout:
+	@$(PYTHON) -c 'import klayout.db' 2>/dev/null || { \
+	  echo "error: $(PYTHON) cannot import klayout.db, KLayout's Python module, which the own checks need."; \
+	  echo "       Install it (python -m pip install klayout) or run make PYTHON=/path/to/python with it."; \
+	  exit 1; } >&2
+
+# Step: Rust unit and integration tests of every crate.
+test-rust:
+	$(CARGO) test --release --locked
+
+# Step: the own checks' tests (a case past each limit, a garbled input).
+test-checks: check-klayout
+	$(PYTHON) -m unittest discover -s tests/checks -t .
+
+# Step: the locked limits are the shared ones.
+lock:
+	$(SIGNOFF) lock
+
+# Step: the two signoff runs. Each log is kept in build/; its last line is the verdict.
+# signoff exits 0 on PASS and OPEN, 1 on FAIL, 2 on ERROR.
+signoff-cml signoff-chain16: signoff-%:
+	@mkdir -p build
+	@echo "signoff run signoff/$*.toml > build/signoff-$*.log"
+	@$(SIGNOFF) run signoff/$*.toml > build/signoff-$*.log 2>&1; rc=$$?; \
+	  echo "signoff/$*.toml: $$(tail -n 1 build/signoff-$*.log)"; \
+	  tail -n 1 build/signoff-$*.log | grep -qE '^SIGNOFF (PASS|OPEN)( |$$)' && [ $$rc -eq 0 ]
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# Runs every step, timing each (build/test-times.tsv, for reports/ci-time.md). A failing build or
+# test step stops the rest; a failing signoff run does not stop the other.
+test:
+	@mkdir -p build; rm -f build/test-times.tsv; failed=""; \
+	for s in $(TEST_STEPS); do \
+	  echo "== make $$s"; t0=$$(date +%s); \
+	  $(MAKE) --no-print-directory $$s; rc=$$?; \
+	  printf '%s\t%s\n' "$$s" "$$(( $$(date +%s) - t0 ))" >> build/test-times.tsv; \
+	  if [ $$rc -ne 0 ]; then \
+	    failed="$$failed $$s"; \
+	    case $$s in signoff-*) ;; *) break ;; esac; \
+	  fi; \
+	done; \
+	$(MAKE) --no-print-directory pending; \
+	echo "== step seconds"; cat build/test-times.tsv; \
+	for s in cml chain16; do [ -f build/signoff-$$s.log ] && echo "signoff/$$s.toml: $$(tail -n 1 build/signoff-$$s.log)"; done; \
+	if [ -n "$$failed" ]; then echo "make test: failed:$$failed"; exit 1; fi; \
+	echo "make test: every step passed"
+
+# The committed LEF views (lef/) are the built ones; signoff's rebuilt holds them equal.
+lef-commit: cells
+	@mkdir -p lef
+	cp build/lef/*.lef lef/
+
+clean:
+	rm -rf build target

@@ -1,0 +1,218 @@
+//! The symbolic cell (cells/CELL/CELL.sym.toml) and the template (tech/template.toml).
+
+use serde::Deserialize;
+use std::path::{Path, PathBuf};
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Template {
+    pub grid: Grid,
+    pub cell: CellRules,
+    pub rail: Vec<Rail>,
+    pub pins: Pins,
+    pub well: Well,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Grid {
+    pub h_track_um: f64,
+    pub v_track_um: f64,
+    pub horizontal: Vec<String>,
+    pub vertical: Vec<String>,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CellRules {
+    pub height_tracks: i64,
+    pub width_step_um: f64,
+    pub site: String,
+    pub symmetry: String,
+    pub outline: String,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Rail {
+    pub net: String,
+    pub layer: String,
+    pub track: i64,
+    pub width_um: f64,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Pins {
+    pub layer: String,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Well {
+    pub nwell_bottom_um: f64,
+}
+
+/// One cell as its designer states it: columns of devices, nets, pairs and twists.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Sym {
+    pub cell: String,
+    /// width in um: a whole number of template steps
+    pub width_um: f64,
+    /// the ports in the order of the hand CDL's .SUBCKT line
+    pub ports: Vec<String>,
+    /// the signal ports the cell drives; the other signal ports are inputs
+    #[serde(default)]
+    pub outputs: Vec<String>,
+    #[serde(default)]
+    pub run: Vec<Run>,
+    #[serde(default)]
+    pub resistor: Vec<Resistor>,
+    #[serde(default)]
+    pub tie: Vec<Tie>,
+    #[serde(default)]
+    pub strap: Vec<Strap>,
+    #[serde(default)]
+    pub pair: Vec<PairSpec>,
+    /// single nets for the router, in order
+    #[serde(default)]
+    pub route: Vec<String>,
+}
+
+/// A shared-diffusion run of one device kind in the MOS band, left to right.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Run {
+    pub device: String,
+    /// finger width, um
+    pub w: f64,
+    /// column of the first item
+    pub first: i64,
+    pub items: Vec<Item>,
+}
+
+/// A strip (source/drain contacts of one net, over `cols` columns) or a gate.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Item {
+    pub strip: Option<String>,
+    #[serde(default = "one")]
+    pub cols: i64,
+    /// contacts stop above Metal1 track 1, so that a wire on it may pass under the strip
+    #[serde(default)]
+    pub pass_under: bool,
+    pub gate: Option<String>,
+    pub l: Option<f64>,
+    pub device: Option<String>,
+    /// the gate's poly contact (on the contact track); gates of one net two columns apart are
+    /// joined by a poly bar there
+    #[serde(default)]
+    pub contact: bool,
+}
+
+fn one() -> i64 {
+    1
+}
+
+/// A straight rppd load, lying along x: `head` column holds the head on `net`, reached on Metal1
+/// track `access`; the body runs `toward` east or west to the head tied to the `supply` rail.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Resistor {
+    pub name: String,
+    pub device: String,
+    pub w: f64,
+    pub l: f64,
+    /// y of the body's centre line, um
+    pub y: f64,
+    pub head: i64,
+    pub net: String,
+    pub access: i64,
+    pub supply: String,
+    pub toward: String,
+}
+
+/// A well or substrate tie: Activ with contacts, joined to its rail.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Tie {
+    /// "substrate" (P+ under pSD, to VSS) or "nwell" (N+ in NWell, to VDD)
+    pub kind: String,
+    pub net: String,
+    pub from: f64,
+    pub to: f64,
+    /// y of the Activ's centre, um
+    pub y: f64,
+}
+
+/// A vertical strap through the whole height, on `layer`, tied to `net`'s rail at track `at`.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Strap {
+    pub net: String,
+    pub layer: String,
+    pub col: i64,
+    pub at: i64,
+}
+
+/// A differential pair for the router: fan (no crossing) or twist.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct PairSpec {
+    pub p: String,
+    pub n: String,
+    pub kind: String,
+    /// pin columns: P on `pin`, N on `pin + 1`
+    pub pin: i64,
+    /// fan: Metal2 pin rows; twist: start row on the device strips and top row of the pins
+    pub pin_rows: [i64; 2],
+    /// fan: the vias' Metal1 track; twist: the track P turns on (N turns one higher)
+    pub row: i64,
+    /// the device columns each leg reaches: [P, N]
+    pub to: [i64; 2],
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct InputError {
+    pub file: PathBuf,
+    pub line: Option<usize>,
+    pub item: String,
+    pub message: String,
+}
+
+impl std::fmt::Display for InputError {
+    fn fmt(&self, f: &mut std::fmt::Formatter) -> std::fmt::Result {
+        match self.line {
+            Some(l) => write!(f, "{}:{}: {}: {}", self.file.display(), l, self.item, self.message),
+            None => write!(f, "{}: {}: {}", self.file.display(), self.item, self.message),
+        }
+    }
+}
+
+impl std::error::Error for InputError {}
+
+/// The 1-based line of the first occurrence of `needle` in `text`.
+pub fn line_of(text: &str, needle: &str) -> Option<usize> {
+    text.lines().position(|l| l.contains(needle)).map(|i| i + 1)
+}
+
+fn parse<T: for<'de> Deserialize<'de>>(path: &Path) -> Result<(T, String), InputError> {
+    let text = std::fs::read_to_string(path).map_err(|e| InputError { file: path.into(), line: None, item: "file".into(), message: e.to_string() })?;
+    match toml::from_str::<T>(&text) {
+        Ok(v) => Ok((v, text)),
+        Err(e) => {
+            let line = e.span().map(|s| text[..s.start].lines().count().max(1));
+            Err(InputError { file: path.into(), line, item: "syntax".into(), message: e.message().to_string() })
+        }
+    }
+}
+
+pub fn read_template(path: &Path) -> Result<Template, InputError> {
+    parse(path).map(|(t, _)| t)
+}
+
+/// The symbolic cell and its text (for naming lines in later errors).
+pub fn read_sym(path: &Path) -> Result<(Sym, String), InputError> {
+    parse(path)
+}

@@ -1,0 +1,12 @@
+cell = "unknown_net"
+width_um = 1.44
+ports = ["VDD", "VSS", "VBN", "VTEST", "VDET"]
+
+[[pair]]
+p = "VDD"
+n = "Q_N"
+kind = "fan"
+pin = 1
+pin_rows = [1, 5]
+row = 5
+to = [1, 2]

@@ -1,0 +1,3 @@
+cell = "width_off_step"
+width_um = 1.5
+ports = ["VDD", "VSS", "VBN", "VTEST", "VDET"]

@@ -1,0 +1,6 @@
+what = """\
+A text file named case.gds."""
+expect = ["input"]
+
+[run]
+gds = "garbled"

@@ -1,0 +1,16 @@
+what = """\
+A VBN landing 0.01 um longer than the limit: 0.29 x 0.325 um."""
+expect = ["vbn-metal1"]
+
+[cells.tpl_long]
+steps = 4
+rails = [
+  { net = "VDD", layer = "Metal1", track = 10 },
+  { net = "VSS", layer = "Metal1", track = 0 },
+  { net = "VBN", layer = "Metal3", track = 5 },
+  { net = "VTEST", layer = "Metal3", track = 2 },
+  { net = "VDET", layer = "Metal3", track = 8 },
+]
+stacks = [
+  { x = 0.960, track = 5, landing = [0.290, 0.325] },
+]

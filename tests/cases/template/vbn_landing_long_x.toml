@@ -1,0 +1,16 @@
+what = """\
+The same landing turned: 0.325 um across, 0.29 um along."""
+expect = ["vbn-metal1"]
+
+[cells.tpl_long_x]
+steps = 4
+rails = [
+  { net = "VDD", layer = "Metal1", track = 10 },
+  { net = "VSS", layer = "Metal1", track = 0 },
+  { net = "VBN", layer = "Metal3", track = 5 },
+  { net = "VTEST", layer = "Metal3", track = 2 },
+  { net = "VDET", layer = "Metal3", track = 8 },
+]
+stacks = [
+  { x = 0.960, track = 5, landing = [0.325, 0.290] },
+]

@@ -1,0 +1,16 @@
+what = """\
+A legal-size VBN landing that touches the cell's left side (x = 0)."""
+expect = ["vbn-metal1"]
+
+[cells.tpl_side_l]
+steps = 4
+rails = [
+  { net = "VDD", layer = "Metal1", track = 10 },
+  { net = "VSS", layer = "Metal1", track = 0 },
+  { net = "VBN", layer = "Metal3", track = 5 },
+  { net = "VTEST", layer = "Metal3", track = 2 },
+  { net = "VDET", layer = "Metal3", track = 8 },
+]
+stacks = [
+  { x = 0.145, track = 5, landing = [0.290, 0.315] },
+]

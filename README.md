@@ -1,0 +1,62 @@
+# narrowswing-tiler
+
+A library of CMOS current-mode logic (CML) cells for the IHP SG13G2 kit, and a tiler that builds
+a macro from them. The macro sits beside an LNA, so its supply current stays flat; every gate output
+carries a swing detector that flags the defects a stuck-at test misses. Cells are drawn from
+symbolic descriptions on a fixed template by a compactor and a pair-aware router written in Rust,
+checked by the project's own KLayout checks, and signed off by `signoff`.
+
+## Two commands
+
+    make         # builds cmlgen, the site and every cell built so far, and prints where the views are
+    make test    # the Rust and Python tests, the cells, the own checks, signoff lock,
+                 # both signoff runs (cells and chain16), and prints signoff/pending
+
+`make test` fails when any step fails or when a signoff run ends SIGNOFF FAIL or SIGNOFF ERROR.
+Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
+is listed, with its reason, in signoff/pending. The signoff logs stay in build/
+(build/signoff-cml.log, build/signoff-chain16.log; each tool's own in build/signoff/NAME/).
+
+Other targets: `make check-template` (the template check over the built cells), `make lef-commit`
+(copies the built LEF into lef/, the committed views that signoff's `rebuilt` holds equal to the
+built ones) and `make clean`. `.ci/run` installs what the build uses and runs `make test` with an
+empty HOME, timing each step.
+
+## Tools the project needs
+
+- `signoff`, the project's sign-off tool: it judges what the project built and builds nothing.
+- the IHP SG13G2 kit, found through `$PDK_ROOT/ihp-sg13g2`;
+- ngspice, KLayout (with its Python module, `klayout.db`), Magic and netgen, which signoff drives;
+- Rust (cargo, through rustup) for cmlgen;
+- Python 3 with klayout and numpy for the own checks (`make PYTHON=...` picks the interpreter;
+  by default the one in `$PYTHON_EXE`, else `python3`);
+- GNU make, a C compiler for cargo's linker, and patch, which signoff uses to plant faults.
+
+## Repository
+
+As it stands after the first step of the plan; what a later step brings is marked so.
+
+    README.md  Makefile  Cargo.toml  .ci/run
+    tech/template.toml            the template in numbers: tracks, cell height, rails, well
+    crates/                       rules, compactor, router, cmlgen (the tiler comes in step 5)
+    cells/CELL/                   CELL.sym.toml (symbolic cell), CELL.cdl (hand schematic) and
+                                  README.md: cml_buf, cml_tap and cml_end so far; a cell not
+                                  built yet holds only its README, with its requirements
+    checks/                       the template check (KLayout Python); pairs in step 3,
+                                  detectors in step 5
+    benches/                      SPICE benches: cml_buf's sizing and the review run so far;
+                                  detector, sharing and det_load come in step 2, proof, versus
+                                  and detectors in step 6
+    doc/                          descriptions of parts not built yet (the tiler) and the
+                                  project's own design-review cases
+    lef/                          committed LEF views (make lef-commit)
+    signoff/                      cml.toml (the cells), chain16.toml (the macro), their locked
+                                  limits, and pending
+    reports/                      review.md (the design-review findings and what covers each),
+                                  ci-time.md (CI's measured step times)
+    tests/checks/ tests/cases/    the own checks' tests and their cases
+    tests/faults/                 planted faults, applied by signoff to a copy of the project
+
+Still to come: tiles/ (sampler, chain16, sreg8; step 5 and 8), char/ and lib/ and verilog/
+(characterisation, step 4), campaign/ (step 7), reports/sharing.toml (step 2) and
+reports/campaign.md (step 7).
