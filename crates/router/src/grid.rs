@@ -68,10 +68,15 @@ impl<'t> Router<'t> {
     /// A router over the drawing's metal (Metal1 to Metal5 drawing layers, each box with its net).
     pub fn new(tech: &'t Tech, drawing: &Drawing, top: usize) -> Router<'t> {
         let mut metal: Metal = vec![Vec::new(); 5];
+        // vias already drawn join their metals, as the router's own do
+        let mut cuts = Vec::new();
         for s in &drawing.shapes {
             for m in 0..5 {
                 if s.layer == metal_layer(m) {
                     metal[m].push((s.rect, s.net.clone().unwrap_or_default()));
+                }
+                if m < 4 && s.layer == format!("{}.drawing", crate::tech::VIAS[m]) {
+                    cuts.push((m, s.rect, s.net.clone().unwrap_or_default()));
                 }
             }
         }
@@ -83,7 +88,7 @@ impl<'t> Router<'t> {
             rows: drawing.height / tech.pitch_y,
             top,
             metal,
-            cuts: Vec::new(),
+            cuts,
         }
     }
 
@@ -148,7 +153,7 @@ impl<'t> Router<'t> {
                 let same = shapes[i].0 == shapes[j].0 && shapes[i].1.touches(&shapes[j].1);
                 let cut = shapes[i].0.abs_diff(shapes[j].0) == 1
                     && self.cuts.iter().any(|(v, c, n)| {
-                        n == net && *v == shapes[i].0.min(shapes[j].0) && shapes[i].1.contains(c) && shapes[j].1.contains(c)
+                        n == net && *v == shapes[i].0.min(shapes[j].0) && shapes[i].1.touches(c) && shapes[j].1.touches(c)
                     });
                 if same || cut {
                     let (a, b) = (find(&mut parent, i), find(&mut parent, j));
@@ -369,8 +374,38 @@ impl<'t> Router<'t> {
             }
         }
         for (v, r, n) in &self.cuts {
-            out.push((format!("{}.drawing", crate::tech::VIAS[*v]), *r, n.clone()));
+            let layer = format!("{}.drawing", crate::tech::VIAS[*v]);
+            if !drawn.shapes.iter().any(|s| s.layer == layer && s.rect == *r) {
+                out.push((layer, *r, n.clone()));
+            }
         }
         out
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use rules::geom::Drawing;
+
+    fn tech() -> Tech {
+        let kit = rules::Kit::from_env().unwrap();
+        Tech::new(&kit, 480, 420, &["Metal1".into(), "Metal3".into(), "Metal5".into()]).unwrap()
+    }
+
+    #[test]
+    fn a_drawn_via_joins_its_metals_into_one_piece() {
+        // a Metal2 strap on a Metal1 rail through one drawn Via1, as in cml_end
+        let t = tech();
+        let mut d = Drawing { name: "t".into(), width: 1920, height: 4200, ..Default::default() };
+        d.add("Metal1.drawing", Rect::new(0, -130, 1920, 130), Some("VSS"));
+        d.add("Metal2.drawing", Rect::new(380, 0, 580, 4200), Some("VSS"));
+        d.add("Via1.drawing", Rect::centred(480, 0, 190, 190), Some("VSS"));
+        let r = Router::new(&t, &d, 2);
+        assert_eq!(r.pieces("VSS").len(), 1);
+        // without the via they are two
+        d.shapes.pop();
+        let r = Router::new(&t, &d, 2);
+        assert_eq!(r.pieces("VSS").len(), 2);
     }
 }
