@@ -1,10 +1,12 @@
 # narrowswing-tiler: build the cells' views, run the own checks and both signoff runs.
 #   make          build cmlgen, the site and every built cell; print where the views are
-#   make test     Rust and Python tests, the cells, the template check, lock, both signoff runs
+#   make test     Rust and Python tests, the removal run, the cells, the template check, lock,
+#                 both signoff runs
 # Build output stays in build/ and target/; only lef/ (make lef-commit) is committed from it.
 
-# The cells that have a symbolic cell and a CDL today; the rest of the library is in signoff/pending.
-BUILT_CELLS := cml_buf cml_tap cml_end
+# Every cell folder cells/NAME that holds NAME.sym.toml is built (cells/README.md: adding a cell);
+# the rest of the library is in signoff/pending.
+BUILT_CELLS := $(sort $(foreach f,$(wildcard cells/*/*.sym.toml),$(notdir $(patsubst %/,%,$(dir $(f))))))
 
 # KLayout's Python module runs the own checks: the tools' Python where the machine names one.
 PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
@@ -18,9 +20,9 @@ CELL_LEF := $(BUILT_CELLS:%=build/lef/%.lef)
 
 # The steps of `make test`, in order. A signoff run that ends OPEN passes; FAIL or ERROR fails,
 # and the other signoff run still goes, so that both verdicts are printed.
-TEST_STEPS := test-rust test-checks cells check-template lock signoff-cml signoff-chain16
+TEST_STEPS := test-rust test-checks test-removal cells check-template lock signoff-cml signoff-chain16
 
-.PHONY: all cells check-template check-klayout test test-rust test-checks \
+.PHONY: all cells check-template check-klayout test test-rust test-checks test-removal \
         lock signoff-cml signoff-chain16 pending lef-commit clean FORCE
 .DEFAULT_GOAL := all
 
@@ -41,10 +43,11 @@ $(CMLGEN): FORCE
 $(SITE_LEF): $(CMLGEN) tech/template.toml
 	$(CMLGEN) site
 
-# Step: each cell's GDS and LEF, from its symbolic cell and the template (one run writes both).
+# Step: each cell's GDS and LEF, from its symbolic cell held to its CDL, and the template (one run
+# writes both).
 # A rule a cell, since a pattern's prerequisite takes its stem only once (cells/%/%.sym.toml).
 define cell_rule
-build/gds/$(1).gds build/lef/$(1).lef &: cells/$(1)/$(1).sym.toml tech/template.toml $(CMLGEN)
+build/gds/$(1).gds build/lef/$(1).lef &: cells/$(1)/$(1).sym.toml cells/$(1)/$(1).cdl tech/template.toml $(CMLGEN)
 	$(CMLGEN) cell cells/$(1)
 endef
 $(foreach c,$(BUILT_CELLS),$(eval $(call cell_rule,$(c))))
@@ -67,6 +70,11 @@ test-rust:
 # Step: the own checks' tests (a case past each limit, a garbled input).
 test-checks: check-klayout
 	$(PYTHON) -m unittest discover -s tests/checks -t .
+
+# Step: the removal run: each check of the template check taken out in turn, on a copy; fails when
+# no test notices a removal that signoff/pending does not list as a miss (review:template_removal:).
+test-removal: check-klayout
+	$(PYTHON) tests/checks/removal.py --known signoff/pending
 
 # Step: the locked limits are the shared ones.
 lock:

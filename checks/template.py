@@ -1,8 +1,9 @@
 """Template check: every cell (or macro) GDS and LEF against tech/template.toml.
 
-Outline height and width, the rails on their tracks and layers, and design-review DR2: the bias
-net VBN may touch Metal1 only in via landings no larger than the one a Cont-plus-Via1 stack needs.
-Layer numbers and rule values come from the kit by name (checks/kit.py).
+Outline height and width, the rails on their tracks and layers, design-review DR2 (the bias net VBN
+may touch Metal1 only in via landings no larger than the one a Cont-plus-Via1 stack needs) and DR11
+(every shape inside the outline, but for the edge rails, their landings and the NWell). Layer
+numbers and rule values come from the kit by name (checks/kit.py).
 
     $PYTHON_EXE checks/template.py [--template tech/template.toml] [--macro]
                                    [--lef FILE.lef ...] GDS ...
@@ -26,6 +27,11 @@ GDS_HEADER = b"\x00\x06\x00\x02"
 # The conductors through which a Metal1 shape can belong to VBN without Cont: the routing stack.
 STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5"]
 METALS = [n for n in STACK if n.startswith("Metal")]
+# DR11: what may cross the top or bottom edge as part of the rail on it, by the conductor (index
+# in STACK) whose net decides.
+ROUTING = {f"{n}.{p}": i for i, n in enumerate(STACK)
+           for p in (("drawing", "pin", "text") if n.startswith("Metal") else ("drawing",))}
+WELL = "NWell.drawing"
 BIAS = "VBN"
 SUPPLIES = ("VDD", "VSS", "VTEST", "VDET")
 LANDING_RULES = ["V1_a", "V1_c1", "M1_d", "grid"]
@@ -46,11 +52,11 @@ class Fault:
 
 
 class Stop(Exception):
-    """A fault that ends the run before any file is read (kit, template)."""
+    """Faults that end the run before any file is read (template)."""
 
-    def __init__(self, fault):
-        super().__init__(fault.msg)
-        self.fault = fault
+    def __init__(self, faults):
+        super().__init__("; ".join(f.msg for f in faults))
+        self.faults = faults
 
 
 def um(v):
@@ -63,22 +69,22 @@ def pt(x, y):
 
 def load_template(path):
     if not os.path.isfile(path):
-        raise Stop(Fault(path, "template", "template file is missing"))
+        raise Stop([Fault(path, "template:missing", "template file is missing")])
     try:
         with open(path, "rb") as fh:
             doc = tomllib.load(fh)
     except tomllib.TOMLDecodeError as err:
-        raise Stop(Fault(path, "template", f"not readable TOML: {err}")) from err
+        raise Stop([Fault(path, "template:toml", f"not readable TOML: {err}")]) from err
     missing = []
 
     def need(table, key, kind, where):
         value = table.get(key) if isinstance(table, dict) else None
         ok = isinstance(value, kind) and not isinstance(value, bool)
         if not ok:
-            missing.append(where)
+            missing.append(Fault(path, "template:key", f"{where} is missing or not of its kind"))
         return value
 
-    grid, cell = doc.get("grid", {}), doc.get("cell", {})
+    grid, cell, well = doc.get("grid", {}), doc.get("cell", {}), doc.get("well", {})
     tpl = {
         "h_track": need(grid, "h_track_um", (int, float), "grid.h_track_um"),
         "tracks": need(cell, "height_tracks", int, "cell.height_tracks"),
@@ -86,11 +92,12 @@ def load_template(path):
         "site": need(cell, "site", str, "cell.site"),
         "symmetry": need(cell, "symmetry", str, "cell.symmetry"),
         "outline": need(cell, "outline", str, "cell.outline"),
+        "nwell_top": need(well, "nwell_top_um", (int, float), "well.nwell_top_um"),
         "rails": [],
     }
     rails = doc.get("rail")
     if not isinstance(rails, list) or not rails:
-        missing.append("[[rail]]")
+        missing.append(Fault(path, "template:rails", "no [[rail]] tables"))
         rails = []
     for k, rail in enumerate(rails):
         tpl["rails"].append({
@@ -101,10 +108,10 @@ def load_template(path):
         })
     nets = [r["net"] for r in tpl["rails"]]
     for net in (BIAS,) + SUPPLIES:
-        if net not in nets:
-            missing.append(f"[[rail]] net = \"{net}\"")
+        if rails and net not in nets:
+            missing.append(Fault(path, "template:net", f"no [[rail]] with net = \"{net}\""))
     if missing:
-        raise Stop(Fault(path, "template", "missing or not of its kind: " + ", ".join(missing)))
+        raise Stop(missing)
     return tpl
 
 
@@ -174,26 +181,53 @@ def full_width_bands(reg, x0, x1, ylo, yhi):
     return bands
 
 
+def strays(reg, texts, area, points, allowed):
+    """The bounding box of reg's area inside `area` and of the texts inside `points`, less what
+    `allowed` covers; None when nothing is left.
+
+    `points` is `area` without the edge line: a text has no area, so one on the edge is inside.
+    """
+    part = reg & kdb.Region(area)
+    loose = kdb.Texts()
+    for t in texts.each():
+        if points.contains(kdb.Point(t.x, t.y)):
+            loose.insert(t)
+    # KLayout's Texts.not_interacting with an empty region returns no text, not every one
+    if allowed is not None and not allowed.is_empty():
+        part -= allowed
+        loose = loose.not_interacting(allowed)
+    box = kdb.Box() if part.is_empty() else part.bbox()
+    for t in loose.each():
+        box += kdb.Box(t.x, t.y, t.x, t.y)
+    return None if box.empty() else box
+
+
+def span(c, box):
+    return f"{pt(c.u(box.left), c.u(box.bottom))}-{pt(c.u(box.right), c.u(box.top))}"
+
+
 class Checker:
-    def __init__(self, tpl, layers, limit):
-        self.tpl, self.layers, self.limit = tpl, layers, limit
+    def __init__(self, tpl, layers, names, limit):
+        """layers: the names the check asks for; names: every (layer, datatype) the kit names."""
+        self.tpl, self.layers, self.names, self.limit = tpl, layers, names, limit
 
     def gds(self, path, macro):
         """(faults, record): record holds the cell name and outline for the LEF comparison."""
         rec = {"cell": None, "size": None, "macro": macro, "dbu": None}
         if not os.path.isfile(path):
-            return [Fault(path, "input", "GDS file is missing")], rec
+            return [Fault(path, "input:missing", "GDS file is missing")], rec
         with open(path, "rb") as fh:
             if fh.read(4) != GDS_HEADER:
-                return [Fault(path, "input", "not a GDS file (no GDSII HEADER record)")], rec
+                return [Fault(path, "input:format", "not a GDS file (no GDSII HEADER record)")], rec
         try:
             c = Cell(path, self.layers)
         except RuntimeError as err:
-            return [Fault(path, "input", f"not readable as GDS: {err}".splitlines()[0])], rec
+            msg = f"not readable as GDS: {err}".splitlines()[0]
+            return [Fault(path, "input:unreadable", msg)], rec
         if c.top is None:
             names = ", ".join(c.tops) or "none"
             msg = f"needs exactly one top cell, has {len(c.tops)}: {names}"
-            return [Fault(path, "input", msg)], rec
+            return [Fault(path, "input:top-cells", msg)], rec
         rec["cell"], rec["dbu"] = c.top.name, c.dbu
         faults = []
         frame = self.outline(c, macro, faults)
@@ -204,6 +238,7 @@ class Checker:
         for r in range(max(rows, 1)):
             faults += self.row(c, frame, r, macro)
         faults += self.bias_metal1(c, frame)
+        faults += self.outside(c, frame, macro, max(rows, 1))
         return faults, rec
 
     def outline(self, c, macro, faults):
@@ -211,25 +246,25 @@ class Checker:
         f = lambda tag, msg, at=None: faults.append(Fault(c.path, tag, msg, c.top.name, name, at))
         reg = c.region(name)
         if reg.is_empty():
-            f("outline", "no outline")
+            f("outline:missing", "no outline")
             return None
         box = reg.bbox()
         where = pt(c.u(box.left), c.u(box.bottom))
         if reg.count() != 1 or not reg[0].is_box():
-            f("outline", "outline is not one box", where)
+            f("outline:boxes", "outline is not one box", where)
         if box.left != 0 or box.bottom != 0:
-            f("outline", "outline does not start at (0, 0)", where)
+            f("outline:origin", "outline does not start at (0, 0)", where)
         h = c.d(self.tpl["tracks"] * self.tpl["h_track"])
         step = c.d(self.tpl["step"])
         w_um, h_um = um(c.u(box.width())), um(c.u(box.height()))
         if macro:
             if box.height() <= 0 or box.height() % h:
-                f("height", f"macro is {h_um} tall, not a whole number of {um(c.u(h))} rows",
+                f("height:macro", f"macro is {h_um} tall, not a whole number of {um(c.u(h))} rows",
                   where)
         elif box.height() != h:
-            f("height", f"outline is {h_um} tall, the template says {um(c.u(h))}", where)
+            f("height:cell", f"outline is {h_um} tall, the template says {um(c.u(h))}", where)
         if box.width() <= 0 or box.width() % step:
-            f("width", f"outline is {w_um} wide, not a whole number of {um(c.u(step))} steps",
+            f("width:step", f"outline is {w_um} wide, not a whole number of {um(c.u(step))} steps",
               where)
         return box
 
@@ -250,8 +285,8 @@ class Checker:
             track = tracks - rail["track"] if flip else rail["track"]
             y = y0 + track * pitch
             at = pt(c.u(x0), c.u(y))
-            f = lambda lay, msg: faults.append(
-                Fault(c.path, f"rail:{net}", row + msg, c.top.name, lay, at))
+            f = lambda tag, lay, msg: faults.append(
+                Fault(c.path, tag, row + msg, c.top.name, lay, at))
             drawing = f"{layer}.drawing"
             bands = full_width_bands(c.region(drawing), x0, x1, y - 2 * pitch, y + 2 * pitch)
             band = next(((lo, hi) for lo, hi in bands if lo < y < hi), None)
@@ -260,27 +295,29 @@ class Checker:
                                  if lo < y + pitch and hi > y - pitch)
                 seen = self.labels_of(c, net, y0, y0 + tracks * pitch)
                 hint = (f" (full-width {drawing} only at y {near})" if near else "") + seen
-                f(drawing, f"{net}: no full-width {drawing} rail on track {track} "
-                           f"(y {um(c.u(y))}){hint}")
+                f(f"rail:{net}:missing", drawing, f"{net}: no full-width {drawing} rail on track "
+                                                  f"{track} (y {um(c.u(y))}){hint}")
                 continue
             lo, hi = band
             width = c.d(rail["width"])
             if lo + hi != 2 * y:
-                f(drawing, f"{net}: rail {um(c.u(lo))}..{um(c.u(hi))} is not centred on track "
-                           f"{track} (y {um(c.u(y))})")
+                f(f"rail:{net}:centre", drawing, f"{net}: rail {um(c.u(lo))}..{um(c.u(hi))} is not "
+                                                 f"centred on track {track} (y {um(c.u(y))})")
             elif hi - lo != width:
-                f(drawing, f"{net}: rail is {um(c.u(hi - lo))} wide, the template says "
-                           f"{um(c.u(width))}")
+                f(f"rail:{net}:width", drawing, f"{net}: rail is {um(c.u(hi - lo))} wide, the "
+                                                f"template says {um(c.u(width))}")
             names = {s for s, tx, ty in c.texts(f"{layer}.text")
                      if x0 <= tx <= x1 and lo <= ty <= hi}
             if net not in names:
-                f(f"{layer}.text", f"{net}: no {net} label on {layer}.text on the rail")
+                f(f"rail:{net}:label", f"{layer}.text", f"{net}: no {net} label on {layer}.text "
+                                                        f"on the rail")
             others = sorted(names - {net})
             if others:
-                f(f"{layer}.text", f"{net}: rail carries label {', '.join(others)}")
+                f(f"rail:{net}:extra-label", f"{layer}.text",
+                  f"{net}: rail carries label {', '.join(others)}")
             pin = c.region(f"{layer}.pin") & kdb.Region(kdb.Box(x0, lo, x1, hi))
             if pin.is_empty():
-                f(f"{layer}.pin", f"{net}: no {layer}.pin shape on the rail")
+                f(f"rail:{net}:pin", f"{layer}.pin", f"{net}: no {layer}.pin shape on the rail")
         return faults
 
     def labels_of(self, c, net, ylo, yhi):
@@ -291,20 +328,13 @@ class Checker:
                     seen.append(f"{metal}.text at {pt(c.u(tx), c.u(ty))}")
         return f"; {net} label on {', '.join(seen)}" if seen else ""
 
-    def bias_metal1(self, c, frame):
-        """DR2: VBN's Metal1 shapes, found by connectivity, are via landings only."""
+    def connected(self, c, seeds):
+        """The net grown from seeds (a region per STACK layer) through shapes that overlap a
+        shape of the net on the layer above or below."""
         regs = [c.region(f"{n}.drawing") for n in STACK]
-        seeds = [kdb.Region() for _ in STACK]
-        for i, n in enumerate(STACK):
-            if n.startswith("Metal"):
-                pts = [kdb.Box(tx, ty, tx, ty) for s, tx, ty in c.texts(f"{n}.text") if s == BIAS]
-                if pts:
-                    labels = kdb.Region()
-                    for p in pts:
-                        labels.insert(p.enlarged(1, 1))
-                    seeds[i] = regs[i].interacting(labels)
         net = [s.dup() for s in seeds]
-        while True:
+        # each round adds at least one whole shape or ends
+        for _ in range(sum(r.count() for r in regs) + 1):
             grown = []
             for i in range(len(STACK)):
                 g = seeds[i].dup()
@@ -313,28 +343,133 @@ class Checker:
                         g += regs[i].overlapping(net[j])
                 grown.append(g.merged())
             if all(a.count() == b.count() and (a ^ b).is_empty() for a, b in zip(grown, net)):
-                break
+                return net
             net = grown
-        m1 = net[0]
+        raise RuntimeError("the net through the routing stack did not settle")
+
+    def bias_metal1(self, c, frame):
+        """DR2: VBN's Metal1 shapes, found by connectivity, are via landings only."""
+        seeds = []
+        for n in STACK:
+            labels = kdb.Region()
+            if n.startswith("Metal"):
+                for s, tx, ty in c.texts(f"{n}.text"):
+                    if s == BIAS:
+                        labels.insert(kdb.Box(tx, ty, tx, ty).enlarged(1, 1))
+            seeds.append(c.region(f"{n}.drawing").interacting(labels))
+        m1 = self.connected(c, seeds)[0]
         short, long = (c.d(v) for v in self.limit)
         pins = c.region("Metal1.pin")
         faults = []
-        f = lambda lay, at, msg: faults.append(
-            Fault(c.path, "vbn-metal1", msg, c.top.name, lay, at))
+        f = lambda tag, lay, at, msg: faults.append(
+            Fault(c.path, tag, msg, c.top.name, lay, at))
         for poly in m1.each():
             b = poly.bbox()
-            at = f"{pt(c.u(b.left), c.u(b.bottom))}-{pt(c.u(b.right), c.u(b.top))}"
+            at = span(c, b)
             size = f"{um(c.u(b.width()))} x {um(c.u(b.height()))}"
             if b.left <= frame.left or b.right >= frame.right:
-                f("Metal1.drawing", at, f"{BIAS} Metal1 shape {size} reaches the cell side")
+                f("vbn-metal1:side", "Metal1.drawing", at,
+                  f"{BIAS} Metal1 shape {size} reaches the cell side")
             if max(b.width(), b.height()) > long or min(b.width(), b.height()) > short:
-                f("Metal1.drawing", at, f"{BIAS} Metal1 shape {size} is larger than one via "
-                                        f"landing ({um(c.u(short))} x {um(c.u(long))})")
+                f("vbn-metal1:size", "Metal1.drawing", at,
+                  f"{BIAS} Metal1 shape {size} is larger than one via landing "
+                  f"({um(c.u(short))} x {um(c.u(long))})")
             if not pins.overlapping(kdb.Region(poly)).is_empty():
-                f("Metal1.pin", at, f"{BIAS} Metal1 shape {size} carries a Metal1.pin shape")
+                f("vbn-metal1:pin", "Metal1.pin", at,
+                  f"{BIAS} Metal1 shape {size} carries a Metal1.pin shape")
         for s, tx, ty in c.texts("Metal1.text"):
             if s == BIAS:
-                f("Metal1.text", pt(c.u(tx), c.u(ty)), f"{BIAS} label on Metal1.text")
+                f("vbn-metal1:label", "Metal1.text", pt(c.u(tx), c.u(ty)),
+                  f"{BIAS} label on Metal1.text")
+        return faults
+
+    def edge_rail(self, c, frame, y, track):
+        """The rail the template puts on the edge at y (track counted in the orientation of the
+        row on that edge), and its net through the routing stack from the rail's shapes that
+        cross the edge: (rail, net), or (None, None) when no rail is on that track."""
+        rail = next((r for r in self.tpl["rails"] if r["track"] == track), None)
+        if rail is None:
+            return None, None
+        line = kdb.Region(kdb.Box(frame.left, y - 1, frame.right, y + 1))
+        seeds = [c.region(f"{n}.drawing").overlapping(line) if n == rail["layer"]
+                 else kdb.Region() for n in STACK]
+        return rail, self.connected(c, seeds)
+
+    def outside(self, c, frame, macro, rows):
+        """DR11: every layer in the GDS, named by the kit or not, stays inside the outline, but
+        for the rail on the top or bottom edge with its landings, by half the rail's width, and
+        the NWell up to its line."""
+        tracks, well = self.tpl["tracks"], c.d(self.tpl["nwell_top"])
+        x0, x1, y0, y1 = frame.left, frame.right, frame.bottom, frame.top
+        # rows alternate flipped from an unflipped bottom row: the top row's way up decides
+        # which rail lies on the top edge and whether the NWell may pass it
+        top_up = (rows - 1) % 2 == 0
+        if not macro:
+            line = y0 + well
+        elif top_up:
+            line = y1 + well - c.d(tracks * self.tpl["h_track"])
+        else:
+            line = y1
+        edges = {"top": (y1, 1) + self.edge_rail(c, frame, y1, tracks if top_up else 0),
+                 "bottom": (y0, -1) + self.edge_rail(c, frame, y0, 0)}
+        w = (c.top.bbox() + frame + kdb.Box(x0, line, x0, line)).enlarged(1, 1)
+
+        def landing_strip(name, side):
+            y, sense, rail, net = edges[side]
+            if net is None or name not in ROUTING:
+                return None
+            half = c.d(rail["width"]) // 2
+            strip = kdb.Box(x0, y, x1, y + sense * half)
+            return net[ROUTING[name]] & kdb.Region(strip)
+
+        def may(side):
+            _, _, rail, net = edges[side]
+            if rail is None:
+                return "no rail lies on it, so nothing may cross it"
+            return (f"only the {rail['net']} rail and its landings on the routing layers may, "
+                    f"by at most {um(c.u(c.d(rail['width']) // 2))} um")
+
+        faults = []
+        for li in c.layout.layer_indexes():
+            info = c.layout.get_info(li)
+            name = self.names.get((info.layer, info.datatype), f"{info.layer}/{info.datatype}")
+            reg = kdb.Region(c.top.begin_shapes_rec(li)).merged()
+            texts = kdb.Texts(c.top.begin_shapes_rec(li))
+            past = {
+                "left": strays(reg, texts, kdb.Box(w.left, w.bottom, x0, w.top),
+                               kdb.Box(w.left, w.bottom, x0 - 1, w.top), None),
+                "right": strays(reg, texts, kdb.Box(x1, w.bottom, w.right, w.top),
+                                kdb.Box(x1 + 1, w.bottom, w.right, w.top), None),
+                "bottom": strays(reg, texts, kdb.Box(x0, w.bottom, x1, y0),
+                                 kdb.Box(x0, w.bottom, x1, y0 - 1), landing_strip(name, "bottom")),
+                # the NWell has its own line at the top
+                "top": None if name == WELL else strays(
+                    reg, texts, kdb.Box(x0, y1, x1, w.top), kdb.Box(x0, y1 + 1, x1, w.top),
+                    landing_strip(name, "top")),
+                "nwell": None if name != WELL else strays(
+                    reg, texts, kdb.Box(x0, line, x1, w.top), kdb.Box(x0, line + 1, x1, w.top),
+                    None),
+            }
+            f = lambda tag, box, msg: faults.append(
+                Fault(c.path, tag, msg, c.top.name, name, span(c, box)))
+            if past["left"] is not None:
+                f("outside:left", past["left"], f"{name} reaches "
+                  f"{um(c.u(x0 - past['left'].left))} um past the left edge; nothing may cross it")
+            if past["right"] is not None:
+                f("outside:right", past["right"], f"{name} reaches "
+                  f"{um(c.u(past['right'].right - x1))} um past the right edge; nothing may "
+                  f"cross it")
+            if past["top"] is not None:
+                f("outside:top", past["top"], f"{name} reaches "
+                  f"{um(c.u(past['top'].top - y1))} um past the top edge; {may('top')}")
+            if past["bottom"] is not None:
+                f("outside:bottom", past["bottom"], f"{name} reaches "
+                  f"{um(c.u(y0 - past['bottom'].bottom))} um past the bottom edge; "
+                  f"{may('bottom')}")
+            if past["nwell"] is not None:
+                f("outside:nwell", past["nwell"], f"{name} reaches "
+                  f"{um(c.u(past['nwell'].top - line))} um past its line at y {um(c.u(line))} "
+                  f"(well.nwell_top_um)")
         return faults
 
     def lefs(self, paths, records):
@@ -344,13 +479,13 @@ class Checker:
         parsed, out = {}, {p: [] for p in paths}
         for p in paths:
             if not os.path.isfile(p):
-                out[p].append(Fault(p, "lef", "LEF file is missing"))
+                out[p].append(Fault(p, "lef:missing", "LEF file is missing"))
                 continue
             with open(p, errors="replace") as fh:
                 sites, macros, problems = lef.parse(fh.read())
-            out[p] += [Fault(p, "lef", msg) for msg in problems]
+            out[p] += [Fault(p, "lef:syntax", msg) for msg in problems]
             if not macros and tpl["site"] not in sites:
-                out[p].append(Fault(p, "lef", f"no MACRO section and no SITE {tpl['site']}"))
+                out[p].append(Fault(p, "lef:empty", f"no MACRO section and no SITE {tpl['site']}"))
             parsed[p] = (sites, macros)
         defined = [(p, s[tpl["site"]]) for p, (s, _) in parsed.items() if tpl["site"] in s]
         for p, site in defined:
@@ -362,48 +497,48 @@ class Checker:
 
     def site(self, p, site):
         tpl, faults = self.tpl, []
-        f = lambda msg: faults.append(Fault(p, "site", msg, f"SITE {site.name}"))
+        f = lambda tag, msg: faults.append(Fault(p, tag, msg, f"SITE {site.name}"))
         want_w = Fraction(str(tpl["step"]))
         want_h = tpl["tracks"] * Fraction(str(tpl["h_track"]))
         if site.size is None:
-            f("has no SIZE")
+            f("site:no-size", "has no SIZE")
         elif (Fraction(site.size[0]), Fraction(site.size[1])) != (want_w, want_h):
-            f(f"SIZE {site.size[0]} BY {site.size[1]}, the template says "
-              f"{um(want_w)} BY {um(want_h)}")
+            f("site:size", f"SIZE {site.size[0]} BY {site.size[1]}, the template says "
+                           f"{um(want_w)} BY {um(want_h)}")
         if site.symmetry is None or sorted(site.symmetry) != sorted(tpl["symmetry"].split()):
-            f(f"SYMMETRY {' '.join(site.symmetry or ['missing'])}, the template says "
-              f"{tpl['symmetry']}")
+            f("site:symmetry", f"SYMMETRY {' '.join(site.symmetry or ['missing'])}, the template "
+                               f"says {tpl['symmetry']}")
         if site.cls != ["CORE"]:
-            f(f"CLASS {' '.join(site.cls or ['missing'])}, not CORE")
+            f("site:class", f"CLASS {' '.join(site.cls or ['missing'])}, not CORE")
         return faults
 
     def macro(self, p, m, rec, site_defined):
         faults = []
         f = lambda tag, msg: faults.append(Fault(p, tag, msg, f"MACRO {m.name}"))
         if rec is None or rec["size"] is None:
-            f("lef", "no GDS of this cell with an outline among the inputs")
+            f("lef:no-gds", "no GDS of this cell with an outline among the inputs")
             return faults
         dbu = rec["dbu"]
         w, h = rec["size"]
         if m.size is None:
-            f("lef-size", "has no SIZE")
+            f("lef-size:missing", "has no SIZE")
         elif (round(float(m.size[0]) / dbu), round(float(m.size[1]) / dbu)) != (w, h):
-            f("lef-size", f"SIZE {m.size[0]} BY {m.size[1]}, the GDS outline is "
-                          f"{um(w * dbu)} BY {um(h * dbu)}")
+            f("lef-size:differs", f"SIZE {m.size[0]} BY {m.size[1]}, the GDS outline is "
+                                  f"{um(w * dbu)} BY {um(h * dbu)}")
         if rec["macro"]:
             return faults   # a macro is a block: no site
         if m.site != self.tpl["site"]:
-            f("lef-site", f"SITE {m.site or 'missing'}, the template says {self.tpl['site']}")
+            f("lef-site:other", f"SITE {m.site or 'missing'}, the template says "
+                                f"{self.tpl['site']}")
         elif not site_defined:
-            f("lef-site", f"SITE {m.site} is defined in none of the LEF files given")
+            f("lef-site:undefined", f"SITE {m.site} is defined in none of the LEF files given")
         return faults
 
 
 def layer_names(tpl):
-    names = {tpl["outline"], "Metal1.pin", "Metal1.text"}
+    names = {tpl["outline"], "Metal1.pin", "Metal1.text", WELL} | set(ROUTING)
     for rail in tpl["rails"]:
         names |= {f"{rail['layer']}.{p}" for p in ("drawing", "pin", "text")}
-    names |= {f"{n}.drawing" for n in STACK} | {f"{n}.text" for n in METALS}
     return sorted(names)
 
 
@@ -428,17 +563,22 @@ def main(argv=None):
     try:
         kit.root()
         tpl = load_template(args.template)
-        layers = kit.Layers().resolve(layer_names(tpl))
+        kit_layers = kit.Layers()
+        layers = kit_layers.resolve(layer_names(tpl))
         limit = landing(kit.Rules().resolve(LANDING_RULES))
     except kit.KitError as err:
         print(Fault("kit", "kit", str(err)).line())
         print(f"template: {nfiles} files, 1 faults")
         return 1
     except Stop as stop:
-        print(stop.fault.line())
-        print(f"template: {nfiles} files, 1 faults")
+        for fault in stop.faults:
+            print(fault.line())
+        print(f"template: {nfiles} files, {len(stop.faults)} faults")
         return 1
-    checker = Checker(tpl, layers, limit)
+    names = {}
+    for name, number in kit_layers.table.items():
+        names.setdefault(number, name)
+    checker = Checker(tpl, layers, names, limit)
     total, records = 0, []
     for path in args.gds:
         faults, rec = checker.gds(path, args.macro)

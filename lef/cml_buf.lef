@@ -46,6 +46,8 @@ MACRO cml_buf
         PORT
             LAYER Metal1 ;
                 RECT 0 4.07 14.88 4.33 ;
+                RECT 13.945 3.02 14.205 4.2 ;
+                RECT 0.675 3.02 0.935 4.2 ;
         END
     END VDD
     PIN VSS
@@ -54,6 +56,10 @@ MACRO cml_buf
         PORT
             LAYER Metal1 ;
                 RECT 0 -0.13 14.88 0.13 ;
+                RECT 4.24 -0.08 4.4 0.5 ;
+                RECT 10.48 -0.08 10.64 0.5 ;
+                RECT 4.24 0.395 4.4 1.675 ;
+                RECT 10.48 0.395 10.64 1.675 ;
         END
     END VSS
     PIN VBN
@@ -82,14 +88,11 @@ MACRO cml_buf
     END VDET
     OBS
         LAYER Metal1 ;
-            RECT 0.675 3.02 0.935 4.2 ;
             RECT 3.28 0.34 3.92 0.5 ;
             RECT 3.28 0.395 3.44 1.675 ;
             RECT 3.695 0.315 3.985 0.525 ;
             RECT 3.695 1.94 3.985 2.255 ;
             RECT 3.695 1.995 3.985 2.205 ;
-            RECT 4.24 -0.08 4.4 0.5 ;
-            RECT 4.24 0.395 4.4 1.675 ;
             RECT 5.135 0.315 5.425 0.525 ;
             RECT 5.2 0.34 5.84 0.5 ;
             RECT 5.2 0.395 5.36 1.675 ;
@@ -131,13 +134,10 @@ MACRO cml_buf
             RECT 9.52 0.34 10.16 0.5 ;
             RECT 9.52 0.395 9.68 1.675 ;
             RECT 9.935 0.315 10.225 0.525 ;
-            RECT 10.48 -0.08 10.64 0.5 ;
-            RECT 10.48 0.395 10.64 1.675 ;
             RECT 10.895 1.94 11.185 2.255 ;
             RECT 10.895 1.995 11.185 2.205 ;
             RECT 11.375 0.315 11.665 0.525 ;
             RECT 11.44 0.395 11.6 1.675 ;
-            RECT 13.945 3.02 14.205 4.2 ;
         LAYER Metal2 ;
             RECT 3.74 0.275 3.94 0.565 ;
             RECT 3.74 0.275 3.94 0.565 ;

@@ -16,6 +16,7 @@ MACRO cml_end
                 RECT 0 4.07 1.92 4.33 ;
             LAYER Metal2 ;
                 RECT 0.86 0 1.06 4.2 ;
+                RECT 0.815 4.1 1.105 4.3 ;
         END
     END VDD
     PIN VSS
@@ -26,6 +27,7 @@ MACRO cml_end
                 RECT 0 -0.13 1.92 0.13 ;
             LAYER Metal2 ;
                 RECT 0.38 0 0.58 4.2 ;
+                RECT 0.335 -0.1 0.625 0.1 ;
         END
     END VSS
     PIN VBN
@@ -36,6 +38,7 @@ MACRO cml_end
                 RECT 0 2 1.92 2.2 ;
             LAYER Metal4 ;
                 RECT 0.38 0 0.58 4.2 ;
+                RECT 0.335 2 0.625 2.2 ;
         END
     END VBN
     PIN VTEST
@@ -46,6 +49,7 @@ MACRO cml_end
                 RECT 0 0.74 1.92 0.94 ;
             LAYER Metal4 ;
                 RECT 0.86 0 1.06 4.2 ;
+                RECT 0.815 0.74 1.105 0.94 ;
         END
     END VTEST
     PIN VDET
@@ -56,11 +60,6 @@ MACRO cml_end
                 RECT 0 3.26 1.92 3.46 ;
         END
     END VDET
-    OBS
-        LAYER Metal2 ;
-            RECT 0.38 -0.145 0.58 0.145 ;
-            RECT 0.86 4.055 1.06 4.345 ;
-    END
 END cml_end
 END LIBRARY
 

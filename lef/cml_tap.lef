@@ -14,6 +14,7 @@ MACRO cml_tap
         PORT
             LAYER Metal1 ;
                 RECT 0 4.07 1.44 4.33 ;
+                RECT 0.42 3.7 1.02 4.2 ;
         END
     END VDD
     PIN VSS
@@ -22,6 +23,7 @@ MACRO cml_tap
         PORT
             LAYER Metal1 ;
                 RECT 0 -0.13 1.44 0.13 ;
+                RECT 0.42 0 1.02 0.565 ;
         END
     END VSS
     PIN VBN
@@ -48,11 +50,6 @@ MACRO cml_tap
                 RECT 0 3.26 1.44 3.46 ;
         END
     END VDET
-    OBS
-        LAYER Metal1 ;
-            RECT 0.42 0 1.02 0.565 ;
-            RECT 0.42 3.7 1.02 4.2 ;
-    END
 END cml_tap
 END LIBRARY
 

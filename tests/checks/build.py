@@ -31,6 +31,11 @@ class Builder:
         return lo * DBU, lo * DBU + length
 
     def layer(self, layout, name):
+        """A kit layer by name; "unnamed": the lowest layer number, datatype 0, the kit's layer
+        properties give no name, for a shape on a layer the checks know no name of."""
+        if name == "unnamed":
+            taken = set(self.layers.table.values())
+            return layout.layer(next(n for n in range(1, 65536) if (n, 0) not in taken), 0)
         layer, dtype = self.layers.resolve([name])[name]
         return layout.layer(layer, dtype)
 
@@ -70,9 +75,10 @@ class Builder:
         for st in desc.get("stacks", []):
             x, y = st["x"], st["y"] if "y" in st else st["track"] * pitch
             lw, lh = st["landing"]
-            poly = r["Cnt_a"] + 2 * r["Cnt_d"]
-            self.square(layout, cell, "GatPoly.drawing", x, y, poly)
-            self.square(layout, cell, "Cont.drawing", x, y, r["Cnt_a"])
+            if st.get("gate", True):
+                poly = r["Cnt_a"] + 2 * r["Cnt_d"]
+                self.square(layout, cell, "GatPoly.drawing", x, y, poly)
+                self.square(layout, cell, "Cont.drawing", x, y, r["Cnt_a"])
             (x0, x1), (y0, y1) = self.span(x, lw), self.span(y, lh)
             self.box(layout, cell, "Metal1.drawing", x0, y0, x1, y1)
             self.square(layout, cell, "Via1.drawing", x, y, r["V1_a"])
@@ -83,6 +89,8 @@ class Builder:
             self.box(layout, cell, b["layer"], *b["box"])
         for t in desc.get("labels", []):
             self.label(layout, cell, t["layer"], t["text"], *t["at"])
+        if "shift" in desc:     # the whole cell, outline included, away from (0, 0)
+            cell.transform(kdb.Trans(_d(desc["shift"][0]), _d(desc["shift"][1])))
         return cell
 
     def write(self, case, path):

@@ -1,7 +1,8 @@
 """The template check against the cases in tests/cases/template/, one test per case file.
 
 Each case is drawn into a temporary folder, the check runs as a command, and the fault tags it
-prints must be exactly the case's `expect` (an empty list: the case passes).
+prints, one per fault, must be exactly the case's `expect`, in any order but as many of each (an
+empty list: the case passes).
 """
 import glob
 import os
@@ -40,6 +41,30 @@ def drop_key(text, dotted):
         if current == table and re.match(rf"^\s*{re.escape(key)}\s*=", line):
             continue
         out.append(line)
+    return "".join(out)
+
+
+def drop_rails(text, nets):
+    """template.toml without the [[rail]] tables of the given nets."""
+    blocks = re.split(r"(?m)^(?=\[)", text)
+    keep = [b for b in blocks if not (b.startswith("[[rail]]") and
+                                      re.search(r'(?m)^net\s*=\s*"([^"]*)"', b).group(1) in nets)]
+    assert len(blocks) - len(keep) == len(nets), nets
+    return "".join(keep)
+
+
+def set_key(text, dotted, value):
+    """template.toml with one key of a table set to a new value (written as TOML)."""
+    table, key = dotted.split(".")
+    out, current, done = [], None, 0
+    for line in text.splitlines(keepends=True):
+        head = re.match(r"^\s*\[([^\]]+)\]\s*$", line)
+        if head:
+            current = head.group(1)
+        if current == table and re.match(rf"^\s*{re.escape(key)}\s*=", line):
+            line, done = f"{key} = {value!r}\n", done + 1
+        out.append(line)
+    assert done == 1, dotted
     return "".join(out)
 
 
@@ -86,10 +111,25 @@ def run_case(case, tmp, order="makefile"):
     elif what not in ("missing", "drawn", "truncated"):
         raise ValueError(f"run.gds = {what!r}")
     template_path = TEMPLATE
-    if "template_drop" in run:
+    edits = ("template_drop", "template_drop_rails", "template_set", "template")
+    if any(k in run for k in edits):
         template_path = os.path.join(tmp, "template.toml")
-        with open(TEMPLATE) as src, open(template_path, "w") as dst:
-            dst.write(drop_key(src.read(), run["template_drop"]))
+        with open(TEMPLATE) as src:
+            text = src.read()
+        if "template_drop" in run:
+            text = drop_key(text, run["template_drop"])
+        if "template_drop_rails" in run:
+            text = drop_rails(text, run["template_drop_rails"])
+        for dotted, value in run.get("template_set", {}).items():
+            text = set_key(text, dotted, value)
+        how = run.get("template", "edited")
+        if how == "garbled":
+            text += "\n[cell\nthis line is not TOML\n"
+        elif how not in ("edited", "missing"):
+            raise ValueError(f"run.template = {how!r}")
+        if how != "missing":
+            with open(template_path, "w") as dst:
+                dst.write(text)
     if run.get("pdk_root") == "nokit":
         env["PDK_ROOT"] = os.path.join(tmp, "nokit")
         os.makedirs(env["PDK_ROOT"])
@@ -103,6 +143,8 @@ def run_case(case, tmp, order="makefile"):
     lefs = []
     for lef in case.get("lef", []):
         lefs.append(os.path.join(tmp, lef["name"]))
+        if lef.get("missing"):
+            continue
         with open(lefs[-1], "w") as fh:
             fh.write(lef["text"])
     if order == "makefile":     # one --lef, its files, then the GDS
@@ -122,7 +164,7 @@ class TemplateCases(unittest.TestCase):
             res = run_case(case, tmp)
         out = res.stdout.splitlines()
         report = f"{name}: {case['what']}\n{res.stdout}{res.stderr}"
-        tags = sorted({m.group(1) for m in map(TAG.match, out) if m})
+        tags = sorted(m.group(1) for m in map(TAG.match, out) if m)
         fails = [line for line in out if line.startswith("template: FAIL")]
         self.assertEqual(tags, sorted(case["expect"]), report)
         self.assertEqual(res.returncode, 1 if case["expect"] else 0, report)

@@ -61,8 +61,24 @@ pub fn abstract_of(d: &Drawing, site: &str, ports: &[String], outputs: &[String]
     m.size = Some((um(d.width), um(d.height)));
     m.symmetry = Some(vec![LefSymmetry::X, LefSymmetry::Y]);
     m.site = Some(site.into());
+    // a port's metal that touches its pin shape on the same layer is part of the pin (a strap's
+    // via pad, a rail's joining strap), not an obstruction
+    let mut in_pin: Vec<(String, String, Rect)> = d.pins.clone();
+    loop {
+        let more: Vec<(String, String, Rect)> = d
+            .shapes
+            .iter()
+            .filter_map(|s| Some((s.net.clone()?, s.layer.strip_suffix(".drawing")?.to_string(), s.rect)))
+            .filter(|(n, l, r)| !in_pin.iter().any(|(pn, pl, pr)| pn == n && pl == l && pr.contains(r)))
+            .filter(|(n, l, r)| ports.contains(n) && in_pin.iter().any(|(pn, pl, pr)| pn == n && pl == l && pr.touches(r)))
+            .collect();
+        if more.is_empty() {
+            break;
+        }
+        in_pin.extend(more);
+    }
     for port in ports {
-        let shapes: Vec<(String, Rect)> = d.pins.iter().filter(|(n, _, _)| n == port).map(|(_, l, r)| (l.clone(), *r)).collect();
+        let shapes: Vec<(String, Rect)> = in_pin.iter().filter(|(n, _, _)| n == port).map(|(_, l, r)| (l.clone(), *r)).collect();
         if shapes.is_empty() {
             continue;
         }
@@ -88,7 +104,7 @@ pub fn abstract_of(d: &Drawing, site: &str, ports: &[String], outputs: &[String]
         if !base.starts_with("Metal") {
             continue;
         }
-        if d.pins.iter().any(|(_, l, r)| l == base && r.contains(&s.rect)) {
+        if in_pin.iter().any(|(_, l, r)| l == base && r.contains(&s.rect)) {
             continue;
         }
         obs.push((base.to_string(), s.rect));

@@ -1,7 +1,7 @@
 //! cmlgen cell cells/NAME   writes build/gds/NAME.gds and build/lef/NAME.lef
 //! cmlgen site              writes build/lef/cml_site.lef
 //! A bad input stops with a message naming the file, the line and the item; nothing is written
-//! half: each file is written under a temporary name and renamed.
+//! half: both files are written under temporary names and renamed only when both are complete.
 
 mod gds;
 mod lef;
@@ -12,60 +12,117 @@ use rules::Kit;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
+const USAGE: &str = "usage: cmlgen cell cells/NAME [--template FILE] [--out DIR]
+       cmlgen site [--template FILE] [--out DIR]
+       cmlgen --help
+
+  cell   draws the cell in cells/NAME from NAME.sym.toml, held to its hand CDL NAME.cdl, and
+         writes DIR/gds/NAME.gds and DIR/lef/NAME.lef
+  site   writes DIR/lef/cml_site.lef, the template's site
+  --template FILE   the template (default tech/template.toml)
+  --out DIR         the output folder (default build)
+
+The kit is read from $PDK_ROOT/ihp-sg13g2.";
+
+enum Command {
+    Help,
+    Cell(PathBuf),
+    Site,
+}
+
 struct Args {
-    command: String,
-    target: Option<PathBuf>,
+    command: Command,
     template: PathBuf,
     out: PathBuf,
 }
 
-fn args() -> Result<Args, String> {
-    let mut it = std::env::args().skip(1);
-    let command = it.next().ok_or("usage: cmlgen cell cells/NAME | cmlgen site [--template FILE] [--out DIR]")?;
-    let mut a = Args { command, target: None, template: "tech/template.toml".into(), out: "build".into() };
+fn args(words: &[String]) -> Result<Args, String> {
+    if words.iter().any(|w| w == "--help" || w == "-h") || words.first().map(String::as_str) == Some("help") {
+        return Ok(Args { command: Command::Help, template: PathBuf::new(), out: PathBuf::new() });
+    }
+    let mut it = words.iter();
+    let first = it.next().ok_or("no command given")?;
+    let (mut template, mut out, mut target) = (PathBuf::from("tech/template.toml"), PathBuf::from("build"), None::<PathBuf>);
     while let Some(w) = it.next() {
         match w.as_str() {
-            "--template" => a.template = it.next().ok_or("--template needs a file")?.into(),
-            "--out" => a.out = it.next().ok_or("--out needs a folder")?.into(),
-            _ if a.target.is_none() => a.target = Some(w.into()),
+            "--template" => template = it.next().ok_or("--template needs a file")?.into(),
+            "--out" => out = it.next().ok_or("--out needs a folder")?.into(),
+            o if o.starts_with('-') => return Err(format!("unknown option {o}")),
+            _ if target.is_none() => target = Some(w.into()),
             _ => return Err(format!("unexpected argument {w}")),
         }
     }
-    Ok(a)
+    let command = match (first.as_str(), target) {
+        ("cell", Some(dir)) => Command::Cell(dir),
+        ("cell", None) => return Err("cmlgen cell needs a cell folder, e.g. cells/cml_buf".into()),
+        ("site", None) => Command::Site,
+        ("site", Some(t)) => return Err(format!("cmlgen site takes no folder ({} given)", t.display())),
+        (other, _) => return Err(format!("unknown command {other:?}: the commands are cell and site")),
+    };
+    Ok(Args { command, template, out })
 }
 
-/// Writes `text` to `path` through a temporary name, so that no file is ever left half written.
-fn write_whole(path: &Path, bytes: &[u8]) -> Result<(), String> {
-    std::fs::create_dir_all(path.parent().unwrap()).map_err(|e| format!("{}: {e}", path.display()))?;
-    let tmp = path.with_extension(format!("{}.part", path.extension().and_then(|e| e.to_str()).unwrap_or("")));
-    std::fs::write(&tmp, bytes).map_err(|e| format!("{}: {e}", tmp.display()))?;
-    std::fs::rename(&tmp, path).map_err(|e| format!("{}: {e}", path.display()))
+/// Writes every (path, bytes) through a temporary name beside it; renames only when all are
+/// written, and on any failure removes what it wrote, naming the path that failed.
+fn write_all(files: &[(PathBuf, &[u8])]) -> Result<(), String> {
+    let part = |p: &Path| -> PathBuf {
+        let mut s = p.as_os_str().to_owned();
+        s.push(".part");
+        PathBuf::from(s)
+    };
+    let clean = |upto: usize| {
+        for (p, _) in &files[..upto] {
+            let _ = std::fs::remove_file(part(p));
+        }
+    };
+    for (k, (path, bytes)) in files.iter().enumerate() {
+        let dir = path.parent().unwrap_or(Path::new("."));
+        let step = std::fs::create_dir_all(dir)
+            .map_err(|e| format!("{}: cannot make the folder: {e}", dir.display()))
+            .and_then(|_| match std::fs::metadata(path) {
+                Ok(m) if m.is_dir() => Err(format!("{}: a folder stands where the file goes", path.display())),
+                _ => Ok(()),
+            })
+            .and_then(|_| std::fs::write(part(path), bytes).map_err(|e| format!("{}: cannot write: {e}", part(path).display())));
+        if let Err(e) = step {
+            clean(k + 1);
+            return Err(e);
+        }
+    }
+    for (k, (path, _)) in files.iter().enumerate() {
+        if let Err(e) = std::fs::rename(part(path), path) {
+            // the files renamed before this one go too, so that no half of the set stays
+            for (p, _) in &files[..k] {
+                let _ = std::fs::remove_file(p);
+            }
+            for (p, _) in &files[k..] {
+                let _ = std::fs::remove_file(part(p));
+            }
+            return Err(format!("{}: cannot rename into place: {e}", path.display()));
+        }
+    }
+    Ok(())
 }
 
 fn site(t: &Template, out: &Path) -> Result<(), String> {
     let h = t.cell.height_tracks * um(t.grid.h_track_um);
     let lib = lef::site(&t.cell.site, um(t.cell.width_step_um), h, &t.cell.symmetry);
     let text = lef::text(&lib).map_err(|e| format!("site LEF: {e}"))?;
-    write_whole(&out.join("lef").join("cml_site.lef"), text.as_bytes())?;
-    println!("wrote {}", out.join("lef").join("cml_site.lef").display());
+    let path = out.join("lef").join("cml_site.lef");
+    write_all(&[(path.clone(), text.as_bytes())])?;
+    println!("wrote {}", path.display());
     Ok(())
 }
 
 fn cell(kit: &Kit, t: &Template, dir: &Path, out: &Path) -> Result<(), String> {
-    let name = dir.file_name().and_then(|n| n.to_str()).ok_or(format!("{}: not a cell folder", dir.display()))?;
-    let sym = dir.join(format!("{name}.sym.toml"));
-    let built = compactor::build(kit, t, &sym).map_err(|e| e.to_string())?;
-    if built.drawing.name != name {
-        return Err(format!("{}: cell {} does not match its folder {name}", sym.display(), built.drawing.name));
-    }
-    let lib = gds::library(kit, &built.drawing).map_err(|e| e.to_string())?;
+    let built = compactor::build(kit, t, dir).map_err(|e| e.to_string())?;
+    let name = built.drawing.name.clone();
+    let lib = gds::library(kit, &built.drawing)?;
     let mut bytes = Vec::new();
     lib.write(&mut bytes).map_err(|e| format!("{name}: GDS: {e:?}"))?;
     let lef = lef::text(&lef::abstract_of(&built.drawing, &built.site, &built.ports, &built.outputs)).map_err(|e| format!("{name}: LEF: {e}"))?;
-    // both are made before either is written
     let (g, l) = (out.join("gds").join(format!("{name}.gds")), out.join("lef").join(format!("{name}.lef")));
-    write_whole(&g, &bytes)?;
-    write_whole(&l, lef.as_bytes())?;
+    write_all(&[(g.clone(), &bytes), (l.clone(), lef.as_bytes())])?;
     for p in &built.pairs {
         println!(
             "{name}: pair {}: legs {} and {} nm, {} and {} vias, {} twist(s)",
@@ -76,22 +133,32 @@ fn cell(kit: &Kit, t: &Template, dir: &Path, out: &Path) -> Result<(), String> {
     Ok(())
 }
 
-fn run() -> Result<(), String> {
-    let a = args()?;
+fn run(a: Args) -> Result<(), String> {
     let t = read_template(&a.template).map_err(|e| e.to_string())?;
-    match a.command.as_str() {
-        "site" => site(&t, &a.out),
-        "cell" => {
+    match a.command {
+        Command::Help => Ok(()),
+        Command::Site => site(&t, &a.out),
+        Command::Cell(dir) => {
             let kit = Kit::from_env().map_err(|e| e.to_string())?;
-            let dir = a.target.ok_or("cmlgen cell needs a cell folder, e.g. cells/cml_buf")?;
             cell(&kit, &t, &dir, &a.out)
         }
-        other => Err(format!("unknown command {other}: cell or site")),
     }
 }
 
 fn main() -> ExitCode {
-    match run() {
+    let words: Vec<String> = std::env::args().skip(1).collect();
+    let a = match args(&words) {
+        Ok(a) => a,
+        Err(e) => {
+            eprintln!("cmlgen: {e}\n{USAGE}");
+            return ExitCode::from(2);
+        }
+    };
+    if let Command::Help = a.command {
+        println!("{USAGE}");
+        return ExitCode::SUCCESS;
+    }
+    match run(a) {
         Ok(()) => ExitCode::SUCCESS,
         Err(e) => {
             eprintln!("cmlgen: {e}");

@@ -3,15 +3,16 @@
 //! SalBlock, PolyRes and EXTBlock; then rails, well, ties, straps; then hands the nets to the
 //! router and draws the pins. Every size comes from the kit's rule table or the template.
 
+pub mod cdl;
 pub mod sym;
+pub mod validate;
 
 use router::pair::{Pair, PairReport};
 use router::{Router, Tech};
 use rules::geom::{um, up, Drawing, Label, Rect};
 use rules::{Kit, KitError};
-use std::collections::BTreeSet;
 use std::path::Path;
-use sym::{InputError, Sym, Template};
+use sym::{At, InputError, Lines, Template};
 
 #[derive(Debug)]
 pub enum Error {
@@ -143,105 +144,187 @@ impl<'a> Ctx<'a> {
     }
 }
 
-fn err(path: &Path, text: &str, item: &str, message: String) -> Error {
-    let needle = item.split(' ').last().unwrap_or(item);
-    Error::Input(InputError { file: path.into(), line: sym::line_of(text, needle), item: item.into(), message })
+/// Where the drawing may reach (the template's outline, design review DR11): inside the box,
+/// except the edge rails with their landings, up to the rail's half width past the top and bottom
+/// edges, and NWell up to its line.
+struct Outline {
+    width: i64,
+    height: i64,
+    bottom: (String, i64),
+    top: (String, i64),
+    nwell_top: i64,
 }
 
-/// Builds one cell from its symbolic file.
-pub fn build(kit: &Kit, template: &Template, path: &Path) -> Result<Built, Error> {
-    let (s, text) = sym::read_sym(path)?;
-    let r = R::read(kit)?;
-    let px = um(template.grid.v_track_um);
-    let py = um(template.grid.h_track_um);
-    let h = template.cell.height_tracks * py;
-    let step = um(template.cell.width_step_um);
-    let width = um(s.width_um);
-    if width <= 0 || width % step != 0 {
-        return Err(err(path, &text, "width_um", format!("{} um is not a whole number of {} um steps", s.width_um, template.cell.width_step_um)));
+fn at_um(v: i64) -> String {
+    format!("{:.3}", v as f64 / 1000.0)
+}
+
+/// The routing stack's layers: the only ones a rail's landing is drawn on.
+fn routing(layer: &str) -> bool {
+    let base = layer.split('.').next().unwrap_or("");
+    router::tech::METALS.contains(&base) || router::tech::VIAS.contains(&base)
+}
+
+impl Outline {
+    fn new(t: &Template, f: &validate::Frame) -> Outline {
+        let half = |net: &str| t.rail.iter().find(|r| r.net == net).map(|r| um(r.width_um) / 2).unwrap_or(0);
+        Outline {
+            width: f.width,
+            height: f.height,
+            bottom: (f.bottom_net.clone(), half(&f.bottom_net)),
+            top: (f.top_net.clone(), half(&f.top_net)),
+            nwell_top: um(t.well.nwell_top_um),
+        }
     }
-    check_nets(&s, template, path, &text)?;
+
+    /// Why `r` on `layer` (of `net`) breaks the outline, if it does.
+    fn past(&self, layer: &str, r: &Rect, net: Option<&str>) -> Option<String> {
+        if r.x0 < 0 {
+            return Some(format!("{layer} reaches x = {} um, past the cell's left side at 0", at_um(r.x0)));
+        }
+        if r.x1 > self.width {
+            return Some(format!("{layer} reaches x = {} um, past the cell's right side at {} um", at_um(r.x1), at_um(self.width)));
+        }
+        let landing = |(rail, half): &(String, i64)| net == Some(rail.as_str()) && routing(layer) && *half > 0;
+        if r.y0 < 0 {
+            let (rail, half) = &self.bottom;
+            if !landing(&self.bottom) || r.y0 < -half {
+                return Some(format!("{layer} reaches y = {} um, past the bottom edge, where only the {rail} rail and its landings may reach, to y = {} um", at_um(r.y0), at_um(-half)));
+            }
+        }
+        if r.y1 > self.height {
+            let (rail, half) = &self.top;
+            if layer == "NWell.drawing" {
+                if r.y1 > self.nwell_top {
+                    return Some(format!("NWell.drawing reaches y = {} um, past the NWell's line at {} um (tech/template.toml, nwell_top_um)", at_um(r.y1), at_um(self.nwell_top)));
+                }
+            } else if !landing(&self.top) || r.y1 > self.height + half {
+                return Some(format!("{layer} reaches y = {} um, past the top edge, where only the {rail} rail and its landings may reach, to y = {} um", at_um(r.y1), at_um(self.height + half)));
+            }
+        }
+        None
+    }
+
+    /// The first shape or label from `from` on that breaks the outline.
+    fn first_past(&self, d: &Drawing, from: (usize, usize)) -> Option<(Option<String>, String)> {
+        for s in &d.shapes[from.0..] {
+            if let Some(why) = self.past(&s.layer, &s.rect, s.net.as_deref()) {
+                return Some((s.net.clone(), why));
+            }
+        }
+        for l in &d.labels[from.1..] {
+            let point = Rect::new(l.x, l.y, l.x, l.y);
+            if let Some(why) = self.past(&l.layer, &point, Some(&l.text)) {
+                return Some((Some(l.text.clone()), format!("label {}: {why}", l.text)));
+            }
+        }
+        None
+    }
+}
+
+fn input(file: &Path, lines: &Lines, path: &[At], item: &str, message: String) -> Error {
+    Error::Input(InputError { file: file.into(), line: lines.at(path), item: item.into(), message })
+}
+
+/// Builds the cell in folder `dir` (cells/NAME) from NAME.sym.toml, held to NAME.cdl.
+pub fn build(kit: &Kit, template: &Template, dir: &Path) -> Result<Built, Error> {
+    let name = dir.file_name().and_then(|n| n.to_str()).filter(|n| !n.is_empty()).ok_or_else(|| Error::Input(InputError {
+        file: dir.into(),
+        line: None,
+        item: "cell folder".into(),
+        message: "not a cell folder (cells/NAME holding NAME.sym.toml and NAME.cdl)".into(),
+    }))?;
+    let path = dir.join(format!("{name}.sym.toml"));
+    if !dir.is_dir() {
+        return Err(Error::Input(InputError { file: dir.into(), line: None, item: "cell folder".into(), message: "no such folder".into() }));
+    }
+    let (s, lines) = sym::read_sym(&path)?;
+    if s.cell != name {
+        return Err(input(&path, &lines, &[At::K("cell")], "cell", format!("cell {} does not match its folder {name}", s.cell)));
+    }
+    let r = R::read(kit)?;
+    let frame = validate::symbolic(&s, &lines, &path, template, &validate::KitValues { grid: r.grid, rppd_w: r.rppd_w })?;
+    let cdl = cdl::read(&dir.join(format!("{name}.cdl")), name)?;
+    validate::against_cdl(&s, &lines, &path, &cdl, &frame, r.grid)?;
+
+    let outline = Outline::new(template, &frame);
+    let (px, py, h, width) = (frame.px, frame.py, frame.height, frame.width);
     let tech = Tech::new(kit, px, py, &template.grid.horizontal)?;
     let mut c = Ctx { r, t: template, px, py, h, d: Drawing { name: s.cell.clone(), width, height: h, ..Default::default() } };
+    let mark = |c: &Ctx| (c.d.shapes.len(), c.d.labels.len());
+    // each item's shapes are held to the outline as soon as they are drawn, so the error names it
+    let held = |c: &Ctx, from: (usize, usize), at: &[At], item: &str| -> Result<(), Error> {
+        match outline.first_past(&c.d, from) {
+            Some((_, why)) => Err(input(&path, &lines, at, item, format!("{why}; nothing may lie outside the cell's outline"))),
+            None => Ok(()),
+        }
+    };
 
     c.d.add(&template.cell.outline, Rect::new(0, 0, width, h), None);
     draw_rails(&mut c);
-    let nwell = um(template.well.nwell_bottom_um);
-    c.d.add("NWell.drawing", Rect::new(0, nwell, width, h), None);
-    for run in &s.run {
-        draw_run(&mut c, &tech, run).map_err(|m| err(path, &text, "run", m))?;
+    c.d.add("NWell.drawing", Rect::new(0, frame.nwell_bottom, width, um(template.well.nwell_top_um).min(h)), None);
+    for (i, run) in s.run.iter().enumerate() {
+        let (at, m) = ([At::K("run"), At::I(i)], mark(&c));
+        draw_run(&mut c, &tech, run).map_err(|e| input(&path, &lines, &at, &format!("run {}", i + 1), e))?;
+        held(&c, m, &at, &format!("run {}", i + 1))?;
     }
-    for res in &s.resistor {
-        draw_resistor(&mut c, &tech, res).map_err(|m| err(path, &text, &format!("resistor {}", res.name), m))?;
+    for (i, res) in s.resistor.iter().enumerate() {
+        let (at, m, item) = ([At::K("resistor"), At::I(i), At::K("name")], mark(&c), format!("resistor {}", res.name));
+        draw_resistor(&mut c, &tech, res).map_err(|e| input(&path, &lines, &at, &item, e))?;
+        held(&c, m, &at, &item)?;
     }
+    let m = mark(&c);
     merge_gaps(&mut c.d, &[("SalBlock.drawing", c.r.sal_s), ("pSD.drawing", c.r.psd_s), ("EXTBlock.drawing", c.r.ext_s)]);
-    for tie in &s.tie {
-        draw_tie(&mut c, tie).map_err(|m| err(path, &text, &format!("tie {}", tie.net), m))?;
+    held(&c, m, &[At::K("resistor")], "resistors")?;
+    for (i, tie) in s.tie.iter().enumerate() {
+        let (at, m, item) = ([At::K("tie"), At::I(i)], mark(&c), format!("tie {} ({})", i + 1, tie.net));
+        draw_tie(&mut c, tie).map_err(|e| input(&path, &lines, &at, &item, e))?;
+        held(&c, m, &at, &item)?;
     }
-    for strap in &s.strap {
-        draw_strap(&mut c, &tech, strap).map_err(|m| err(path, &text, &format!("strap {}", strap.net), m))?;
+    for (i, strap) in s.strap.iter().enumerate() {
+        let (at, m, item) = ([At::K("strap"), At::I(i), At::K("net")], mark(&c), format!("strap {}", strap.net));
+        draw_strap(&mut c, &tech, strap).map_err(|e| input(&path, &lines, &at, &item, e))?;
+        held(&c, m, &at, &item)?;
     }
 
     // The router joins what the devices left apart: pairs first, then single nets.
     let mut router = Router::new(&tech, &c.d, 2);
     let mut reports = Vec::new();
     let mut pins = Vec::new();
-    for p in &s.pair {
+    for (i, p) in s.pair.iter().enumerate() {
+        let (at, item) = ([At::K("pair"), At::I(i)], format!("pair {}/{}", p.p, p.n));
         let pair = match p.kind.as_str() {
             "fan" => Pair::fan(&format!("{}/{}", p.p, p.n), (&p.p, &p.n), p.pin, p.pin_rows[0], p.row, p.to[0], p.to[1]),
-            "twist" => Pair::twist(&format!("{}/{}", p.p, p.n), (&p.p, &p.n), p.to[0], p.to[1], p.pin_rows[0], p.row, p.pin, p.pin_rows[1]),
-            other => return Err(err(path, &text, &format!("pair {}", p.p), format!("kind {other}: fan or twist"))),
+            _ => Pair::twist(&format!("{}/{}", p.p, p.n), (&p.p, &p.n), p.to[0], p.to[1], p.pin_rows[0], p.row, p.pin, p.pin_rows[1]),
         };
-        reports.push(pair.draw(&mut router).map_err(|e| err(path, &text, &format!("pair {}", p.p), e.to_string()))?);
+        reports.push(pair.draw(&mut router).map_err(|e| input(&path, &lines, &at, &item, e.to_string()))?);
         for (leg, col) in [(&pair.p, p.pin), (&pair.n, p.pin + 1)] {
             let rows: Vec<i64> = leg.path.iter().filter(|n| n.m == 1 && n.c == col).map(|n| n.r).collect();
-            pins.push((leg.net.clone(), col, *rows.iter().min().unwrap(), *rows.iter().max().unwrap()));
+            let (Some(lo), Some(hi)) = (rows.iter().min(), rows.iter().max()) else {
+                return Err(input(&path, &lines, &at, &item, format!("leg {} never reaches its pin column {col} on Metal2", leg.net)));
+            };
+            pins.push((leg.net.clone(), col, *lo, *hi));
         }
     }
-    for net in &s.route {
-        router.route(net).map_err(|e| err(path, &text, &format!("route {net}"), e.to_string()))?;
+    for (i, net) in s.route.iter().enumerate() {
+        router.route(net).map_err(|e| input(&path, &lines, &[At::K("route"), At::I(i)], &format!("route {net}"), e.to_string()))?;
     }
-    router.meet_areas().map_err(|e| Error::Route(format!("{}: {e}", path.display())))?;
+    router.meet_areas().map_err(|e| input(&path, &lines, &[At::K("route")], "route", e.to_string()))?;
+    let m = mark(&c);
     for (layer, rect, net) in router.into_shapes(&c.d) {
         c.d.add(&layer, rect, Some(&net));
     }
     draw_pins(&mut c, &tech, &pins);
+    // the router's wires, by the entry that names their net; then the whole drawing once more
+    if let Some((net, why)) = outline.first_past(&c.d, m) {
+        let at = s.pair.iter().position(|p| Some(&p.p) == net.as_ref() || Some(&p.n) == net.as_ref()).map(|i| vec![At::K("pair"), At::I(i)]);
+        let at = at.or_else(|| s.route.iter().position(|n| Some(n) == net.as_ref()).map(|i| vec![At::K("route"), At::I(i)]));
+        return Err(input(&path, &lines, &at.unwrap_or_default(), &format!("net {}", net.unwrap_or_default()), format!("{why}; nothing may lie outside the cell's outline")));
+    }
+    if let Some((_, why)) = outline.first_past(&c.d, (0, 0)) {
+        return Err(input(&path, &lines, &[], "drawing", format!("{why}; nothing may lie outside the cell's outline")));
+    }
     Ok(Built { drawing: c.d, pairs: reports, ports: s.ports.clone(), outputs: s.outputs.clone(), site: template.cell.site.clone() })
-}
-
-fn check_nets(s: &Sym, t: &Template, path: &Path, text: &str) -> Result<(), Error> {
-    let mut known: BTreeSet<String> = t.rail.iter().map(|r| r.net.clone()).collect();
-    for run in &s.run {
-        for it in &run.items {
-            known.extend(it.strip.iter().cloned());
-            known.extend(it.gate.iter().cloned());
-        }
-    }
-    for res in &s.resistor {
-        known.insert(res.net.clone());
-        known.insert(res.supply.clone());
-    }
-    for p in &s.pair {
-        if p.p.is_empty() || p.n.is_empty() || p.p == p.n {
-            return Err(err(path, text, &format!("pair {}", if p.p.is_empty() { &p.n } else { &p.p }), "a pair needs two legs on two nets".into()));
-        }
-        for leg in [&p.p, &p.n] {
-            if !known.contains(leg) {
-                return Err(err(path, text, &format!("pair {leg}"), format!("unknown net {leg}: no device or rail has it")));
-            }
-        }
-    }
-    for net in s.route.iter().chain(s.tie.iter().map(|t| &t.net)).chain(s.strap.iter().map(|t| &t.net)) {
-        if !known.contains(net) {
-            return Err(err(path, text, &format!("net {net}"), format!("unknown net {net}: no device or rail has it")));
-        }
-    }
-    for port in &s.ports {
-        if !known.contains(port) {
-            return Err(err(path, text, &format!("port {port}"), format!("unknown net {port}: no device or rail has it")));
-        }
-    }
-    Ok(())
 }
 
 fn draw_rails(c: &mut Ctx) {
@@ -369,8 +452,11 @@ fn draw_resistor(c: &mut Ctx, tech: &Tech, res: &sym::Resistor) -> Result<(), St
     let (b0, b1) = (xn + dir * gap, xf - dir * gap);
     let body = Rect::new(b0, y - w / 2, b1, y + w / 2);
     let poly = Rect::new(xn - dir * (half + r.poly_cnt), y - w / 2, xf + dir * (half + r.poly_cnt), y + w / 2);
-    if poly.x0 < 0 || poly.x1 > c.d.width {
-        return Err("the resistor runs past the cell's side".into());
+    if poly.x0 < 0 {
+        return Err(format!("its GatPoly reaches x = {} um, past the cell's left side at 0", at_um(poly.x0)));
+    }
+    if poly.x1 > c.d.width {
+        return Err(format!("its GatPoly reaches x = {} um, past the cell's right side at {} um", at_um(poly.x1), at_um(c.d.width)));
     }
     c.d.add("GatPoly.drawing", poly, None);
     c.d.add("PolyRes.drawing", body, None);
@@ -466,7 +552,9 @@ fn draw_strap(c: &mut Ctx, tech: &Tech, strap: &sym::Strap) -> Result<(), String
     c.d.add(&format!("{}.drawing", router::tech::VIAS[rm]), Rect::centred(x, y, v.size, v.size), Some(&strap.net));
     let (pw, ph) = tech.pad(rm, rm, true);
     c.d.add(&format!("{}.drawing", rail.layer), Rect::centred(x, y, pw, ph), Some(&strap.net));
-    let (pw, ph) = tech.pad(m, rm, false);
+    // the strap's pad has its endcaps across the strap, so that on an edge rail it stays within
+    // the rail's half width (the template's outline)
+    let (pw, ph) = tech.pad(m, rm, true);
     c.d.add(&format!("{}.drawing", strap.layer), Rect::centred(x, y, pw, ph), Some(&strap.net));
     Ok(())
 }
@@ -488,5 +576,54 @@ fn draw_pins(c: &mut Ctx, tech: &Tech, pins: &[(String, i64, i64, i64)]) {
         c.d.add(&format!("{layer}.pin"), rect, Some(net));
         c.d.labels.push(Label { layer: format!("{layer}.text"), text: net.clone(), x, y: (rect.y0 + rect.y1) / 2 });
         c.d.pins.push((net.clone(), layer.clone(), rect));
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    /// cml_tap's frame: 1.44 x 4.20 um, 0.26 um rails, NWell up to the top edge.
+    fn outline() -> Outline {
+        Outline { width: 1440, height: 4200, bottom: ("VSS".into(), 130), top: ("VDD".into(), 130), nwell_top: 4200 }
+    }
+
+    #[test]
+    fn a_shape_ending_on_a_side_passes_and_5_nm_past_fails() {
+        let o = outline();
+        assert!(o.past("Activ.drawing", &Rect::new(0, 500, 300, 800), None).is_none());
+        assert!(o.past("Activ.drawing", &Rect::new(-5, 500, 300, 800), None).unwrap().contains("left side"));
+        assert!(o.past("Activ.drawing", &Rect::new(1000, 500, 1440, 800), None).is_none());
+        assert!(o.past("Activ.drawing", &Rect::new(1000, 500, 1445, 800), None).unwrap().contains("right side"));
+        // a rail's own net does not excuse crossing a side
+        assert!(o.past("Metal1.drawing", &Rect::new(-5, -130, 1440, 130), Some("VSS")).is_some());
+    }
+
+    #[test]
+    fn a_landing_within_the_rails_half_width_passes_and_5_nm_past_fails() {
+        let o = outline();
+        assert!(o.past("Metal2.drawing", &Rect::new(300, -130, 600, 100), Some("VSS")).is_none());
+        assert!(o.past("Metal2.drawing", &Rect::new(300, -135, 600, 100), Some("VSS")).is_some());
+        assert!(o.past("Metal2.drawing", &Rect::new(300, 4100, 600, 4330), Some("VDD")).is_none());
+        assert!(o.past("Metal2.drawing", &Rect::new(300, 4100, 600, 4335), Some("VDD")).is_some());
+    }
+
+    #[test]
+    fn only_the_edges_rail_and_routing_layers_may_cross() {
+        let o = outline();
+        // the other rail's net, a signal net, no net, or a non-routing layer
+        assert!(o.past("Metal2.drawing", &Rect::new(300, -100, 600, 100), Some("VDD")).is_some());
+        assert!(o.past("Metal2.drawing", &Rect::new(300, -100, 600, 100), Some("A")).is_some());
+        assert!(o.past("Metal2.drawing", &Rect::new(300, -100, 600, 100), None).is_some());
+        assert!(o.past("pSD.drawing", &Rect::new(300, -5, 600, 100), Some("VSS")).is_some());
+        assert!(o.past("Via1.drawing", &Rect::new(300, -95, 490, 95), Some("VSS")).is_none());
+    }
+
+    #[test]
+    fn nwell_up_to_its_line_passes_and_5_nm_past_fails() {
+        let o = outline();
+        assert!(o.past("NWell.drawing", &Rect::new(0, 2310, 1440, 4200), None).is_none());
+        assert!(o.past("NWell.drawing", &Rect::new(0, 2310, 1440, 4205), None).unwrap().contains("NWell's line"));
+        assert!(o.past("NWell.drawing", &Rect::new(0, -5, 1440, 4200), None).is_some());
     }
 }

@@ -30,6 +30,8 @@ pub struct CellRules {
     pub site: String,
     pub symmetry: String,
     pub outline: String,
+    /// the widest cell cmlgen draws, um
+    pub max_width_um: f64,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -51,6 +53,8 @@ pub struct Pins {
 #[serde(deny_unknown_fields)]
 pub struct Well {
     pub nwell_bottom_um: f64,
+    /// no NWell above this line, um from the cell's bottom
+    pub nwell_top_um: f64,
 }
 
 /// One cell as its designer states it: columns of devices, nets, pairs and twists.
@@ -65,6 +69,10 @@ pub struct Sym {
     /// the signal ports the cell drives; the other signal ports are inputs
     #[serde(default)]
     pub outputs: Vec<String>,
+    /// the cell's internal nets, as the hand CDL names them (cml_buf's TAIL); every net a device,
+    /// wire or pair names is a port or one of these
+    #[serde(default)]
+    pub nets: Vec<String>,
     #[serde(default)]
     pub run: Vec<Run>,
     #[serde(default)]
@@ -192,27 +200,80 @@ impl std::fmt::Display for InputError {
 
 impl std::error::Error for InputError {}
 
-/// The 1-based line of the first occurrence of `needle` in `text`.
-pub fn line_of(text: &str, needle: &str) -> Option<usize> {
-    text.lines().position(|l| l.contains(needle)).map(|i| i + 1)
-}
-
 fn parse<T: for<'de> Deserialize<'de>>(path: &Path) -> Result<(T, String), InputError> {
     let text = std::fs::read_to_string(path).map_err(|e| InputError { file: path.into(), line: None, item: "file".into(), message: e.to_string() })?;
     match toml::from_str::<T>(&text) {
         Ok(v) => Ok((v, text)),
         Err(e) => {
-            let line = e.span().map(|s| text[..s.start].lines().count().max(1));
-            Err(InputError { file: path.into(), line, item: "syntax".into(), message: e.message().to_string() })
+            let line = e.span().map(|s| line_at(&text, s.start));
+            Err(InputError { file: path.into(), line, item: "syntax".into(), message: e.message().trim().to_string() })
         }
     }
+}
+
+/// The 1-based line holding byte `offset` of `text`.
+pub fn line_at(text: &str, offset: usize) -> usize {
+    text[..offset.min(text.len())].matches('\n').count() + 1
 }
 
 pub fn read_template(path: &Path) -> Result<Template, InputError> {
     parse(path).map(|(t, _)| t)
 }
 
-/// The symbolic cell and its text (for naming lines in later errors).
-pub fn read_sym(path: &Path) -> Result<(Sym, String), InputError> {
-    parse(path)
+/// The symbolic cell and the lines of its items, from the TOML parser's spans.
+pub fn read_sym(path: &Path) -> Result<(Sym, Lines), InputError> {
+    let (sym, text) = parse::<Sym>(path)?;
+    let doc = toml_edit::ImDocument::parse(text.clone()).ok();
+    Ok((sym, Lines { text, doc }))
+}
+
+/// One step of a path into the symbolic file: a key, or an index into an array.
+#[derive(Debug, Clone, Copy)]
+pub enum At<'a> {
+    K(&'a str),
+    I(usize),
+}
+
+/// Where each item of a symbolic file lies, as the TOML parser found it.
+pub struct Lines {
+    text: String,
+    doc: Option<toml_edit::ImDocument<String>>,
+}
+
+enum Node<'a> {
+    Table(&'a toml_edit::Table),
+    Item(&'a toml_edit::Item),
+    Value(&'a toml_edit::Value),
+}
+
+impl Lines {
+    /// The line of the deepest part of `path` that exists, e.g. [K("run"), I(0), K("first")] is
+    /// the line of the first run's `first = ...`; a key's line is its key's, an element's its own.
+    pub fn at(&self, path: &[At]) -> Option<usize> {
+        let doc = self.doc.as_ref()?;
+        let mut node = Node::Table(doc.as_table());
+        let mut span = None;
+        for step in path {
+            let next = match (&node, step) {
+                (Node::Table(t), At::K(k)) => t.get_key_value(k).map(|(key, item)| (key.span().or(item.span()), Node::Item(item))),
+                (Node::Item(it), At::K(k)) => match (it.as_table(), it.as_inline_table()) {
+                    (Some(t), _) => t.get_key_value(k).map(|(key, item)| (key.span().or(item.span()), Node::Item(item))),
+                    (None, Some(t)) => t.get_key_value(k).map(|(key, item)| (key.span().or(item.span()), Node::Item(item))),
+                    _ => None,
+                },
+                (Node::Value(v), At::K(k)) => v.as_inline_table().and_then(|t| t.get_key_value(k)).map(|(key, item)| (key.span().or(item.span()), Node::Item(item))),
+                (Node::Item(it), At::I(i)) => match (it.as_array_of_tables(), it.as_array()) {
+                    (Some(a), _) => a.get(*i).map(|t| (t.span(), Node::Table(t))),
+                    (None, Some(a)) => a.get(*i).map(|v| (v.span(), Node::Value(v))),
+                    _ => None,
+                },
+                (Node::Value(v), At::I(i)) => v.as_array().and_then(|a| a.get(*i)).map(|v| (v.span(), Node::Value(v))),
+                (Node::Table(_), At::I(_)) => None,
+            };
+            let Some((s, n)) = next else { break };
+            span = s.or(span);
+            node = n;
+        }
+        span.map(|s| line_at(&self.text, s.start))
+    }
 }

@@ -25,6 +25,7 @@ pub enum RouteError {
     Conflict { net: String, layer: String, at: Rect, other: String },
     Mismatch { pair: String, detail: String },
     NoTerminal { net: String },
+    Area { net: String, layer: String, at: Rect },
 }
 
 impl fmt::Display for RouteError {
@@ -39,6 +40,12 @@ impl fmt::Display for RouteError {
             ),
             RouteError::Mismatch { pair, detail } => write!(f, "pair {pair}: {detail}"),
             RouteError::NoTerminal { net } => write!(f, "net {net}: no piece of it lies on a free grid point"),
+            RouteError::Area { net, layer, at } => write!(
+                f,
+                "net {net}: a piece of {layer} at ({:.3}, {:.3}) is smaller than the layer's minimum area and cannot grow to it without coming too close to another net or the cell's edge",
+                at.x0 as f64 / 1000.0,
+                at.y0 as f64 / 1000.0
+            ),
         }
     }
 }
@@ -354,7 +361,7 @@ impl<'t> Router<'t> {
                     [joined.grow_xy(0, grow), Rect::new(joined.x0, joined.y0, joined.x1, joined.y1 + 2 * grow), Rect::new(joined.x0, joined.y0 - 2 * grow, joined.x1, joined.y1)]
                 };
                 let Some(ok) = tries.into_iter().find(|t| self.clash(m, t, &net).is_none()) else {
-                    return Err(RouteError::Conflict { net, layer: metal_layer(m), at: joined, other: "its minimum area".into() });
+                    return Err(RouteError::Area { net, layer: metal_layer(m), at: joined });
                 };
                 self.metal[m].push((ok, net));
             }

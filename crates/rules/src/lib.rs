@@ -27,8 +27,8 @@ pub enum KitError {
 impl fmt::Display for KitError {
     fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
         match self {
-            KitError::NoPdkRoot => write!(f, "PDK_ROOT is not set"),
-            KitError::NoKit(p) => write!(f, "{}: no {KIT} kit there (PDK_ROOT names another kit or none)", p.display()),
+            KitError::NoPdkRoot => write!(f, "PDK_ROOT is not set, or empty: set it to the folder that holds the {KIT} kit"),
+            KitError::NoKit(p) => write!(f, "PDK_ROOT={}: no {KIT} kit there (no {}/{KIT}/libs.tech)", p.display(), p.display()),
             KitError::Unreadable(p, e) => write!(f, "{}: cannot read: {e}", p.display()),
             KitError::Garbled(p, e) => write!(f, "{}: garbled: {e}", p.display()),
             KitError::MissingRule(p, k) => write!(f, "{}: rule {k} missing from the deck's rule table", p.display()),
@@ -51,7 +51,7 @@ pub struct Kit {
 impl Kit {
     /// The kit under $PDK_ROOT.
     pub fn from_env() -> Result<Kit, KitError> {
-        let root = std::env::var_os("PDK_ROOT").ok_or(KitError::NoPdkRoot)?;
+        let root = std::env::var_os("PDK_ROOT").filter(|r| !r.is_empty()).ok_or(KitError::NoPdkRoot)?;
         Kit::load(Path::new(&root))
     }
 

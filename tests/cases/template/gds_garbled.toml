@@ -1,6 +1,6 @@
 what = """\
 A text file named case.gds."""
-expect = ["input"]
+expect = ["input:format"]
 
 [run]
 gds = "garbled"

@@ -1,6 +1,6 @@
 what = """\
 A GDS path that does not exist."""
-expect = ["input"]
+expect = ["input:missing"]
 
 [run]
 gds = "missing"

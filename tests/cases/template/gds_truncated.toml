@@ -1,7 +1,7 @@
 what = """\
 The clean cell's GDS cut off two thirds of the way: a GDSII header, then a stream that breaks \
 off inside a record."""
-expect = ["input"]
+expect = ["input:unreadable"]
 
 [run]
 gds = "truncated"

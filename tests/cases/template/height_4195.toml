@@ -1,6 +1,7 @@
 what = """\
-An outline 4.195 um tall, 0.005 short of the template height."""
-expect = ["height"]
+An outline 4.195 um tall, 0.005 short of the template height. VDD stays on track 10 (y = 4.20), so \
+its Metal1.drawing and Metal1.pin reach 0.135 um past the top edge, past the rail's half width."""
+expect = ["height:cell", "outside:top", "outside:top"]
 
 [cells.tpl_short]
 steps = 4

@@ -1,6 +1,6 @@
 what = """\
 An outline 4.205 um tall, 0.005 past the template height."""
-expect = ["height"]
+expect = ["height:cell"]
 
 [cells.tpl_tall]
 steps = 4

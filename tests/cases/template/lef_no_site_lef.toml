@@ -1,6 +1,6 @@
 what = """\
 A right cell LEF but no LEF that defines CmlSite."""
-expect = ["lef-site"]
+expect = ["lef-site:undefined"]
 
 [[lef]]
 name = "tpl_lef.lef"

@@ -1,6 +1,6 @@
 what = """\
 A cell LEF on SITE CoreSite instead of CmlSite."""
-expect = ["lef-site"]
+expect = ["lef-site:other"]
 
 [[lef]]
 name = "tpl_lef.lef"

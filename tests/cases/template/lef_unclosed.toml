@@ -1,6 +1,6 @@
 what = """\
 A cell LEF whose MACRO never reaches END tpl_lef (cut short)."""
-expect = ["lef"]
+expect = ["lef:syntax"]
 
 [[lef]]
 name = "tpl_lef.lef"

@@ -1,6 +1,6 @@
 what = """\
 A cell LEF whose SIZE (2.40 BY 4.20) is not the GDS outline (1.92 x 4.20)."""
-expect = ["lef-size"]
+expect = ["lef-size:differs"]
 
 [[lef]]
 name = "tpl_lef.lef"

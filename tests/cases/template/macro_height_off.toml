@@ -1,6 +1,6 @@
 what = """\
 A macro 4.205 um tall: not a whole number of rows."""
-expect = ["height"]
+expect = ["height:macro"]
 
 [run]
 macro = true

@@ -1,6 +1,6 @@
 what = """\
 The two-row macro with a block LEF one row short (SIZE 1.92 BY 4.20)."""
-expect = ["lef-size"]
+expect = ["lef-size:differs"]
 
 [run]
 macro = true

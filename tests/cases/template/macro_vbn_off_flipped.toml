@@ -1,7 +1,7 @@
 what = """\
 A macro of two rows, the second (flipped) row built from a cell whose VBN is on track 4, so it \
 lies on track 6 of the flipped row."""
-expect = ["rail:VBN"]
+expect = ["rail:VBN:missing"]
 
 [run]
 macro = true

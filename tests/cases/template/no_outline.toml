@@ -1,6 +1,6 @@
 what = """\
 The clean cell without its prBoundary outline."""
-expect = ["outline"]
+expect = ["outline:missing"]
 
 [cells.tpl_no_outline]
 steps = 4

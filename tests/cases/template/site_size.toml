@@ -1,6 +1,6 @@
 what = """\
 The site LEF 0.48 BY 3.78 (the kit's CoreSite) instead of 0.48 BY 4.20."""
-expect = ["site"]
+expect = ["site:size"]
 
 [[lef]]
 name = "tpl_lef.lef"

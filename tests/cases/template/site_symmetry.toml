@@ -1,6 +1,6 @@
 what = """\
 The site LEF with SYMMETRY X Y instead of Y."""
-expect = ["site"]
+expect = ["site:symmetry"]
 
 [[lef]]
 name = "tpl_lef.lef"

@@ -1,6 +1,6 @@
 what = """\
 A copy of tech/template.toml without cell.width_step_um."""
-expect = ["template"]
+expect = ["template:key"]
 
 [run]
 template_drop = "cell.width_step_um"

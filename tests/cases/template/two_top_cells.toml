@@ -1,6 +1,6 @@
 what = """\
 One GDS holding two top cells."""
-expect = ["input"]
+expect = ["input:top-cells"]
 
 [cells.tpl_a]
 steps = 4

@@ -1,6 +1,6 @@
 what = """\
 The clean cell with a VBN label on Metal1.text on the landing."""
-expect = ["vbn-metal1"]
+expect = ["vbn-metal1:label"]
 
 [cells.tpl_vbn_label]
 steps = 4

@@ -1,6 +1,6 @@
 what = """\
-A VBN landing 0.01 um longer than the limit: 0.29 x 0.325 um."""
-expect = ["vbn-metal1"]
+A VBN landing one grid step longer than the limit: 0.29 x 0.320 um."""
+expect = ["vbn-metal1:size"]
 
 [cells.tpl_long]
 steps = 4
@@ -12,5 +12,5 @@ rails = [
   { net = "VDET", layer = "Metal3", track = 8 },
 ]
 stacks = [
-  { x = 0.960, track = 5, landing = [0.290, 0.325] },
+  { x = 0.960, track = 5, landing = [0.290, 0.320] },
 ]

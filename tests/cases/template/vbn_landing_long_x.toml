@@ -1,6 +1,6 @@
 what = """\
-The same landing turned: 0.325 um across, 0.29 um along."""
-expect = ["vbn-metal1"]
+The same landing turned: 0.320 um across, 0.29 um along."""
+expect = ["vbn-metal1:size"]
 
 [cells.tpl_long_x]
 steps = 4
@@ -12,5 +12,5 @@ rails = [
   { net = "VDET", layer = "Metal3", track = 8 },
 ]
 stacks = [
-  { x = 0.960, track = 5, landing = [0.325, 0.290] },
+  { x = 0.960, track = 5, landing = [0.320, 0.290] },
 ]

@@ -1,6 +1,7 @@
 what = """\
-A VBN landing 0.30 x 0.30 um: its longer side is within 0.315 but its shorter side is past 0.29."""
-expect = ["vbn-metal1"]
+A VBN landing 0.295 x 0.315 um: its longer side at the 0.315 limit, its shorter side one grid step \
+past 0.29."""
+expect = ["vbn-metal1:size"]
 
 [cells.tpl_wide]
 steps = 4
@@ -12,5 +13,5 @@ rails = [
   { net = "VDET", layer = "Metal3", track = 8 },
 ]
 stacks = [
-  { x = 0.960, track = 5, landing = [0.300, 0.300] },
+  { x = 0.960, track = 5, landing = [0.295, 0.315] },
 ]

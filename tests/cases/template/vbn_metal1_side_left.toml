@@ -1,6 +1,8 @@
 what = """\
-A legal-size VBN landing that touches the cell's left side (x = 0)."""
-expect = ["vbn-metal1"]
+A legal-size VBN landing that touches the cell's left side (x = 0). The stack has no gate \
+head: its GatPoly, 0.30 um wide about the landing's 0.29, would cross the side and fail the \
+outline rule too."""
+expect = ["vbn-metal1:side"]
 
 [cells.tpl_side_l]
 steps = 4
@@ -12,5 +14,5 @@ rails = [
   { net = "VDET", layer = "Metal3", track = 8 },
 ]
 stacks = [
-  { x = 0.145, track = 5, landing = [0.290, 0.315] },
+  { x = 0.145, track = 5, landing = [0.290, 0.315], gate = false },
 ]

@@ -1,6 +1,8 @@
 what = """\
-A legal-size VBN landing that touches the cell's right side (x = W)."""
-expect = ["vbn-metal1"]
+A legal-size VBN landing that touches the cell's right side (x = W). The stack has no gate \
+head: its GatPoly, 0.30 um wide about the landing's 0.29, would cross the side and fail the \
+outline rule too."""
+expect = ["vbn-metal1:side"]
 
 [cells.tpl_side_r]
 steps = 4
@@ -12,5 +14,5 @@ rails = [
   { net = "VDET", layer = "Metal3", track = 8 },
 ]
 stacks = [
-  { x = 1.775, track = 5, landing = [0.290, 0.315] },
+  { x = 1.775, track = 5, landing = [0.290, 0.315], gate = false },
 ]

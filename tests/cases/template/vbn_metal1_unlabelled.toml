@@ -1,7 +1,7 @@
 what = """\
 The Metal3 VBN rail kept, plus a full-width Metal1 bar on track 5 with no pin and no label, \
 joined to VBN only through the tail stack: found by connectivity."""
-expect = ["vbn-metal1"]
+expect = ["vbn-metal1:side", "vbn-metal1:size"]
 
 [cells.tpl_vbn_m1_bare]
 steps = 4

@@ -1,6 +1,6 @@
 what = """\
 VBN drawn as a Metal2 rail on track 5 (drawing, pin, label), the stack ending on it."""
-expect = ["rail:VBN"]
+expect = ["rail:VBN:missing"]
 
 [cells.tpl_vbn_m2]
 steps = 4

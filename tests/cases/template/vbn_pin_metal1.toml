@@ -1,6 +1,6 @@
 what = """\
 The clean cell with a Metal1.pin shape on the VBN landing."""
-expect = ["vbn-metal1"]
+expect = ["vbn-metal1:pin"]
 
 [cells.tpl_vbn_pin]
 steps = 4

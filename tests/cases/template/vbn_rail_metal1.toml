@@ -1,7 +1,8 @@
 what = """\
 The planted patch: the bias rail moved from Metal3 onto Metal1 (drawing, pin and label), the \
 tail stack landing on it."""
-expect = ["rail:VBN", "vbn-metal1"]
+expect = ["rail:VBN:missing", "vbn-metal1:label", "vbn-metal1:pin", "vbn-metal1:side",
+          "vbn-metal1:size"]
 
 [cells.tpl_vbn_m1]
 steps = 4

@@ -1,6 +1,6 @@
 what = """\
 VBN on Metal3 track 4 (y = 1.68), its tail stack moved with it."""
-expect = ["rail:VBN"]
+expect = ["rail:VBN:missing"]
 
 [cells.tpl_vbn_t4]
 steps = 4

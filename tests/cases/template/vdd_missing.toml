@@ -1,6 +1,6 @@
 what = """\
 No VDD rail (drawing, pin and label gone)."""
-expect = ["rail:VDD"]
+expect = ["rail:VDD:missing"]
 
 [cells.tpl_no_vdd]
 steps = 4

@@ -1,6 +1,6 @@
 what = """\
 Rails in place but VDD's labelled VSS and VSS's labelled VDD."""
-expect = ["rail:VDD", "rail:VSS"]
+expect = ["rail:VDD:extra-label", "rail:VDD:label", "rail:VSS:extra-label", "rail:VSS:label"]
 
 [cells.tpl_swap_supply]
 steps = 4

@@ -1,6 +1,7 @@
 what = """\
-The VSS rail drawn on Metal2 (drawing, pin, label) instead of Metal1."""
-expect = ["rail:VSS"]
+The VSS rail drawn on Metal2 (drawing, pin, label) instead of Metal1. No Metal1 rail crosses the \
+bottom edge, so the Metal2 drawing and pin that reach past it are no rail's landing."""
+expect = ["outside:bottom", "outside:bottom", "rail:VSS:missing"]
 
 [cells.tpl_vss_m2]
 steps = 4

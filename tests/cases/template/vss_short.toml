@@ -1,6 +1,6 @@
 what = """\
 The VSS rail stops 0.005 um short of the right side."""
-expect = ["rail:VSS"]
+expect = ["rail:VSS:missing"]
 
 [cells.tpl_vss_short]
 steps = 4

@@ -1,6 +1,6 @@
 what = """\
 VTEST on track 8 and VDET on track 2 in an unflipped cell."""
-expect = ["rail:VTEST", "rail:VDET"]
+expect = ["rail:VDET:extra-label", "rail:VDET:label", "rail:VTEST:extra-label", "rail:VTEST:label"]
 
 [cells.tpl_test_swap]
 steps = 4

@@ -1,6 +1,6 @@
 what = """\
 An outline 4 x 0.48 + 0.005 = 1.925 um wide, rails across it."""
-expect = ["width"]
+expect = ["width:step"]
 
 [cells.tpl_wide_off]
 steps = 4

@@ -1,0 +1,352 @@
+# Bad inputs made from a copy of a real cell with one edit, as a new user would make them.
+# Run by `cargo test -p cmlgen --test bad_input` (in `make test`): each case copies cells/CELL into
+# a temporary folder, applies its edits (each `find` must occur exactly once in the file, or the
+# case itself is broken and the test fails), runs `cmlgen cell` on the copy and requires
+# - exit 1 with every string of `says` in the message, and no GDS, LEF or .part file written;
+# - the message to name FILE:LINE of the symbolic cell, the line being that of `line` in the
+#   edited file (default: the line where the first edit's `replace` starts);
+# - with `cdl_line`, also CELL.cdl:LINE, the line of that text in the (edited) CDL.
+# A case with `ok = true` is the passing side of a limit: cmlgen must build it.
+# Cases that need more than an edit (outputs that cannot be written, PDK_ROOT, the command line)
+# are written out in bad_input.rs.
+
+# --- 1. Shapes outside the cell ---
+
+[[case]]
+name = "tap_tie_past_right"
+cell = "cml_tap"
+what = "a tie running to x = 5.0 um in a 1.44 um cell"
+edit = [{ file = "sym", find = "to = 1.105", replace = "to = 5.0" }]
+says = ["to 5 um", "right side at 1.44 um"]
+
+[[case]]
+name = "tap_tie_5nm_past_right"
+cell = "cml_tap"
+what = "a tie ending 5 nm past the right side"
+edit = [{ file = "sym", find = "to = 1.19", replace = "to = 1.445" }]
+says = ["to 1.445 um", "right side"]
+
+[[case]]
+name = "tap_tie_on_right_edge"
+cell = "cml_tap"
+what = "the passing side: a tie's Activ ending exactly on the right side"
+edit = [{ file = "sym", find = "to = 1.19", replace = "to = 1.44" }]
+ok = true
+
+[[case]]
+name = "tap_psd_past_left"
+cell = "cml_tap"
+what = "a substrate tie whose Activ is inside but whose pSD reaches past the left side"
+edit = [{ file = "sym", find = "from = 0.335", replace = "from = 0.1" }]
+says = ["pSD.drawing reaches x = -", "left side", "outside the cell's outline"]
+line = "[[tie]]"
+
+[[case]]
+name = "tap_nwell_tie_below_well"
+cell = "cml_tap"
+what = "an NWell tie drawn below the NWell, in the substrate"
+edit = [{ file = "sym", find = "y = 3.78", replace = "y = 1.5" }]
+says = ["an NWell tie", "below the NWell"]
+
+[[case]]
+name = "tap_substrate_tie_on_vdd"
+cell = "cml_tap"
+what = "a substrate tie joined to VDD: it would short VDD to the substrate"
+edit = [{ file = "sym", find = "net = \"VSS\"", replace = "net = \"VDD\"" }]
+says = ["substrate tie joins VSS, not VDD"]
+
+[[case]]
+name = "buf_width_1440"
+cell = "cml_buf"
+what = "cml_buf at 14.40 um, on the step: the east load's pSD and EXTBlock reach x = 14.405"
+edit = [{ file = "sym", find = "width_um = 14.88", replace = "width_um = 14.40" }]
+says = ["resistor XR_Y", "14.405", "right side at 14.400 um"]
+line = "name = \"XR_Y\""
+
+[[case]]
+name = "buf_run_first_30"
+cell = "cml_buf"
+what = "the run starting at column 30: its columns run to 47 in a 31-column cell"
+edit = [{ file = "sym", find = "first = 7", replace = "first = 30" }]
+says = ["column 47 lies outside the cell", "columns are 0 to 31"]
+
+[[case]]
+name = "buf_run_first_negative"
+cell = "cml_buf"
+what = "the run starting left of column 0"
+edit = [{ file = "sym", find = "first = 7", replace = "first = -1" }]
+says = ["column -1 lies outside the cell"]
+
+[[case]]
+name = "buf_resistor_head_past_left"
+cell = "cml_buf"
+what = "the west load's head at column 1: its body runs past the left side"
+edit = [{ file = "sym", find = "head = 12", replace = "head = 1" }]
+says = ["resistor XR_Y_N", "left side"]
+line = "name = \"XR_Y_N\""
+
+# --- 2. Nets: declared, and held to the hand CDL ---
+
+[[case]]
+name = "buf_gate_AN"
+cell = "cml_buf"
+what = "one A_N finger's gate mistyped as AN"
+edit = [{ file = "sym", find = "{ gate = \"A_N\", l = 0.13, device = \"MN_A_N\", contact = true }", replace = "{ gate = \"AN\", l = 0.13, device = \"MN_A_N\", contact = true }" }]
+says = ["unknown net \"AN\"", "not a port and not in nets"]
+
+[[case]]
+name = "buf_gate_VB2"
+cell = "cml_buf"
+what = "a tail finger's gate on VB2, no such port"
+edit = [{ file = "sym", find = "{ gate = \"VBN\", l = 0.26, device = \"MN_T\" },\n  { strip = \"TAIL\" },\n  { gate = \"A\",", replace = "{ gate = \"VB2\", l = 0.26, device = \"MN_T\" },\n  { strip = \"TAIL\" },\n  { gate = \"A\"," }]
+says = ["unknown net \"VB2\""]
+
+[[case]]
+name = "buf_gate_on_other_input"
+cell = "cml_buf"
+what = "an A_N finger's gate on A, a declared net: the CDL's MN_A_N has its gate on A_N"
+edit = [{ file = "sym", find = "{ gate = \"A_N\", l = 0.13, device = \"MN_A_N\", contact = true }", replace = "{ gate = \"A\", l = 0.13, device = \"MN_A_N\", contact = true }" }]
+says = ["device MN_A_N", "gate on A, but the CDL's gate is on A_N"]
+cdl_line = "MN_A_N Y A_N"
+
+[[case]]
+name = "buf_drain_swapped"
+cell = "cml_buf"
+what = "A's fingers drawn onto Y's drain strip: the CDL's MN_A drains into Y_N"
+edit = [{ file = "sym", find = "{ strip = \"Y_N\", pass_under = true }", replace = "{ strip = \"Y\", pass_under = true }" }]
+says = ["device MN_A", "strips TAIL and Y", "drain and source are Y_N and TAIL"]
+line = "{ gate = \"A\", l = 0.13, device = \"MN_A\" }"
+cdl_line = "MN_A Y_N A TAIL"
+
+[[case]]
+name = "buf_cdl_missing"
+cell = "cml_buf"
+what = "the hand CDL deleted"
+delete = "cdl"
+says = ["cml_buf.cdl", "cannot read the cell's hand CDL"]
+line = "none"
+
+[[case]]
+name = "buf_cdl_width"
+cell = "cml_buf"
+what = "the CDL's MN_A at w = 3.2 um where two 1.55 um fingers are drawn"
+edit = [{ file = "cdl", find = "MN_A Y_N A TAIL VSS sg13_lv_nmos m=1 w=3.1u", replace = "MN_A Y_N A TAIL VSS sg13_lv_nmos m=1 w=3.2u" }]
+says = ["device MN_A", "w = 3.1 um", "the CDL's w is 3.2 um"]
+line = "w = 1.55"
+cdl_line = "MN_A Y_N"
+
+[[case]]
+name = "buf_cdl_length"
+cell = "cml_buf"
+what = "the CDL's tail at l = 0.25 um where 0.26 um is drawn"
+edit = [{ file = "cdl", find = "w=6.2u l=260n", replace = "w=6.2u l=250n" }]
+says = ["device MN_T", "l 0.26 um", "the CDL's l is 0.25 um"]
+line = "{ gate = \"VBN\", l = 0.26, device = \"MN_T\", contact = true }"
+cdl_line = "MN_T TAIL"
+
+[[case]]
+name = "buf_cdl_fingers"
+cell = "cml_buf"
+what = "the CDL's tail with ng = 2 where four fingers are drawn"
+edit = [{ file = "cdl", find = "w=6.2u l=260n ng=4", replace = "w=6.2u l=260n ng=2" }]
+says = ["device MN_T", "4 finger(s) drawn", "ng is 2"]
+line = "{ gate = \"VBN\", l = 0.26, device = \"MN_T\", contact = true }"
+cdl_line = "MN_T TAIL"
+
+[[case]]
+name = "buf_cdl_extra_device"
+cell = "cml_buf"
+what = "a device in the CDL that the symbolic cell does not draw"
+edit = [{ file = "cdl", find = ".ENDS", replace = "MN_X Y A_N TAIL VSS sg13_lv_nmos m=1 w=1u l=130n ng=1\n.ENDS" }]
+says = ["device MN_X", "in the CDL but not in the symbolic cell"]
+line = "none"
+cdl_line = "MN_X Y"
+
+[[case]]
+name = "buf_cdl_ports_order"
+cell = "cml_buf"
+what = "the CDL's ports in another order than the symbolic cell's"
+edit = [{ file = "cdl", find = ".SUBCKT cml_buf A A_N Y Y_N", replace = ".SUBCKT cml_buf A_N A Y Y_N" }]
+says = ["ports", "differ from the CDL's .SUBCKT cml_buf"]
+line = "ports = "
+cdl_line = ".SUBCKT cml_buf"
+
+[[case]]
+name = "buf_cdl_resistor_body"
+cell = "cml_buf"
+what = "the CDL's load body on VSS where the load is drawn in the NWell (VDD)"
+edit = [{ file = "cdl", find = "XR_Y VDD Y VDD rppd", replace = "XR_Y VDD Y VSS rppd" }]
+says = ["resistor XR_Y", "over the well of VDD", "body is VSS"]
+line = "y = 3.15"
+cdl_line = "XR_Y VDD"
+
+[[case]]
+name = "buf_resistor_net"
+cell = "cml_buf"
+what = "the Y load's signal head typed Y_N"
+edit = [{ file = "sym", find = "net = \"Y\"\naccess = 7", replace = "net = \"Y_N\"\naccess = 7" }]
+says = ["resistor XR_Y", "heads on Y_N and VDD", "the CDL's are VDD and Y"]
+cdl_line = "XR_Y VDD"
+
+[[case]]
+name = "buf_net_declared_unused"
+cell = "cml_buf"
+what = "an internal net declared that nothing uses"
+edit = [{ file = "sym", find = "nets = [\"TAIL\"]", replace = "nets = [\"TAIL\", \"SPARE\"]" }]
+says = ["net SPARE", "declared, but no device, wire or pair uses it"]
+
+[[case]]
+name = "buf_port_missing_rail"
+cell = "cml_buf"
+what = "VDET left out of the ports: the rail is drawn in every cell"
+edit = [{ file = "sym", find = "\"VTEST\", \"VDET\"]", replace = "\"VTEST\"]" }]
+says = ["no port VDET"]
+
+[[case]]
+name = "buf_output_not_a_port"
+cell = "cml_buf"
+what = "an output that is not a port"
+edit = [{ file = "sym", find = "outputs = [\"Y\", \"Y_N\"]", replace = "outputs = [\"Y\", \"Z\"]" }]
+says = ["output Z", "one of the cell's signal ports"]
+
+[[case]]
+name = "buf_strips_adjacent"
+cell = "cml_buf"
+what = "two strips with no gate between them"
+edit = [{ file = "sym", find = "  { gate = \"A\", l = 0.13, device = \"MN_A\" },\n", replace = "" }]
+says = ["follows a strip", "short their nets"]
+line = "{ strip = \"Y_N\", pass_under = true }"
+
+[[case]]
+name = "buf_gate_without_device"
+cell = "cml_buf"
+what = "a gate finger that names no CDL device"
+edit = [{ file = "sym", find = "{ gate = \"A\", l = 0.13, device = \"MN_A\" }", replace = "{ gate = \"A\", l = 0.13 }" }]
+says = ["gate A names no device"]
+
+# --- 3. Resistor length ---
+
+[[case]]
+name = "buf_rppd_l_zero"
+cell = "cml_buf"
+what = "a load of length 0"
+edit = [{ file = "sym", find = "name = \"XR_Y\"\ndevice = \"rppd\"\nw = 0.5\nl = 4.395", replace = "name = \"XR_Y\"\ndevice = \"rppd\"\nw = 0.5\nl = 0" }]
+says = ["resistor XR_Y", "length l = 0 um", "must be positive"]
+line = "l = 0\n"
+
+[[case]]
+name = "buf_rppd_l_negative"
+cell = "cml_buf"
+what = "a load of length -2 um"
+edit = [{ file = "sym", find = "name = \"XR_Y\"\ndevice = \"rppd\"\nw = 0.5\nl = 4.395", replace = "name = \"XR_Y\"\ndevice = \"rppd\"\nw = 0.5\nl = -2" }]
+says = ["resistor XR_Y", "length l = -2 um", "must be positive"]
+line = "l = -2"
+
+[[case]]
+name = "buf_rppd_l_off_grid"
+cell = "cml_buf"
+what = "a load 4.3951 um long, off the kit's 5 nm grid"
+edit = [{ file = "sym", find = "name = \"XR_Y\"\ndevice = \"rppd\"\nw = 0.5\nl = 4.395", replace = "name = \"XR_Y\"\ndevice = \"rppd\"\nw = 0.5\nl = 4.3951" }]
+says = ["resistor XR_Y", "4.3951 um is not on the kit's 0.005 um grid"]
+line = "l = 4.3951"
+
+[[case]]
+name = "buf_rppd_l_nan"
+cell = "cml_buf"
+what = "a load whose length is nan, which TOML allows"
+edit = [{ file = "sym", find = "name = \"XR_Y\"\ndevice = \"rppd\"\nw = 0.5\nl = 4.395", replace = "name = \"XR_Y\"\ndevice = \"rppd\"\nw = 0.5\nl = nan" }]
+says = ["resistor XR_Y", "NaN is not a length"]
+line = "l = nan"
+
+[[case]]
+name = "buf_rppd_w_narrow"
+cell = "cml_buf"
+what = "a load narrower than the kit's rppd"
+edit = [{ file = "sym", find = "name = \"XR_Y\"\ndevice = \"rppd\"\nw = 0.5", replace = "name = \"XR_Y\"\ndevice = \"rppd\"\nw = 0.2" }]
+says = ["resistor XR_Y", "narrower than the kit's rppd"]
+line = "w = 0.2"
+
+[[case]]
+name = "buf_finger_width_off_grid"
+cell = "cml_buf"
+what = "a finger width off the kit's grid"
+edit = [{ file = "sym", find = "w = 1.55", replace = "w = 1.552" }]
+says = ["run 1", "1.552 um is not on the kit's 0.005 um grid"]
+
+[[case]]
+name = "buf_gate_length_zero"
+cell = "cml_buf"
+what = "a gate of length 0"
+edit = [{ file = "sym", find = "{ gate = \"A\", l = 0.13, device = \"MN_A\" }", replace = "{ gate = \"A\", l = 0.0, device = \"MN_A\" }" }]
+says = ["gate A: l 0 um must be positive"]
+
+# --- 5. Lines from the parser's spans ---
+
+[[case]]
+name = "buf_pair_pin_outside"
+cell = "cml_buf"
+what = "the input pair's pin at column 40, outside the cell: the message names the pin's line"
+edit = [{ file = "sym", find = "pin = 15\npin_rows = [1, 5]", replace = "pin = 40\npin_rows = [1, 5]" }]
+says = ["pair A/A_N", "column 40 lies outside the cell"]
+
+[[case]]
+name = "buf_pair_row_outside"
+cell = "cml_buf"
+what = "the output twist's turn above the top track"
+edit = [{ file = "sym", find = "row = 7", replace = "row = 10" }]
+says = ["pair Y/Y_N", "track 11 lies outside the cell"]
+
+# --- 6. Overflow and the width limit ---
+
+[[case]]
+name = "buf_width_huge"
+cell = "cml_buf"
+what = "a width of 4800000 um, on the step: refused before anything is drawn"
+edit = [{ file = "sym", find = "width_um = 14.88", replace = "width_um = 4800000" }]
+says = ["width_um", "wider than the widest cell cmlgen draws, 96 um"]
+
+[[case]]
+name = "buf_width_one_step_past_limit"
+cell = "cml_buf"
+what = "one step past the widest cell"
+edit = [{ file = "sym", find = "width_um = 14.88", replace = "width_um = 96.48" }]
+says = ["width_um", "wider than the widest cell"]
+
+[[case]]
+name = "buf_width_at_limit"
+cell = "cml_buf"
+what = "the passing side: cml_buf drawn at the widest cell, 96 um"
+edit = [{ file = "sym", find = "width_um = 14.88", replace = "width_um = 96.0" }]
+ok = true
+
+[[case]]
+name = "buf_width_zero"
+cell = "cml_buf"
+what = "a width of 0"
+edit = [{ file = "sym", find = "width_um = 14.88", replace = "width_um = 0.0" }]
+says = ["width_um", "must be positive"]
+
+[[case]]
+name = "buf_width_infinite"
+cell = "cml_buf"
+what = "an infinite width, which TOML allows"
+edit = [{ file = "sym", find = "width_um = 14.88", replace = "width_um = inf" }]
+says = ["width_um", "inf is not a length"]
+
+# --- 7. Messages a layout designer reads ---
+
+[[case]]
+name = "end_strap_col_9"
+cell = "cml_end"
+what = "a strap at column 9 of a 4-column cell"
+edit = [{ file = "sym", find = "net = \"VDD\"\nlayer = \"Metal2\"\ncol = 2", replace = "net = \"VDD\"\nlayer = \"Metal2\"\ncol = 9" }]
+says = ["strap VDD", "column 9 lies outside the cell, whose columns are 0 to 4"]
+line = "col = 9"
+
+[[case]]
+name = "end_strap_off_its_rail"
+cell = "cml_end"
+what = "a strap whose via is put on track 3, where its rail is not"
+edit = [{ file = "sym", find = "col = 1\nat = 0", replace = "col = 1\nat = 3" }]
+says = ["strap VSS", "at = 3", "rail is on track 0"]
+line = "at = 3"

@@ -1,0 +1,20 @@
+what = """\
+A template whose NWell line is 4.30 um; NWell to 4.305 um, 0.005 um past it."""
+expect = ["outside:nwell"]
+
+[run]
+template_set = { "well.nwell_top_um" = 4.30 }
+
+[cells.tpl_nw_4305]
+steps = 4
+rails = [
+  { net = "VDD", layer = "Metal1", track = 10 },
+  { net = "VSS", layer = "Metal1", track = 0 },
+  { net = "VBN", layer = "Metal3", track = 5 },
+  { net = "VTEST", layer = "Metal3", track = 2 },
+  { net = "VDET", layer = "Metal3", track = 8 },
+]
+stacks = [
+  { x = 0.960, track = 5, landing = [0.290, 0.315] },
+]
+boxes = [ { layer = "NWell.drawing", box = [0.0, 2.31, 1.92, 4.305] } ]

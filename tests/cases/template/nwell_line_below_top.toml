@@ -1,0 +1,21 @@
+what = """\
+A template whose NWell line is 4.00 um, inside the cell; NWell to the top edge lies 0.20 um past \
+it."""
+expect = ["outside:nwell"]
+
+[run]
+template_set = { "well.nwell_top_um" = 4.00 }
+
+[cells.tpl_nw_400]
+steps = 4
+rails = [
+  { net = "VDD", layer = "Metal1", track = 10 },
+  { net = "VSS", layer = "Metal1", track = 0 },
+  { net = "VBN", layer = "Metal3", track = 5 },
+  { net = "VTEST", layer = "Metal3", track = 2 },
+  { net = "VDET", layer = "Metal3", track = 8 },
+]
+stacks = [
+  { x = 0.960, track = 5, landing = [0.290, 0.315] },
+]
+boxes = [ { layer = "NWell.drawing", box = [0.0, 2.31, 1.92, 4.20] } ]

@@ -1,0 +1,17 @@
+what = """\
+NWell from 2.31 um to 4.205 um, 0.005 um past its line at the top edge."""
+expect = ["outside:nwell"]
+
+[cells.tpl_nw_past]
+steps = 4
+rails = [
+  { net = "VDD", layer = "Metal1", track = 10 },
+  { net = "VSS", layer = "Metal1", track = 0 },
+  { net = "VBN", layer = "Metal3", track = 5 },
+  { net = "VTEST", layer = "Metal3", track = 2 },
+  { net = "VDET", layer = "Metal3", track = 8 },
+]
+stacks = [
+  { x = 0.960, track = 5, landing = [0.290, 0.315] },
+]
+boxes = [ { layer = "NWell.drawing", box = [0.0, 2.31, 1.92, 4.205] } ]

@@ -1,0 +1,17 @@
+what = """\
+A pSD box 0.005 um below the bottom edge: only the routing layers of the VSS rail may cross it."""
+expect = ["outside:bottom"]
+
+[cells.tpl_psd_b]
+steps = 4
+rails = [
+  { net = "VDD", layer = "Metal1", track = 10 },
+  { net = "VSS", layer = "Metal1", track = 0 },
+  { net = "VBN", layer = "Metal3", track = 5 },
+  { net = "VTEST", layer = "Metal3", track = 2 },
+  { net = "VDET", layer = "Metal3", track = 8 },
+]
+stacks = [
+  { x = 0.960, track = 5, landing = [0.290, 0.315] },
+]
+boxes = [ { layer = "pSD.drawing", box = [0.20, -0.005, 0.60, 0.30] } ]

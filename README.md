@@ -9,8 +9,9 @@ checked by the project's own KLayout checks, and signed off by `signoff`.
 ## Two commands
 
     make         # builds cmlgen, the site and every cell built so far, and prints where the views are
-    make test    # the Rust and Python tests, the cells, the own checks, signoff lock,
-                 # both signoff runs (cells and chain16), and prints signoff/pending
+    make test    # the Rust and Python tests, the template check's removal run, the cells,
+                 # the own checks, signoff lock, both signoff runs (cells and chain16),
+                 # and prints signoff/pending
 
 `make test` fails when any step fails or when a signoff run ends SIGNOFF FAIL or SIGNOFF ERROR.
 Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
@@ -41,7 +42,8 @@ As it stands after the first step of the plan; what a later step brings is marke
     crates/                       rules, compactor, router, cmlgen (the tiler comes in step 5)
     cells/CELL/                   CELL.sym.toml (symbolic cell), CELL.cdl (hand schematic) and
                                   README.md: cml_buf, cml_tap and cml_end so far; a cell not
-                                  built yet holds only its README, with its requirements
+                                  built yet holds only its README, with its requirements;
+                                  cells/README.md says how to add a cell (no list to edit)
     checks/                       the template check (KLayout Python); pairs in step 3,
                                   detectors in step 5
     benches/                      SPICE benches: cml_buf's sizing and the review run so far;

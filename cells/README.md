@@ -17,10 +17,11 @@ y = 0); every cell is 10 tracks high. Rails come from the template and are drawn
 | `width_um` | the width, a whole number of 0.48 um steps |
 | `ports` | the ports in the order of the CDL's `.SUBCKT` line |
 | `outputs` | the signal ports the cell drives (LEF direction OUTPUT); other signal ports are inputs |
+| `nets` | the cell's internal nets, as the CDL names them (cml_buf: `TAIL`); every net a device, wire or pair names must be a port or one of these, and each of these must be used |
 | `route` | single nets the router joins, in order, after the pairs |
 | `[[run]]` | a shared-diffusion run of one device kind in the MOS band (Activ from above the VSS rail to below the gate-contact track, track 5): `device`, finger width `w` (um), the column of its `first` item, and `items` left to right |
 | run item `{ strip = NET }` | source/drain contacts of NET on one column (`cols = 2` for two); `pass_under = true` starts the contacts above Metal1 track 1 so that a wire may pass under |
-| run item `{ gate = NET, l = L, device = NAME }` | a gate finger of length L um on one column; `contact = true` puts its poly contact and Metal1 landing on track 5; gates of one net two columns apart are joined by a poly bar on that track |
+| run item `{ gate = NET, l = L, device = NAME }` | a gate finger of length L um on one column, a finger of the CDL's device NAME; `contact = true` puts its poly contact and Metal1 landing on track 5; gates of one net two columns apart are joined by a poly bar on that track. A run alternates strip, gate, strip and starts and ends on a strip |
 | `[[resistor]]` | a straight rppd along x: `w`, `l` (um, as in the CDL), body centre line `y` (um), the signal head's column `head` and net `net`, reached on Metal1 track `access`; the body runs `toward` east or west to the head tied into the `supply` rail |
 | `[[tie]]` | a substrate (`kind = "substrate"`, P+ under pSD) or NWell (`kind = "nwell"`, N+) tie from x `from` to `to` at y `y` (um), joined to the rail of `net` |
 | `[[strap]]` | a strap through the whole height on `layer` at column `col`, joined by one via to the rail of `net` on track `at` |
@@ -38,8 +39,52 @@ Both kinds keep the legs equal in length and in vias, within the router's stated
   strip (`to[1]`) to track `row + 1` and runs across to `pin + 1`, passing under P's Metal2. Each
   leg changes layer once, on a diagonal pair of Via1s, and both pins run up to `pin_rows[1]`.
 
+## Held to the CDL
+
+`cmlgen cell` reads the cell's hand CDL (`CELL.cdl`, `.SUBCKT CELL`) and refuses the cell, naming
+the line in both files, when they differ in:
+- the ports and their order;
+- a device: the gate fingers that name it (`device = NAME`) against the CDL's `MNAME d g s b model
+  w= l= ng= m=`: model, gate net, each finger's two strips against drain and source (either way
+  round), body (the substrate: the bottom rail's net, VSS), l of each finger, ng = the fingers
+  drawn, w = fingers x the run's `w`, m = 1;
+- a resistor: `name` against the CDL's `XNAME t1 t2 body rppd w= l= b= m=`: the two heads' nets
+  (either way round), the body (the net of the well it is drawn over: VDD in the NWell, else VSS),
+  w, l, b = 0 and m = 1;
+- a device in the CDL that the symbolic cell does not draw, or one drawn that the CDL lacks.
+
+## The outline
+
+Nothing a cell draws lies outside its outline, (0, 0) to (width, 4.20 um), with two exceptions
+across the top and bottom edges only (design review DR11; stated in tech/template.toml):
+- the rail centred on that edge (VSS at the bottom, VDD on top) and its landings (vias and their
+  pads on the rail's net, on the routing layers Metal1 to Metal5 and Via1 to Via4) may reach past
+  the edge by the rail's half width, 0.13 um today;
+- NWell may reach up to the template's `nwell_top_um` (4.20 um, the top edge, today).
+Nothing crosses the left and right edges; rails end on them. A strap's via pad has its endcaps
+across the strap, so that on an edge rail it stays within the rail's half width (cml_end).
+`cmlgen` refuses a cell that breaks the outline, naming the item that drew the shape, and the
+template check fails it (checks/README.md).
+
 ## Errors
 
-A garbled file, an unknown net, a pair with one leg, a width off the step, a rule or layer missing
-from the kit, or a PDK_ROOT without the kit stops `cmlgen` with a message naming the file, the item
-and, where there is one, the line; no GDS or LEF is written (tests/cases/cmlgen/).
+Every bad input stops `cmlgen` with a message naming the file, the line (from the TOML parser's
+spans) and the item, and no GDS or LEF is written: both are written under temporary names and
+renamed only when both are complete. Refused, among others: a garbled file; an unknown or unused
+net; a pair with one leg; a width off the step, not positive, or past the widest cell
+(`max_width_um` in tech/template.toml, 96 um today, so no coordinate can outgrow GDS's 32-bit
+integers); a length or width not positive or off the kit's 5 nm grid; a column or track outside
+the cell; a run that is not strip, gate, ..., strip; a tie in the wrong well or on the wrong rail; a
+strap whose via misses its rail; a shape past the outline; any difference from the CDL; a rule or
+layer missing from the kit; an empty PDK_ROOT or one without the kit; an output that cannot be
+written. The cases are in tests/cases/cmlgen/ (README.md there).
+
+## Adding a cell
+
+1. Make the folder `cells/NAME/` with `NAME.sym.toml`, the hand CDL `NAME.cdl` (`.SUBCKT NAME`,
+   ports in the order of `ports`) and a `README.md` datasheet.
+2. `make` finds it (every `cells/NAME/NAME.sym.toml`) and runs `cmlgen cell cells/NAME`; so does
+   the bad-input test that builds every cell (`cargo test -p cmlgen`). No list needs editing.
+3. `make check-template`, then `make lef-commit` to commit its LEF under `lef/`.
+4. Take its rows out of signoff/pending as signoff's drc, lvs, pex, lef, abutment and original
+   pass for it (`signoff run signoff/cml.toml`).

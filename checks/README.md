@@ -20,35 +20,57 @@ never a skip.
 GDS files. `--macro`: the GDS files are macros, a whole number of rows, alternately flipped.
 
 Reads: `PDK_ROOT` (the kit's layer properties and rule table), `tech/template.toml` (track pitch,
-height in tracks, width step, site, symmetry, outline layer, the rails), GDS files with one top
-cell each (hierarchy flattened), optionally cell, site and macro LEF files.
+height in tracks, width step, site, symmetry, outline layer, the rails, the NWell's top line), GDS
+files with one top cell each (hierarchy flattened), optionally cell, site and macro LEF files.
 
-Fails (tag) when:
+Every distinct check has its own tag, so that a test can say which one fired. Fails (tag) when:
 - `kit`: `PDK_ROOT` unset, `$PDK_ROOT/ihp-sg13g2` missing, a kit file missing, a layer name missing
   from the layer properties, or a rule key (`V1_a`, `V1_c1`, `M1_d`, `grid`) missing from the table;
-- `template`: the template file or a key it needs is missing, or a rail VDD, VSS, VBN, VTEST, VDET
-  is not listed;
-- `input`: a GDS missing, not a GDSII stream, unreadable, or not exactly one top cell;
-- `outline`: no box on `prBoundary.boundary`, not one box, or not at (0, 0);
-- `height`: a cell not `height_tracks x h_track_um` tall (a macro: not a whole number of rows);
-- `width`: not a whole number of `width_step_um`;
-- `rail:NET`: no full-width band of the rail's `LAYER.drawing` containing its track, the band not
-  centred on the track or not the template width, no `LAYER.pin` shape on it, no NET label on
-  `LAYER.text` on it, or another net's label on it. Tracks are those of an unflipped cell; in a
-  macro each row is taken in the orientation that fits it better (a flipped row has track
-  `height_tracks - t`, so VBN stays on track 5);
-- `vbn-metal1` (design review DR2): a Metal1 shape of the VBN net that touches a side of the cell
-  (x = 0 or x = W), is larger than one via landing, or overlaps a `Metal1.pin` shape; or a VBN
-  label on `Metal1.text` anywhere. The net is found by connectivity: from every VBN label on a
-  `MetalN.text` layer, through overlapping shapes of Metal1 to Metal5 and Via1 to Via4, not by
-  labels on Metal1;
-- `lef`: a LEF missing, a section not closed, a file with no MACRO and no SITE of the template's
-  site, or a MACRO with no GDS of that name among the inputs;
-- `lef-size`: a MACRO's SIZE differs from its GDS outline;
-- `lef-site`: a cell MACRO's SITE is not the template's site (`CmlSite`), or no LEF given defines
-  it (a macro checked with `--macro` is a block and needs no site);
-- `site`: the site is not `width_step_um` BY the cell height, its SYMMETRY is not the template's
-  (`Y`), or its CLASS is not CORE.
+- `template:missing`, `template:toml`: the template file is missing, or not readable TOML;
+  `template:key`: a key it needs is missing or not of its kind (one fault per key, the
+  `well.nwell_top_um` among them); `template:rails`: no `[[rail]]` table; `template:net`: no rail
+  for one of VDD, VSS, VBN, VTEST, VDET;
+- `input:missing`, `input:format`, `input:unreadable`, `input:top-cells`: a GDS missing, not a
+  GDSII stream, unreadable, or not exactly one top cell;
+- `outline:missing`, `outline:boxes`, `outline:origin`: no shape on `prBoundary.boundary`, not one
+  box, or not at (0, 0);
+- `height:cell`: a cell not `height_tracks x h_track_um` tall; `height:macro`: a macro not a whole
+  number of rows;
+- `width:step`: not a whole number of `width_step_um`;
+- `rail:NET:missing`: no full-width band of the rail's `LAYER.drawing` containing its track;
+  `rail:NET:centre`: the band not centred on the track; `rail:NET:width`: centred but not the
+  template width; `rail:NET:label`: no NET label on `LAYER.text` on it; `rail:NET:extra-label`:
+  another net's label on it; `rail:NET:pin`: no `LAYER.pin` shape on it. Tracks are those of an
+  unflipped cell; in a macro each row is taken in the orientation that fits it better (a flipped
+  row has track `height_tracks - t`, so VBN stays on track 5);
+- `vbn-metal1:side`, `vbn-metal1:size`, `vbn-metal1:pin` (design review DR2): a Metal1 shape of
+  the VBN net that touches a side of the cell (x = 0 or x = W), is larger than one via landing, or
+  overlaps a `Metal1.pin` shape; `vbn-metal1:label`: a VBN label on `Metal1.text` anywhere. The
+  net is found by connectivity: from every VBN label on a `MetalN.text` layer, through overlapping
+  shapes of Metal1 to Metal5 and Via1 to Via4, not by labels on Metal1. Each message names VBN;
+- `outside:left`, `outside:right`, `outside:top`, `outside:bottom`, `outside:nwell` (design review
+  DR11): a shape or text on any layer in the GDS (named by the kit's layer properties or not)
+  crosses the outline; one fault per layer and edge, naming the layer and how far past in um. A
+  shape ending on an edge is inside. Nothing crosses the left and right edges. Across the top and
+  bottom edges only the rail the template puts on that edge may, with its landings, by at most half
+  the rail's width (0.13 um today): shapes on `Metal1` to `Metal5` (drawing, pin, text) and `Via1`
+  to `Via4` (drawing) that belong to the net of the rail's shapes crossing that edge, through the
+  routing stack. `NWell.drawing` may reach up to `well.nwell_top_um` from a cell's bottom
+  (`outside:nwell` past it; today 4.20, the top edge). In a macro the rows alternate flipped from
+  an unflipped bottom row: VSS on the bottom edge, VDD on the top edge for an odd row count and VSS
+  for an even one; NWell may pass the macro's top only when the top row is unflipped, by
+  `nwell_top_um` less the cell height. Inside a macro only its outline is judged;
+- `lef:missing`, `lef:syntax`, `lef:empty`, `lef:no-gds`: a LEF missing, a section not closed or a
+  statement not readable, a file with no MACRO and no SITE of the template's site, or a MACRO with
+  no GDS of that name among the inputs;
+- `lef-size:missing`, `lef-size:differs`: a MACRO without SIZE, or one that differs from its GDS
+  outline;
+- `lef-site:other`, `lef-site:undefined`: a cell MACRO's SITE is not the template's site
+  (`CmlSite`), or no LEF given defines it (a macro checked with `--macro` is a block and needs no
+  site);
+- `site:no-size`, `site:size`, `site:symmetry`, `site:class`: the site has no SIZE, is not
+  `width_step_um` BY the cell height, its SYMMETRY is not the template's (`Y`), or its CLASS is
+  not CORE.
 
 One via landing is the Metal1 the generator draws for a Cont-plus-Via1 stack, from the rule table:
 across, `V1_a + 2 x V1_c1`; along, `M1_d` divided by that, at least as long as it is wide; both
@@ -59,5 +81,14 @@ landing's shorter side.
 
 Tests: `$PYTHON_EXE -m unittest discover -s tests/checks -t .` from the repository root. Each case
 in `tests/cases/template/` (TOML: what it is, the fault tags it must raise, the cell drawn from the
-template with what it changes) is drawn into a temporary folder and checked; the tags printed must
-be exactly the expected ones.
+template with what it changes) is drawn into a temporary folder and checked; the tags printed, one
+per fault, must be exactly the expected ones, as many of each.
+
+The removal run, `$PYTHON_EXE tests/checks/removal.py --known signoff/pending`, takes each check
+of `template.py` out in turn (an `if` whose body emits a fault: its condition becomes False; a
+fault-emitting statement under no such `if`: dropped), runs the tests above on a copy, and prints
+for each check (its function, tag and line) whether a test noticed. It exits 1 when a removal goes
+unnoticed or is not decided within the time-out, unless the `--known` file lists the check's tag in
+a row `review:template_removal:TAG  reason`; and when it cannot judge (template.py missing or
+garbled, no check found, two checks sharing a tag, a garbled known-miss row or one naming no
+check, the unmodified copy's tests failing).
