@@ -37,10 +37,10 @@ before the removal run and the new cases existed.
 
 ## cmlgen cell, per cell
 
-Whole-process figures of `target/release/cmlgen cell cells/CELL --out /tmp/fb` (release build of
-commit 73365e2, which also reads and compares the hand CDL), farm-bench, 5 counted runs after one
-warm-up each, 2026-12-20, nproc 8, while a CI run was going on the same machine; wall seconds as
-minimum / median / maximum:
+Whole-process figures of `target/release/cmlgen cell cells/CELL --out DIR` (DIR a scratch
+folder; release build of commit 73365e2, which also reads and compares the hand CDL), farm-bench,
+5 counted runs after one warm-up each, 2026-12-20, nproc 8, while a CI run was going on the same
+machine; wall seconds as minimum / median / maximum:
 
 | cell | wall s (min / median / max) |
 | --- | --- |
