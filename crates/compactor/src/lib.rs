@@ -18,7 +18,6 @@ use sym::{At, InputError, Lines, Template};
 pub enum Error {
     Input(InputError),
     Kit(KitError),
-    Route(String),
 }
 
 impl std::fmt::Display for Error {
@@ -26,7 +25,6 @@ impl std::fmt::Display for Error {
         match self {
             Error::Input(e) => write!(f, "{e}"),
             Error::Kit(e) => write!(f, "{e}"),
-            Error::Route(e) => write!(f, "{e}"),
         }
     }
 }
@@ -262,7 +260,7 @@ pub fn build(kit: &Kit, template: &Template, dir: &Path) -> Result<Built, Error>
 
     c.d.add(&template.cell.outline, Rect::new(0, 0, width, h), None);
     draw_rails(&mut c);
-    c.d.add("NWell.drawing", Rect::new(0, frame.nwell_bottom, width, um(template.well.nwell_top_um).min(h)), None);
+    c.d.add("NWell.drawing", Rect::new(0, frame.nwell_bottom, width, um(template.well.nwell_top_um)), None);
     for (i, run) in s.run.iter().enumerate() {
         let (at, m) = ([At::K("run"), At::I(i)], mark(&c));
         draw_run(&mut c, &tech, run).map_err(|e| input(&path, &lines, &at, &format!("run {}", i + 1), e))?;
@@ -452,12 +450,6 @@ fn draw_resistor(c: &mut Ctx, tech: &Tech, res: &sym::Resistor) -> Result<(), St
     let (b0, b1) = (xn + dir * gap, xf - dir * gap);
     let body = Rect::new(b0, y - w / 2, b1, y + w / 2);
     let poly = Rect::new(xn - dir * (half + r.poly_cnt), y - w / 2, xf + dir * (half + r.poly_cnt), y + w / 2);
-    if poly.x0 < 0 {
-        return Err(format!("its GatPoly reaches x = {} um, past the cell's left side at 0", at_um(poly.x0)));
-    }
-    if poly.x1 > c.d.width {
-        return Err(format!("its GatPoly reaches x = {} um, past the cell's right side at {} um", at_um(poly.x1), at_um(c.d.width)));
-    }
     c.d.add("GatPoly.drawing", poly, None);
     c.d.add("PolyRes.drawing", body, None);
     c.d.add("SalBlock.drawing", body.grow_xy(0, r.sal_over), None);

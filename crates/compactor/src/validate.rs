@@ -181,7 +181,7 @@ pub fn symbolic(s: &Sym, lines: &Lines, file: &Path, t: &Template, k: &KitValues
                         return Err(v.err(&at, &what, format!("strip {n}: l, device and contact belong to gates")));
                     }
                     net(n, &at, &what)?;
-                    c += it.cols;
+                    c = c.saturating_add(it.cols);
                 }
                 (None, Some(n)) => {
                     if strip_due {
