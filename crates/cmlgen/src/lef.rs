@@ -1,9 +1,10 @@
 //! The abstract as LEF text, in the conventions of the kit's standard-cell LEF (architecture,
 //! section 4a): FOREIGN, ORIGIN, SIZE, SYMMETRY, SITE; the rails' pins with SHAPE ABUTMENT and the
-//! metal that joins a rail inside its pin; antenna areas measured on the drawing; every other metal
-//! as OBS, each rectangle once. Written here rather than through lef21's writer, whose site CLASS
-//! line (`CLASS CORE;`) OpenROAD refuses and whose antenna attributes cannot be made outside the
-//! crate (their fields are private).
+//! metal that joins a rail inside its pin; antenna areas measured on the drawing, on every signal
+//! pin whose net reaches diffusion or gates; every other metal as OBS, each rectangle once.
+//! Written here rather than through lef21's writer, whose site CLASS line (`CLASS CORE;`)
+//! OpenROAD refuses and whose antenna attributes cannot be made outside the crate (their fields
+//! are private).
 
 use crate::antenna;
 use rules::geom::{Drawing, Rect};
@@ -112,11 +113,17 @@ pub fn abstract_of(d: &Drawing, site: &str, class: &str, ports: &[String], outpu
         let _ = writeln!(out, "    USE {use_} ;");
         if rail {
             let _ = writeln!(out, "    SHAPE ABUTMENT ;");
-        } else if output {
-            let _ = writeln!(out, "    ANTENNADIFFAREA {} LAYER {top} ;", um2(antenna::diff_area(d, port)));
         } else {
-            let _ = writeln!(out, "    ANTENNAMODEL OXIDE1 ;");
-            let _ = writeln!(out, "    ANTENNAGATEAREA {} LAYER {top} ;", um2(antenna::gate_area(d, port)));
+            // what the pin's net reaches, input or output: the diffusion it touches (swing_det's
+            // P and N, on its devices' sources) and the gates it drives (bias_ref's IREF, both)
+            let (diff, gate) = (antenna::diff_area(d, port), antenna::gate_area(d, port));
+            if diff > 0 {
+                let _ = writeln!(out, "    ANTENNADIFFAREA {} LAYER {top} ;", um2(diff));
+            }
+            if gate > 0 {
+                let _ = writeln!(out, "    ANTENNAMODEL OXIDE1 ;");
+                let _ = writeln!(out, "    ANTENNAGATEAREA {} LAYER {top} ;", um2(gate));
+            }
         }
         let _ = writeln!(out, "    PORT");
         rects(&mut out, "      ", &layers);

@@ -1,5 +1,6 @@
 //! The written LEF in the kit's conventions (architecture, section 4a), read back by lef21's
-//! reader, and its antenna areas held to a hand calculation from the hand CDL.
+//! reader, and its antenna areas held to a hand calculation from the hand CDL: a pin's net's
+//! diffusion and gates, whatever its direction.
 
 use lef21::{LefLibrary, LefMacroClass, LefPinShape};
 use std::fs;
@@ -19,7 +20,7 @@ fn built(tag: &str) -> PathBuf {
         assert!(o.status.success(), "cmlgen {args:?}: {}", String::from_utf8_lossy(&o.stderr));
     };
     run(&["site"]);
-    for c in ["cml_buf", "cml_tap", "cml_end"] {
+    for c in ["cml_buf", "cml_tap", "cml_end", "swing_det", "bias_ref"] {
         run(&["cell", &format!("cells/{c}")]);
     }
     out
@@ -57,7 +58,7 @@ fn every_view_reads_back_in_the_kits_conventions() {
     assert!(site.starts_with("# cmlgen wrote this file from tech/template.toml"), "{site}");
     assert!(site.contains("\n  CLASS CORE ;\n"), "{site}");
     assert_eq!(read(&out, "cml_site").sites.len(), 1);
-    for (name, class) in [("cml_buf", "CORE"), ("cml_tap", "CORE WELLTAP"), ("cml_end", "ENDCAP PRE")] {
+    for (name, class) in [("cml_buf", "CORE"), ("cml_tap", "CORE WELLTAP"), ("cml_end", "ENDCAP PRE"), ("swing_det", "CORE"), ("bias_ref", "CORE")] {
         let t = text(&out, name);
         assert!(t.starts_with(&format!("# cmlgen wrote this file from cells/{name}/{name}.sym.toml, cells/{name}/{name}.cdl and tech/template.toml")), "{t}");
         assert!(t.contains(&format!("\n  CLASS {class} ;\n")), "{name}: {t}");
@@ -123,4 +124,34 @@ fn antenna_areas_match_the_hand_calculation() {
         assert_eq!(attr(&t, pin, "ANTENNAGATEAREA"), None, "{pin}");
     }
     assert_eq!(attr(&t, "VDD", "ANTENNADIFFAREA"), None);
+}
+
+#[test]
+fn a_pin_on_sources_only_has_diffusion_and_no_gate_area() {
+    let out = built("antenna-det");
+    let t = text(&out, "swing_det");
+    let cdl = fs::read_to_string(root().join("cells/swing_det/swing_det.cdl")).unwrap();
+    for pin in ["P", "N"] {
+        // the legs reach the detectors' sources and no gate
+        assert_eq!(cdl_gate_area(&cdl, pin), 0.0, "{pin}");
+        // the source strip: the contact's half (0.08) and Activ's enclosure of it (0.07), and the
+        // column less half the gate (0.48 - 0.25), by the finger width: 0.38 x 1.0 = 0.38 um^2
+        assert_eq!(attr(&t, pin, "ANTENNADIFFAREA"), Some(0.38), "{pin}");
+        assert_eq!(attr(&t, pin, "ANTENNAGATEAREA"), None, "{pin}");
+        assert!(t.contains(&format!("  PIN {pin}\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n    ANTENNADIFFAREA 0.38 LAYER Metal2 ;\n    PORT\n")), "{pin}");
+    }
+}
+
+#[test]
+fn a_pin_on_a_drain_and_gates_has_both_areas() {
+    let out = built("antenna-bias");
+    let t = text(&out, "bias_ref");
+    let cdl = fs::read_to_string(root().join("cells/bias_ref/bias_ref.cdl")).unwrap();
+    // MN_D: w 3.1 um (two fingers of 1.55) by l 0.26 um = 0.806 um^2
+    let gate = cdl_gate_area(&cdl, "IREF");
+    assert!((gate - 0.806).abs() < 1e-9, "the CDL gives {gate}");
+    assert_eq!(attr(&t, "IREF", "ANTENNAGATEAREA"), Some(gate));
+    // the drain strip between the two fingers: (0.96 - 0.26) x 1.55 = 1.085 um^2
+    assert_eq!(attr(&t, "IREF", "ANTENNADIFFAREA"), Some(1.085));
+    assert!(t.contains("  PIN IREF\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n    ANTENNADIFFAREA 1.085 LAYER Metal2 ;\n    ANTENNAMODEL OXIDE1 ;\n    ANTENNAGATEAREA 0.806 LAYER Metal2 ;\n"), "{t}");
 }

@@ -9,7 +9,7 @@ pub mod validate;
 
 use router::pair::{Pair, PairReport};
 use router::{Router, Tech};
-use rules::geom::{um, up, Drawing, Label, Rect};
+use rules::geom::{um, Drawing, Label, Rect};
 use rules::{Kit, KitError};
 use std::path::Path;
 use sym::{At, InputError, Lines, Template};
@@ -142,6 +142,30 @@ impl<'a> Ctx<'a> {
     fn gate_row(&self) -> i64 {
         self.rail("VBN").map(|r| r.track).unwrap_or(5)
     }
+    /// Whether `net` touches Metal1 only in via landings (the template's `landings_only`: VBN).
+    fn landings_only(&self, net: &str) -> bool {
+        self.rail(net).is_some_and(|r| r.landings_only)
+    }
+    /// Why Metal1 `m1` of `net` breaks its net's landings-only rule (design review DR2), if it does.
+    fn past_landing(&self, tech: &Tech, net: &str, m1: &Rect) -> Option<String> {
+        let (lw, lh) = self.landing(tech);
+        if !self.landings_only(net) || fits_landing(m1, (lw, lh)) {
+            return None;
+        }
+        Some(format!(
+            "{net} would be a Metal1 shape {} x {} um, larger than one via landing ({} x {} um); {net} touches Metal1 only in via landings (design review DR2; tech/template.toml, landings_only)",
+            at_um(m1.width()),
+            at_um(m1.height()),
+            at_um(lw),
+            at_um(lh)
+        ))
+    }
+}
+
+/// A box no larger than one landing of (short, long) sides, either way round.
+fn fits_landing(r: &Rect, landing: (i64, i64)) -> bool {
+    let (short, long) = (landing.0.min(landing.1), landing.0.max(landing.1));
+    r.width().min(r.height()) <= short && r.width().max(r.height()) <= long
 }
 
 /// Where the drawing may reach (the template's outline, design review DR11): inside the box,
@@ -287,10 +311,23 @@ pub fn build(kit: &Kit, template: &Template, dir: &Path) -> Result<Built, Error>
         held(&c, m, &at, &item)?;
     }
 
+    // A single pin's Metal2, for the router to join its net to.
+    let mut pins = Vec::new();
+    for (i, pn) in s.pin.iter().enumerate() {
+        let (at, item) = ([At::K("pin"), At::I(i)], format!("pin {}", pn.net));
+        let (lo, hi) = (pn.rows[0].min(pn.rows[1]), pn.rows[0].max(pn.rows[1]));
+        let m = mark(&c);
+        draw_pin_metal(&mut c, &tech, &pn.net, pn.col, (lo, hi)).map_err(|e| input(&path, &lines, &at, &item, e))?;
+        held(&c, m, &at, &item)?;
+        pins.push(Pin { net: pn.net.clone(), col: pn.col, rows: (lo, hi), access: pn.access.clone(), owner: ("pin", i), item });
+    }
+
     // The router joins what the devices left apart: pairs first, then single nets.
     let mut router = Router::new(&tech, &c.d, 2);
+    for rail in template.rail.iter().filter(|r| r.landings_only) {
+        router.keep_off_metal1(&rail.net);
+    }
     let mut reports = Vec::new();
-    let mut pins = Vec::new();
     for (i, p) in s.pair.iter().enumerate() {
         let (at, item) = ([At::K("pair"), At::I(i)], format!("pair {}/{}", p.p, p.n));
         let pair = match p.kind.as_str() {
@@ -303,7 +340,7 @@ pub fn build(kit: &Kit, template: &Template, dir: &Path) -> Result<Built, Error>
             let (Some(lo), Some(hi)) = (rows.iter().min(), rows.iter().max()) else {
                 return Err(input(&path, &lines, &at, &item, format!("leg {} never reaches its pin column {col} on Metal2", leg.net)));
             };
-            pins.push(Pin { net: leg.net.clone(), col, rows: (*lo, *hi), access: p.access.clone(), at: i });
+            pins.push(Pin { net: leg.net.clone(), col, rows: (*lo, *hi), access: p.access.clone(), owner: ("pair", i), item: item.clone() });
         }
     }
     for (i, net) in s.route.iter().enumerate() {
@@ -314,10 +351,11 @@ pub fn build(kit: &Kit, template: &Template, dir: &Path) -> Result<Built, Error>
     for (layer, rect, net) in router.into_shapes(&c.d) {
         c.d.add(&layer, rect, Some(&net));
     }
-    draw_pins(&mut c, &tech, &pins).map_err(|(i, e)| input(&path, &lines, &[At::K("pair"), At::I(i), At::K("access")], &format!("pair {}/{}", s.pair[i].p, s.pair[i].n), e))?;
+    draw_pins(&mut c, &tech, &pins).map_err(|(k, e)| input(&path, &lines, &[At::K(pins[k].owner.0), At::I(pins[k].owner.1), At::K("access")], &pins[k].item, e))?;
     // the router's wires, by the entry that names their net; then the whole drawing once more
     if let Some((net, why)) = outline.first_past(&c.d, m) {
         let at = s.pair.iter().position(|p| Some(&p.p) == net.as_ref() || Some(&p.n) == net.as_ref()).map(|i| vec![At::K("pair"), At::I(i)]);
+        let at = at.or_else(|| s.pin.iter().position(|p| Some(&p.net) == net.as_ref()).map(|i| vec![At::K("pin"), At::I(i)]));
         let at = at.or_else(|| s.route.iter().position(|n| Some(n) == net.as_ref()).map(|i| vec![At::K("route"), At::I(i)]));
         return Err(input(&path, &lines, &at.unwrap_or_default(), &format!("net {}", net.unwrap_or_default()), format!("{why}; nothing may lie outside the cell's outline")));
     }
@@ -463,19 +501,45 @@ fn draw_resistor(c: &mut Ctx, tech: &Tech, res: &sym::Resistor) -> Result<(), St
     let cy = access.clamp(lo, hi);
     c.d.add("Cont.drawing", Rect::centred(xn, cy, r.cnt, r.cnt), None);
     let (pw, ph) = tech.pad(0, 0, true);
+    let landing = c.landing(tech);
     let mut m1 = Rect::new(xn - pw / 2, (cy - half - r.m1_cap).min(access - ph / 2), xn + pw / 2, (cy + half + r.m1_cap).max(access + ph / 2));
     if m1.width() * m1.height() < r.m1_area {
-        let need = up((r.m1_area + m1.width() - 1) / m1.width(), r.grid);
-        let grow = up((need - m1.height() + 1) / 2, r.grid);
-        m1 = m1.grow_xy(0, grow);
+        // short of Metal1's area: a whole via landing on the access track
+        m1 = m1.union(&Rect::centred_on_grid(xn, access, landing.0, landing.1, r.grid));
+    }
+    if let Some(why) = c.past_landing(tech, &res.net, &m1) {
+        return Err(format!("its head on {}, its contact {} um from access track {}: {why}", res.net, at_um((cy - access).abs()), res.access));
     }
     c.d.add("Metal1.drawing", m1, Some(&res.net));
+    if let (None, Some(far)) = (&res.supply, &res.far) {
+        // the far head on a routed net: its contact as near its track as the head allows, its
+        // Metal1 out to the column nearest the contact, where the router joins it
+        let track = res.far_access.ok_or(format!("far {far} has no far_access"))?;
+        let yg = c.y(track);
+        let cy = yg.clamp(lo, hi);
+        let xg = (xf + c.px / 2).div_euclid(c.px) * c.px;
+        c.d.add("Cont.drawing", Rect::centred(xf, cy, r.cnt, r.cnt), None);
+        let cap = r.cnt + 2 * r.m1_cap;
+        let mut m1 = Rect::centred(xf, cy, cap, cap).union(&Rect::centred(xg, yg, pw, ph));
+        if m1.width() * m1.height() < r.m1_area {
+            m1 = m1.union(&Rect::centred_on_grid(xg, yg, landing.0, landing.1, r.grid));
+        }
+        if let Some(why) = c.past_landing(tech, far, &m1) {
+            return Err(format!("its far head on {far}, its contact {} um from column {} and {} um from far_access track {track}: {why}", at_um((xf - xg).abs()), xg / c.px, at_um((cy - yg).abs())));
+        }
+        if let Some(o) = near(&c.d, "Metal1", &m1, far, r.m1_s) {
+            return Err(format!("its far head's Metal1 on {far} at ({}, {}) um would come within {} um of net {o}", at_um(m1.x0), at_um(m1.y0), at_um(r.m1_s)));
+        }
+        c.d.add("Metal1.drawing", m1, Some(far));
+        return Ok(());
+    }
     // the head on the supply: straight into its rail
-    let rail = c.rail(&res.supply).ok_or(format!("supply {} has no rail", res.supply))?;
+    let supply = res.supply.as_deref().unwrap_or_default();
+    let rail = c.rail(supply).ok_or(format!("supply {supply} has no rail"))?;
     let ry = c.y(rail.track);
     c.d.add("Cont.drawing", Rect::centred(xf, y, r.cnt, r.cnt), None);
     let riser = Rect::new(xf - half - r.m1_cap, (y - half - r.m1_cap).min(ry), xf + half + r.m1_cap, (y + half + r.m1_cap).max(ry));
-    c.d.add("Metal1.drawing", riser, Some(&res.supply));
+    c.d.add("Metal1.drawing", riser, Some(supply));
     Ok(())
 }
 
@@ -553,26 +617,42 @@ fn draw_strap(c: &mut Ctx, tech: &Tech, strap: &sym::Strap) -> Result<(), String
     Ok(())
 }
 
-/// A signal pin: a pair leg's Metal2 on its pin column, and the tracks above where it takes a via.
+/// A signal pin: a pair leg's or a single net's Metal2 on its pin column, and the tracks above
+/// where it takes a via.
 struct Pin {
     net: String,
     col: i64,
     rows: (i64, i64),
     access: Vec<i64>,
-    /// the pair's index in the symbolic cell
-    at: usize,
+    /// the table ("pair" or "pin") and index of its entry in the symbolic cell, and its item name
+    owner: (&'static str, usize),
+    item: String,
+}
+
+/// A single pin's metal on its column from track `rows.0` to `rows.1`, as the router draws a wire;
+/// refused when it would come too near another net's metal on the pin layer.
+fn draw_pin_metal(c: &mut Ctx, tech: &Tech, net: &str, col: i64, rows: (i64, i64)) -> Result<(), String> {
+    let layer = c.t.pins.layer.clone();
+    let m = router::tech::METALS.iter().position(|n| *n == layer).ok_or(format!("the template's pin layer {layer} is not a routing metal"))?;
+    let (w, x) = (tech.metals[m].width, c.x(col));
+    let rect = Rect::new(x - w / 2, c.y(rows.0) - w / 2, x + w / 2, c.y(rows.1) + w / 2);
+    if let Some(o) = near(&c.d, &layer, &rect, net, tech.metals[m].space) {
+        return Err(format!("pin {net} on column {col} would come within {:.3} um of net {o} on {layer}", tech.metals[m].space as f64 / 1e3));
+    }
+    c.d.add(&format!("{layer}.drawing"), rect, Some(net));
+    Ok(())
 }
 
 /// Each pin is the leg's metal on its column, grown to hold a via landing at every access track
 /// (architecture, section 4a). A pin that would come too near another net's metal, or an access
-/// landing on the layer above that would, is refused with its pair's index.
+/// landing on the layer above that would, is refused with its index in `pins`.
 fn draw_pins(c: &mut Ctx, tech: &Tech, pins: &[Pin]) -> Result<(), (usize, String)> {
     let layer = c.t.pins.layer.clone();
     let m = router::tech::METALS.iter().position(|n| *n == layer).ok_or((0, format!("the template's pin layer {layer} is not a routing metal")))?;
     let (above, via) = (m + 1, m);
     let up = router::tech::METALS.get(above).ok_or((0, format!("no routing metal above the pin layer {layer}")))?;
-    for pin in pins {
-        let fail = |msg: String| (pin.at, msg);
+    for (k, pin) in pins.iter().enumerate() {
+        let fail = |msg: String| (k, msg);
         let x = c.x(pin.col);
         let (y0, y1) = (c.y(pin.rows.0), c.y(pin.rows.1));
         let probe = Rect::new(x - 1, y0, x + 1, y1);
@@ -662,6 +742,17 @@ mod tests {
         assert!(o.past("NWell.drawing", &Rect::new(0, 2310, 1440, 4200), None).is_none());
         assert!(o.past("NWell.drawing", &Rect::new(0, 2310, 1440, 4205), None).unwrap().contains("NWell's line"));
         assert!(o.past("NWell.drawing", &Rect::new(0, -5, 1440, 4200), None).is_some());
+    }
+
+    #[test]
+    fn one_landing_either_way_round_fits_and_5_nm_more_does_not() {
+        let landing = (290, 315);
+        assert!(fits_landing(&Rect::new(815, 1940, 1105, 2255), landing));
+        assert!(fits_landing(&Rect::new(0, 0, 315, 290), landing));
+        assert!(!fits_landing(&Rect::new(815, 1940, 1105, 2260), landing));
+        assert!(!fits_landing(&Rect::new(810, 1940, 1105, 2255), landing));
+        // a Metal1 wire 0.16 um wide is narrow enough, and too long at 0.32 um
+        assert!(!fits_landing(&Rect::new(0, 0, 160, 320), landing));
     }
 
     #[test]

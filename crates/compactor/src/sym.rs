@@ -41,6 +41,9 @@ pub struct Rail {
     pub layer: String,
     pub track: i64,
     pub width_um: f64,
+    /// the net touches Metal1 only in via landings, never as a wire (design review DR2: VBN)
+    #[serde(default)]
+    pub landings_only: bool,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -83,6 +86,8 @@ pub struct Sym {
     pub strap: Vec<Strap>,
     #[serde(default)]
     pub pair: Vec<PairSpec>,
+    #[serde(default)]
+    pub pin: Vec<PinSpec>,
     /// single nets for the router, in order
     #[serde(default)]
     pub route: Vec<String>,
@@ -133,8 +138,9 @@ fn one() -> i64 {
     1
 }
 
-/// A straight rppd load, lying along x: `head` column holds the head on `net`, reached on Metal1
-/// track `access`; the body runs `toward` east or west to the head tied to the `supply` rail.
+/// A straight rppd, lying along x: `head` column holds the head on `net`, reached on Metal1 track
+/// `access`; the body runs `toward` east or west to the far head, tied into the `supply` rail or
+/// on the routed net `far`, reached on Metal1 track `far_access`.
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Resistor {
@@ -147,8 +153,19 @@ pub struct Resistor {
     pub head: i64,
     pub net: String,
     pub access: i64,
-    pub supply: String,
+    /// the far head's rail, joined by a Metal1 riser (cml_buf's loads: VDD) ...
+    pub supply: Option<String>,
+    /// ... or the far head's net, which the router joins at the column nearest the head
+    pub far: Option<String>,
+    pub far_access: Option<i64>,
     pub toward: String,
+}
+
+impl Resistor {
+    /// The far head's net: its supply rail's or its routed net.
+    pub fn far_net(&self) -> &str {
+        self.supply.as_deref().or(self.far.as_deref()).unwrap_or("")
+    }
 }
 
 /// A well or substrate tie: Activ with contacts, joined to its rail.
@@ -191,6 +208,17 @@ pub struct PairSpec {
     pub to: [i64; 2],
     /// the tracks of the layer above the pins (Metal3) at which both legs' pins take a via: two
     /// or more, off the template's rails there, so that a router reaches the pair as one object
+    pub access: Vec<i64>,
+}
+
+/// A signal pin of one net, not a pair's leg (bias_ref's IREF): Metal2 on column `col` from track
+/// `rows[0]` to `rows[1]`, reached from Metal3 at the `access` tracks; the router joins its net to it.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct PinSpec {
+    pub net: String,
+    pub col: i64,
+    pub rows: [i64; 2],
     pub access: Vec<i64>,
 }
 

@@ -237,11 +237,27 @@ pub fn symbolic(s: &Sym, lines: &Lines, file: &Path, t: &Template, k: &KitValues
         col(r.head, &p("head"), &item)?;
         track(r.access, &p("access"), &item)?;
         net(&r.net, &p("net"), &item)?;
-        net(&r.supply, &p("supply"), &item)?;
-        if rail_of(&r.supply).is_none() {
-            return Err(v.err(&p("supply"), &item, format!("supply {} has no rail in the template", r.supply)));
+        match (&r.supply, &r.far) {
+            (Some(_), Some(_)) => return Err(v.err(&p("far"), &item, "the far head takes supply (a Metal1 rail) or far (a routed net), not both")),
+            (None, None) => return Err(v.err(&p("name"), &item, "no far head: give supply (a Metal1 rail, joined by a riser) or far (a net the router joins)")),
+            (Some(sup), None) => {
+                net(sup, &p("supply"), &item)?;
+                let rail = rail_of(sup).ok_or_else(|| v.err(&p("supply"), &item, format!("supply {sup} has no rail in the template")))?;
+                // the riser is Metal1: it meets only a Metal1 rail
+                if rail.layer != "Metal1" {
+                    return Err(v.err(&p("supply"), &item, format!("supply {sup}: its rail is on {}, and a head's Metal1 riser joins only a Metal1 rail; give far = \"{sup}\" for a head the router joins", rail.layer)));
+                }
+                if r.far_access.is_some() {
+                    return Err(v.err(&p("far_access"), &item, "far_access belongs to a far head on a routed net (far)"));
+                }
+            }
+            (None, Some(far)) => {
+                net(far, &p("far"), &item)?;
+                let at = r.far_access.ok_or_else(|| v.err(&p("far"), &item, format!("far {far} has no far_access: the Metal1 track where the router joins the head")))?;
+                track(at, &p("far_access"), &item)?;
+            }
         }
-        if r.net == r.supply {
+        if r.net == r.far_net() {
             return Err(v.err(&p("net"), &item, "both heads on one net: the resistor would be shorted"));
         }
         if r.toward != "east" && r.toward != "west" {
@@ -315,30 +331,30 @@ pub fn symbolic(s: &Sym, lines: &Lines, file: &Path, t: &Template, k: &KitValues
         if pr.kind == "twist" {
             track(pr.row + 1, &p("row"), &format!("{item} (N turns one track higher)"))?;
         }
-        // pin access (architecture, section 4a): both legs at the same tracks of the layer above
-        // the pins, two or more, inside the cell and off that layer's rails
-        let above = access_layer(t);
-        let mut seen = BTreeSet::new();
-        for (k, &r) in pr.access.iter().enumerate() {
-            let at = [At::K("pair"), At::I(i), At::K("access"), At::I(k)];
-            if r <= 0 || r >= f.rows {
-                return Err(v.err(&at, &item, format!("access track {r}: a via there would reach past the cell's edge; the inner tracks are 1 to {}", f.rows - 1)));
-            }
-            if let Some(rail) = t.rail.iter().find(|rl| Some(rl.layer.as_str()) == above && rl.track == r) {
-                return Err(v.err(&at, &item, format!("access track {r} is the {} rail's track on {}", rail.net, rail.layer)));
-            }
-            if !seen.insert(r) {
-                return Err(v.err(&at, &item, format!("access track {r} listed twice")));
-            }
-        }
-        if seen.len() < 2 {
-            return Err(v.err(&p("access"), &item, format!("{} access track(s): a pair's pins need two or more, so that a router always finds one free", seen.len())));
-        }
+        // both legs at the same tracks
+        access(&v, t, &f, &pr.access, ("pair", i), &item, "a pair's pins need")?;
     }
-    // a signal port's pin is a pair's leg: no other pin is drawn, and none would have access
+    let mut pinned: BTreeSet<&str> = s.pair.iter().flat_map(|pr| [pr.p.as_str(), pr.n.as_str()]).collect();
+    for (i, pn) in s.pin.iter().enumerate() {
+        let p = |k: &'static str| [At::K("pin"), At::I(i), At::K(k)];
+        let item = format!("pin {}", pn.net);
+        net(&pn.net, &p("net"), &item)?;
+        if !ports.contains(pn.net.as_str()) || rails.contains(pn.net.as_str()) {
+            return Err(v.err(&p("net"), &item, format!("{} is not a signal port: a pin is drawn for a signal port only", pn.net)));
+        }
+        if !pinned.insert(pn.net.as_str()) {
+            return Err(v.err(&p("net"), &item, format!("{} already has a pin (a pair's leg or another [[pin]]): a port takes one pin", pn.net)));
+        }
+        col(pn.col, &p("col"), &item)?;
+        for r in pn.rows {
+            track(r, &p("rows"), &item)?;
+        }
+        access(&v, t, &f, &pn.access, ("pin", i), &item, "a pin needs")?;
+    }
+    // every signal port has a pin, drawn by a pair or a [[pin]]; no other would have access
     for (i, port) in s.ports.iter().enumerate() {
-        if !rails.contains(port.as_str()) && !s.pair.iter().any(|pr| pr.p == *port || pr.n == *port) {
-            return Err(v.err(&[At::K("ports"), At::I(i)], format!("port {port}"), "a signal port must be a leg of a [[pair]], which draws its pin and its access"));
+        if !rails.contains(port.as_str()) && !pinned.contains(port.as_str()) {
+            return Err(v.err(&[At::K("ports"), At::I(i)], format!("port {port}"), "a signal port must be a leg of a [[pair]] or have a [[pin]], which draws its pin and its access"));
         }
     }
     if !crate::sym::LEF_CLASSES.contains(&s.lef_class.as_str()) {
@@ -353,12 +369,48 @@ pub fn symbolic(s: &Sym, lines: &Lines, file: &Path, t: &Template, k: &KitValues
             return Err(v.err(&at, format!("route {n}"), "listed twice"));
         }
     }
+    // a single pin and a far head on a routed net are joined to their net by the router alone
+    for (i, pn) in s.pin.iter().enumerate() {
+        if !routed.contains(pn.net.as_str()) {
+            return Err(v.err(&[At::K("pin"), At::I(i), At::K("net")], format!("pin {}", pn.net), format!("{} is not in route: nothing would join the pin to its net", pn.net)));
+        }
+    }
+    for (i, r) in s.resistor.iter().enumerate() {
+        if let (None, Some(far)) = (&r.supply, &r.far) {
+            if !routed.contains(far.as_str()) {
+                return Err(v.err(&[At::K("resistor"), At::I(i), At::K("far")], format!("resistor {}", r.name), format!("far {far} is not in route: nothing would join the head to its net")));
+            }
+        }
+    }
     for (i, n) in s.nets.iter().enumerate() {
         if !used.contains(n) {
             return Err(v.err(&[At::K("nets"), At::I(i)], format!("net {n}"), "declared, but no device, wire or pair uses it"));
         }
     }
     Ok(f)
+}
+
+/// Pin access (architecture, section 4a): two or more tracks of the layer above the pins, inside
+/// the cell, off that layer's rails and none twice. `owner` is the pin's table and index.
+fn access(v: &V, t: &Template, f: &Frame, list: &[i64], owner: (&'static str, usize), item: &str, need: &str) -> Result<(), InputError> {
+    let above = access_layer(t);
+    let mut seen = BTreeSet::new();
+    for (k, &r) in list.iter().enumerate() {
+        let at = [At::K(owner.0), At::I(owner.1), At::K("access"), At::I(k)];
+        if r <= 0 || r >= f.rows {
+            return Err(v.err(&at, item, format!("access track {r}: a via there would reach past the cell's edge; the inner tracks are 1 to {}", f.rows - 1)));
+        }
+        if let Some(rail) = t.rail.iter().find(|rl| Some(rl.layer.as_str()) == above && rl.track == r) {
+            return Err(v.err(&at, item, format!("access track {r} is the {} rail's track on {}", rail.net, rail.layer)));
+        }
+        if !seen.insert(r) {
+            return Err(v.err(&at, item, format!("access track {r} listed twice")));
+        }
+    }
+    if seen.len() < 2 {
+        return Err(v.err(&[At::K(owner.0), At::I(owner.1), At::K("access")], item, format!("{} access track(s): {need} two or more, so that a router always finds one free", seen.len())));
+    }
+    Ok(())
 }
 
 /// The routing layer above the template's pin layer, where a pin's access vias land.
@@ -460,8 +512,8 @@ pub fn against_cdl(s: &Sym, lines: &Lines, file: &Path, cdl: &Cdl, f: &Frame, gr
         if !c.name.starts_with(['X', 'x']) || !c.model.eq_ignore_ascii_case(&r.device) {
             return Err(v.err(&p("device"), &item, format!("drawn as {}, but the CDL has {} {} ({there})", r.device, c.name, c.model)));
         }
-        if !same_pair([&r.net, &r.supply], [&c.nets[0], &c.nets[1]]) {
-            return Err(v.err(&p("net"), &item, format!("heads on {} and {}, but the CDL's are {} and {} ({there})", r.net, r.supply, c.nets[0], c.nets[1])));
+        if !same_pair([&r.net, r.far_net()], [&c.nets[0], &c.nets[1]]) {
+            return Err(v.err(&p("net"), &item, format!("heads on {} and {}, but the CDL's are {} and {} ({there})", r.net, r.far_net(), c.nets[0], c.nets[1])));
         }
         let (w, y) = (um(r.w), um(r.y));
         let body = if y - w / 2 >= f.nwell_bottom { &f.top_net } else { &f.bottom_net };

@@ -26,6 +26,7 @@ pub enum RouteError {
     Mismatch { pair: String, detail: String },
     NoTerminal { net: String },
     Area { net: String, layer: String, at: Rect },
+    Landing { net: String, at: Rect },
 }
 
 impl fmt::Display for RouteError {
@@ -43,6 +44,12 @@ impl fmt::Display for RouteError {
             RouteError::Area { net, layer, at } => write!(
                 f,
                 "net {net}: a piece of {layer} at ({:.3}, {:.3}) is smaller than the layer's minimum area and cannot grow to it without coming too close to another net or the cell's edge",
+                at.x0 as f64 / 1000.0,
+                at.y0 as f64 / 1000.0
+            ),
+            RouteError::Landing { net, at } => write!(
+                f,
+                "net {net}: a piece of Metal1 at ({:.3}, {:.3}) is smaller than the layer's minimum area, and {net} may touch Metal1 only in whole via landings, never grown into a wire",
                 at.x0 as f64 / 1000.0,
                 at.y0 as f64 / 1000.0
             ),
@@ -65,6 +72,8 @@ pub struct Router<'t> {
     pub top: usize,
     pub metal: Metal,
     pub cuts: Vec<(usize, Rect, String)>,
+    /// nets that touch Metal1 only in the landings drawn before routing (design review DR2: VBN)
+    pub landings_only: HashSet<String>,
 }
 
 fn metal_layer(m: usize) -> String {
@@ -96,7 +105,14 @@ impl<'t> Router<'t> {
             top,
             metal,
             cuts,
+            landings_only: HashSet::new(),
         }
+    }
+
+    /// Keeps `net` off Metal1 but for its pieces drawn before routing: its paths leave them
+    /// upward, never run on Metal1 and never come down onto it elsewhere.
+    pub fn keep_off_metal1(&mut self, net: &str) {
+        self.landings_only.insert(net.to_string());
     }
 
     pub fn xy(&self, n: Node) -> (i64, i64) {
@@ -259,6 +275,7 @@ impl<'t> Router<'t> {
         let mut best: HashMap<Node, i64> = HashMap::new();
         let mut back: HashMap<Node, Node> = HashMap::new();
         let mut heap = BinaryHeap::new();
+        let off_metal1 = self.landings_only.contains(net);
         let mut starts: Vec<&Node> = from.iter().collect();
         starts.sort();
         for s in starts {
@@ -280,6 +297,9 @@ impl<'t> Router<'t> {
                 return Some(path);
             }
             for (next, cost) in self.neighbours(n) {
+                if off_metal1 && next.m == 0 && (n.m == 0 || !(from.contains(&next) || goal.contains(&next))) {
+                    continue;
+                }
                 if !self.step_ok(n, next, net) && !(goal.contains(&next) && from.contains(&n)) {
                     continue;
                 }
@@ -350,6 +370,9 @@ impl<'t> Router<'t> {
                 if area >= self.tech.metals[m].area {
                     continue;
                 }
+                if m == 0 && self.landings_only.contains(&net) {
+                    return Err(RouteError::Landing { net, at: joined });
+                }
                 let horizontal = self.tech.metals[m].horizontal;
                 let short = if horizontal { joined.height() } else { joined.width() };
                 let long = if horizontal { joined.width() } else { joined.height() };
@@ -414,5 +437,60 @@ mod tests {
         d.shapes.pop();
         let r = Router::new(&t, &d, 2);
         assert_eq!(r.pieces("VSS").len(), 2);
+    }
+
+    /// Two whole VBN landings (0.29 x 0.315 um, as a gate contact's) on track 5, two columns apart.
+    fn two_landings() -> Drawing {
+        let mut d = Drawing { name: "t".into(), width: 4800, height: 4200, ..Default::default() };
+        for x in [960, 1920] {
+            d.add("Metal1.drawing", Rect::centred_on_grid(x, 2100, 290, 315, 5), Some("VBN"));
+        }
+        d
+    }
+
+    #[test]
+    fn a_landings_only_net_leaves_its_landings_upward() {
+        let t = tech();
+        let d = two_landings();
+        let landings: Vec<Rect> = d.shapes.iter().map(|s| s.rect).collect();
+        // unrestricted, the cheapest join runs on Metal1 between the landings
+        let mut free = Router::new(&t, &d, 2);
+        free.route("VBN").unwrap();
+        assert!(free.metal[0].iter().any(|(r, _)| !landings.iter().any(|l| l.contains(r))));
+        // kept off Metal1, every Metal1 box it adds lies inside a landing
+        let mut r = Router::new(&t, &d, 2);
+        r.keep_off_metal1("VBN");
+        r.route("VBN").unwrap();
+        assert!(r.metal[0].iter().all(|(b, _)| landings.iter().any(|l| l.contains(b))), "{:?}", r.metal[0]);
+        assert!(r.metal[2].iter().any(|(_, n)| n == "VBN"));
+    }
+
+    #[test]
+    fn a_landings_only_net_with_no_way_up_is_not_joined() {
+        let t = tech();
+        let d = two_landings();
+        // Metal1 alone: it joins on Metal1 when free to, and not at all when kept off it
+        assert!(Router::new(&t, &d, 0).route("VBN").is_ok());
+        let mut r = Router::new(&t, &d, 0);
+        r.keep_off_metal1("VBN");
+        assert!(matches!(r.route("VBN"), Err(RouteError::NoPath { .. })));
+    }
+
+    #[test]
+    fn a_landings_only_piece_under_metal1_area_is_refused_not_grown() {
+        let t = tech();
+        let mut d = Drawing { name: "t".into(), width: 4800, height: 4200, ..Default::default() };
+        // a whole landing meets Metal1's area (0.29 x 0.315 um)
+        d.add("Metal1.drawing", Rect::centred_on_grid(960, 2100, 290, 315, 5), Some("VBN"));
+        let mut r = Router::new(&t, &d, 2);
+        r.keep_off_metal1("VBN");
+        assert!(r.meet_areas().is_ok());
+        // one grid step shorter it is under the area: another net would grow, VBN is refused
+        d.shapes[0].rect = Rect::centred_on_grid(960, 2100, 290, 310, 5);
+        let mut free = Router::new(&t, &d, 2);
+        assert!(free.meet_areas().is_ok());
+        let mut r = Router::new(&t, &d, 2);
+        r.keep_off_metal1("VBN");
+        assert!(matches!(r.meet_areas(), Err(RouteError::Landing { .. })));
     }
 }

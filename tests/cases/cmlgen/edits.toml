@@ -425,4 +425,224 @@ edit = [
   { file = "sym", find = "ports = [\"A\", \"A_N\", \"Y\", \"Y_N\",", replace = "ports = [\"A\", \"A_N\", \"Y\", \"Y_N\", \"B\"," },
   { file = "cdl", find = ".SUBCKT cml_buf A A_N Y Y_N VDD VSS VBN VTEST VDET", replace = ".SUBCKT cml_buf A A_N Y Y_N B VDD VSS VBN VTEST VDET" },
 ]
-says = ["port B", "must be a leg of a [[pair]]"]
+says = ["port B", "must be a leg of a [[pair]] or have a [[pin]]"]
+
+# --- 9. Single pins, resistor far heads and VBN on Metal1 (design review DR2) ---
+
+[[case]]
+name = "bias_pin_access_one_track"
+cell = "bias_ref"
+what = "the single pin IREF reachable at one track only"
+edit = [{ file = "sym", find = "access = [3, 4]", replace = "access = [3]" }]
+says = ["pin IREF", "1 access track(s)", "a pin needs two or more"]
+
+[[case]]
+name = "bias_pin_access_on_vbn"
+cell = "bias_ref"
+what = "the single pin's second access track on the VBN rail's track"
+edit = [{ file = "sym", find = "access = [3, 4]", replace = "access = [3, 5]" }]
+says = ["pin IREF", "access track 5 is the VBN rail's track on Metal3"]
+
+[[case]]
+name = "bias_pin_access_bottom_edge"
+cell = "bias_ref"
+what = "the single pin's access track on the bottom edge"
+edit = [{ file = "sym", find = "access = [3, 4]", replace = "access = [0, 3]" }]
+says = ["pin IREF", "access track 0", "reach past the cell's edge"]
+
+[[case]]
+name = "bias_pin_access_track_1"
+cell = "bias_ref"
+what = "the passing side of the bottom edge: IREF reachable at track 1 as well"
+edit = [{ file = "sym", find = "access = [3, 4]", replace = "access = [1, 3, 4]" }]
+ok = true
+
+[[case]]
+name = "bias_pin_access_twice"
+cell = "bias_ref"
+what = "one track listed twice for the single pin"
+edit = [{ file = "sym", find = "access = [3, 4]", replace = "access = [4, 4]" }]
+says = ["pin IREF", "access track 4 listed twice"]
+
+[[case]]
+name = "bias_pin_on_rail"
+cell = "bias_ref"
+what = "a single pin drawn for VDD, a rail, not a signal port"
+edit = [{ file = "sym", find = "net = \"IREF\"\ncol = 10", replace = "net = \"VDD\"\ncol = 10" }]
+says = ["pin VDD", "not a signal port"]
+
+[[case]]
+name = "bias_pin_col_outside"
+cell = "bias_ref"
+what = "the single pin on column 15 of a 14-column cell"
+edit = [{ file = "sym", find = "col = 10", replace = "col = 15" }]
+says = ["pin IREF", "column 15 lies outside the cell, whose columns are 0 to 14"]
+
+[[case]]
+name = "bias_pin_col_right_edge"
+cell = "bias_ref"
+what = "the single pin on column 14, the right side: its Metal2 would cross the outline"
+edit = [{ file = "sym", find = "col = 10", replace = "col = 14" }]
+says = ["pin IREF", "Metal2.drawing reaches x = 6.820 um", "outside the cell's outline"]
+line = "[[pin]]"
+
+[[case]]
+name = "bias_pin_rows_outside"
+cell = "bias_ref"
+what = "the single pin running up to track 11"
+edit = [{ file = "sym", find = "rows = [3, 4]", replace = "rows = [3, 11]" }]
+says = ["pin IREF", "track 11 lies outside the cell"]
+
+[[case]]
+name = "bias_pin_deleted"
+cell = "bias_ref"
+what = "IREF's [[pin]] taken out: the signal port has no pin and no access"
+edit = [{ file = "sym", find = "[[pin]]\nnet = \"IREF\"\ncol = 10\nrows = [3, 4]\naccess = [3, 4]\n", replace = "" }]
+says = ["port IREF", "must be a leg of a [[pair]] or have a [[pin]]"]
+line = "ports = "
+
+[[case]]
+name = "bias_pin_twice"
+cell = "bias_ref"
+what = "a second [[pin]] for IREF"
+edit = [{ file = "sym", find = "access = [3, 4]\n", replace = "access = [3, 4]\n\n[[pin]]\nnet = \"IREF\"\ncol = 4\nrows = [3, 4]\naccess = [3, 4]\n" }]
+says = ["pin IREF", "already has a pin"]
+line = "net = \"IREF\"\ncol = 4"
+
+[[case]]
+name = "det_pin_on_pair_leg"
+cell = "swing_det"
+what = "a [[pin]] for P, which the pair already pins"
+edit = [{ file = "sym", find = "access = [3, 4]\n", replace = "access = [3, 4]\n\n[[pin]]\nnet = \"P\"\ncol = 0\nrows = [3, 4]\naccess = [3, 4]\n" }]
+says = ["pin P", "already has a pin"]
+line = "net = \"P\""
+
+[[case]]
+name = "end_pin_on_strap"
+cell = "cml_end"
+what = "a single pin X on column 1, the VSS strap's: the nearest a pin can come to other Metal2 on the column grid"
+edit = [
+  { file = "sym", find = "ports = [\"VDD\",", replace = "route = [\"X\"]\nports = [\"X\", \"VDD\"," },
+  { file = "cdl", find = ".SUBCKT cml_end VDD", replace = ".SUBCKT cml_end X VDD" },
+  { file = "sym", find = "[[strap]]\nnet = \"VSS\"", replace = "[[pin]]\nnet = \"X\"\ncol = 1\nrows = [3, 4]\naccess = [3, 4]\n\n[[strap]]\nnet = \"VSS\"" },
+]
+says = ["pin X", "within 0.210 um of net VSS on Metal2"]
+line = "[[pin]]"
+
+[[case]]
+name = "bias_far_and_supply"
+cell = "bias_ref"
+what = "a resistor's far head given both a supply rail and a routed net"
+edit = [{ file = "sym", find = "far = \"IREF\"", replace = "far = \"IREF\"\nsupply = \"VDD\"" }]
+says = ["resistor XR_F", "supply (a Metal1 rail) or far (a routed net), not both"]
+line = "far = \"IREF\""
+
+[[case]]
+name = "bias_no_far_head"
+cell = "bias_ref"
+what = "a resistor with neither supply nor far"
+edit = [{ file = "sym", find = "far = \"IREF\"\nfar_access = 8\n", replace = "" }]
+says = ["resistor XR_F", "no far head"]
+line = "name = \"XR_F\""
+
+[[case]]
+name = "bias_far_no_track"
+cell = "bias_ref"
+what = "a far head on a routed net with no far_access track"
+edit = [{ file = "sym", find = "far_access = 8\n", replace = "" }]
+says = ["resistor XR_F", "far IREF has no far_access"]
+line = "far = \"IREF\""
+
+[[case]]
+name = "bias_supply_with_far_access"
+cell = "bias_ref"
+what = "far_access given with a supply head, which its riser joins"
+edit = [{ file = "sym", find = "far = \"IREF\"", replace = "supply = \"VDD\"" }]
+says = ["resistor XR_F", "far_access belongs to a far head on a routed net"]
+line = "far_access = 8"
+
+[[case]]
+name = "buf_supply_on_metal3"
+cell = "cml_buf"
+what = "a load's supply head on VTEST, a Metal3 rail, which a Metal1 riser cannot join"
+edit = [{ file = "sym", find = "supply = \"VDD\"\ntoward = \"east\"", replace = "supply = \"VTEST\"\ntoward = \"east\"" }]
+says = ["resistor XR_Y", "supply VTEST: its rail is on Metal3", "give far = \"VTEST\""]
+
+[[case]]
+name = "bias_far_access_near_vss"
+cell = "bias_ref"
+what = "the far head's Metal1 run down to track 4, over the diode's VSS strip on column 12"
+edit = [{ file = "sym", find = "far_access = 8", replace = "far_access = 4" }]
+says = ["resistor XR_F", "far head's Metal1 on IREF", "within 0.180 um of net VSS"]
+line = "name = \"XR_F\""
+
+[[case]]
+name = "bias_vbn_head_contact_3330"
+cell = "bias_ref"
+what = "the passing side: XR_F's body at y = 3.23 um, its VBN head's contact 0.03 um below track 8, still inside one 0.29 x 0.315 um landing"
+edit = [{ file = "sym", find = "y = 3.36", replace = "y = 3.23" }]
+ok = true
+
+[[case]]
+name = "bias_vbn_head_contact_3325"
+cell = "bias_ref"
+what = "XR_F's body 5 nm lower (y = 3.225 um): the VBN head's Metal1 grows to 0.29 x 0.32 um, past one landing (DR2)"
+edit = [{ file = "sym", find = "y = 3.36", replace = "y = 3.225" }]
+says = ["resistor XR_F", "its head on VBN", "0.290 x 0.320 um, larger than one via landing (0.290 x 0.315 um)", "design review DR2"]
+line = "name = \"XR_F\""
+
+[[case]]
+name = "bias_vbn_far_head_off_column"
+cell = "bias_ref"
+what = "XR_F drawn with VBN on its far head, 0.155 um off column 12: its Metal1 out to the column is longer than a landing"
+edit = [
+  { file = "sym", find = "net = \"VBN\"", replace = "net = \"IREF\"" },
+  { file = "sym", find = "far = \"IREF\"", replace = "far = \"VBN\"" },
+]
+says = ["resistor XR_F", "its far head on VBN", "0.155 um from column 12", "0.430 x 0.260 um, larger than one via landing"]
+line = "name = \"XR_F\""
+
+[[case]]
+name = "bias_vbn_far_head_4255"
+cell = "bias_ref"
+what = "the passing side: VBN on the far head of a 4.255 um XR_F, whose contact lies 0.015 um off column 12, inside one landing"
+edit = [
+  { file = "sym", find = "net = \"VBN\"", replace = "net = \"IREF\"" },
+  { file = "sym", find = "far = \"IREF\"", replace = "far = \"VBN\"" },
+  { file = "sym", find = "l = 4.395", replace = "l = 4.255" },
+  { file = "cdl", find = "l=4.395u", replace = "l=4.255u" },
+]
+ok = true
+
+[[case]]
+name = "bias_vbn_far_head_4260"
+cell = "bias_ref"
+what = "VBN on the far head of a 4.26 um XR_F: its contact 0.02 um off column 12 makes the landing 0.295 um wide (DR2)"
+edit = [
+  { file = "sym", find = "net = \"VBN\"", replace = "net = \"IREF\"" },
+  { file = "sym", find = "far = \"IREF\"", replace = "far = \"VBN\"" },
+  { file = "sym", find = "l = 4.395", replace = "l = 4.26" },
+  { file = "cdl", find = "l=4.395u", replace = "l=4.26u" },
+]
+says = ["resistor XR_F", "0.020 um from column 12", "0.295 x 0.315 um, larger than one via landing"]
+line = "name = \"XR_F\""
+
+[[case]]
+name = "bias_pin_not_routed"
+cell = "bias_ref"
+what = "IREF left out of route: nothing would join its single pin to the net"
+edit = [{ file = "sym", find = "route = [\"VSS\", \"VBN\", \"IREF\"]", replace = "route = [\"VSS\", \"VBN\"]" }]
+says = ["pin IREF", "IREF is not in route"]
+line = "net = \"IREF\"\ncol = 10"
+
+[[case]]
+name = "bias_far_head_not_routed"
+cell = "bias_ref"
+what = "XR_F's far head on VBN, with VBN left out of route: nothing would join the head"
+edit = [
+  { file = "sym", find = "net = \"VBN\"", replace = "net = \"IREF\"" },
+  { file = "sym", find = "far = \"IREF\"", replace = "far = \"VBN\"" },
+  { file = "sym", find = "route = [\"VSS\", \"VBN\", \"IREF\"]", replace = "route = [\"VSS\", \"IREF\"]" },
+]
+says = ["resistor XR_F", "far VBN is not in route"]
+line = "far = \"VBN\""

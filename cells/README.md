@@ -22,10 +22,11 @@ y = 0); every cell is 10 tracks high. Rails come from the template and are drawn
 | `[[run]]` | a shared-diffusion run of one device kind in the MOS band (Activ from above the VSS rail to below the gate-contact track, track 5): `device`, finger width `w` (um), the column of its `first` item, and `items` left to right |
 | run item `{ strip = NET }` | source/drain contacts of NET on one column (`cols = 2` for two); `pass_under = true` starts the contacts above Metal1 track 1 so that a wire may pass under |
 | run item `{ gate = NET, l = L, device = NAME }` | a gate finger of length L um on one column, a finger of the CDL's device NAME; `contact = true` puts its poly contact and Metal1 landing on track 5; gates of one net two columns apart are joined by a poly bar on that track. A run alternates strip, gate, strip and starts and ends on a strip |
-| `[[resistor]]` | a straight rppd along x: `w`, `l` (um, as in the CDL), body centre line `y` (um), the signal head's column `head` and net `net`, reached on Metal1 track `access`; the body runs `toward` east or west to the head tied into the `supply` rail |
+| `[[resistor]]` | a straight rppd along x: `w`, `l` (um, as in the CDL), body centre line `y` (um), the near head's column `head` and net `net`, reached on Metal1 track `access`; the body runs `toward` east or west to the far head, which takes either `supply`, a Metal1 rail that its Metal1 riser joins, or `far`, a net in `route` that the router joins on Metal1 track `far_access` at the column nearest the head (below: Resistor heads) |
 | `[[tie]]` | a substrate (`kind = "substrate"`, P+ under pSD) or NWell (`kind = "nwell"`, N+) tie from x `from` to `to` at y `y` (um), joined to the rail of `net` |
 | `[[strap]]` | a strap through the whole height on `layer` at column `col`, joined by one via to the rail of `net` on track `at` |
-| `[[pair]]` | a differential pair for the router: legs `p` and `n`, `kind` fan or twist, pins at columns `pin` (P) and `pin + 1` (N), `pin_rows`, the Metal1 track `row`, the device columns `to` = [P, N], and `access`, the Metal3 tracks where both pins take a Via2 (below: Pin access). Every signal port must be a leg of a pair |
+| `[[pair]]` | a differential pair for the router: legs `p` and `n`, `kind` fan or twist, pins at columns `pin` (P) and `pin + 1` (N), `pin_rows`, the Metal1 track `row`, the device columns `to` = [P, N], and `access`, the Metal3 tracks where both pins take a Via2 (below: Pin access) |
+| `[[pin]]` | a signal pin of one net, not a pair (bias_ref's IREF): its `net`, a signal port; Metal2 on column `col` from track `rows[0]` to `rows[1]`, drawn before routing so that the router joins the net to it (the net must be in `route`; refused within Mn_b of another net's Metal2); and `access`, the Metal3 tracks where it takes a Via2, held to a pair's rules. Every signal port must be a leg of a pair or have a pin, and has one pin only |
 | `lef_class` | the LEF class: `CORE` (the default), `CORE WELLTAP` (cml_tap), `ENDCAP PRE` (cml_end); no other is taken |
 
 ## Pairs
@@ -44,20 +45,42 @@ Both kinds keep the legs equal in length and in vias, within the router's stated
 
 Every signal pin can be reached from Metal3 at two or more on-grid points clear of the VBN, VTEST
 and VDET rails, and the two legs of a pair at the same tracks, so that a pair leaves a cell as one
-object (architecture, section 4a). A pair's `access` lists those Metal3 tracks; `cmlgen` grows both
-pins' Metal2 along their columns to hold a Via2 landing (Vn_a with Vn_c1 endcaps) at each, and
+object (architecture, section 4a). A pair's `access` lists those Metal3 tracks, as a single pin's
+does for its one pin; `cmlgen` grows the pins' Metal2 along their columns to hold a Via2 landing
+(Vn_a with Vn_c1 endcaps) at each, and
 refuses the cell when an access track is on the bottom or top edge, is a Metal3 rail's track, is
 listed twice, or there are fewer than two; when a grown pin comes within Metal2's spacing (Mn_b) of
 another net; or when a landing on Metal3 would come within Mn_b of another net's Metal3. In
 cml_buf, A and A_N are reached on tracks 3 and 4 (between VTEST and VBN), Y and Y_N on tracks 7
 and 9 (either side of VDET); track 6 is not offered to the outputs, since their pins would then
 come within 0.21 um of the inputs' pins on the same columns (the case buf_access_track_6). The
-template check counts the access points again from each LEF (checks/README.md, `pin-access`).
+template check counts the access points again from each LEF (checks/README.md, `pin-access`); it
+holds the legs X and X_N of a pair to the same tracks, and a single pin, whose name has no
+partner, only to its count.
 
 On one track, the landings of a pair's two legs (0.48 um apart) would lie 0.19 um apart, under
 Mn_b: a router takes a pair out of a cell on two tracks, A on 3 and A_N on 4, or up to Metal4 on
 the pin columns 15 and 16. The outputs' tracks 7 and 9 lie either side of VDET, so on Metal3 the
 output pair leaves two tracks apart with the rail between; side by side, it leaves on Metal4.
+
+## Resistor heads
+
+A resistor's near head sits on the column `head`; its far head lies 2 x (Cnt_a / 2 + Rppd_c) + `l`
+away, which for cml_buf's and bias_ref's l of 4.395 um is 0.155 um off a column. With `supply`,
+the far head's Metal1 rises straight into that Metal1 rail (cml_buf's loads, VDD). With `far`, its
+Metal1 runs from the contact, as near `far_access` as the head allows, out to the nearest column
+on that track, where the router joins it to the net; so a resistor can sit between two routed
+nets (bias_ref's XR_F, from IREF to VBN). `supply` on a rail that is not on Metal1 is refused.
+
+A net whose rail has `landings_only` in tech/template.toml (VBN, design review DR2) touches Metal1
+only in via landings (Via1 with V1_c1 endcaps, long enough for M1_d: 0.29 x 0.315 um): `cmlgen`
+refuses a resistor head whose Metal1 on such a net would be larger, and its router never draws
+such a net on Metal1 (a path leaves a landing upward and comes down only onto a landing), nor
+grows a piece of it to Metal1's area. So a VBN head is the near head, with its contact on its
+access track (bias_ref: body on track 8, y = 3.36 um); a far head off the columns cannot be on
+VBN (the cases bias_vbn_far_head_* in tests/cases/cmlgen/edits.toml). Metal1 that a run draws on
+VBN is not refused by `cmlgen`: the template check fails it (DR2), and the planted fault
+bias_on_metal1 (signoff/cml.toml) needs `cmlgen` to build such a drawing to show it.
 
 ## LEF conventions
 
@@ -66,12 +89,17 @@ comment line naming cmlgen and the files it read; `CLASS`, `ORIGIN 0 0`, `FOREIG
 in whole sites, `SYMMETRY X Y`, `SITE CmlSite`; VDD (USE POWER), VSS (USE GROUND) and the Metal3
 rails VBN, VTEST and VDET (USE ANALOG) with `SHAPE ABUTMENT`, and a port's metal that touches its
 pin on the same layer (cml_buf's VDD straps, cml_end's strap pads) inside the PIN, not OBS; on
-every input `ANTENNAMODEL OXIDE1` and `ANTENNAGATEAREA`, the GatPoly of the pin's net over Activ;
-on every output `ANTENNADIFFAREA`, the Activ outside GatPoly in the pieces whose contacts the
-net's Metal1 covers (both measured on the drawing, in um2, on the pin's layer); all other metal as
-OBS, each rectangle once (one inside another of its layer is dropped). cml_buf's figures, 0.403
-um2 on A and A_N and 1.2865 um2 on Y and Y_N, are held to the hand calculation from the CDL (w x l
-= 3.1 x 0.13; (2 x 0.48 - 0.13) x 1.55) by `cargo test -p cmlgen --test lef_views`. The site LEF
+every signal pin, input or output, whose net touches diffusion `ANTENNADIFFAREA`, the Activ outside
+GatPoly in the pieces whose contacts the net's Metal1 covers, and on every one whose net reaches
+gates `ANTENNAMODEL OXIDE1` and `ANTENNAGATEAREA`, the GatPoly of the net over Activ (both measured
+on the drawing, in um2, on the pin's layer; a pin that reaches neither has no antenna statement);
+all other metal as OBS, each rectangle once (one inside another of its layer is dropped).
+`cargo test -p cmlgen --test lef_views` holds the figures to the hand calculation from the CDL:
+cml_buf's 0.403 um2 of gate on A and A_N (w x l = 3.1 x 0.13) and 1.2865 um2 of diffusion on Y
+and Y_N ((2 x 0.48 - 0.13) x 1.55); swing_det's 0.38 um2 of diffusion and no gate on P and N,
+inputs on its devices' sources ((0.48 - 0.5 / 2 + 0.08 + 0.07) x 1.0); bias_ref's 1.085 um2 of
+diffusion and 0.806 um2 of gate on IREF, its diode's drain and gates ((0.96 - 0.26) x 1.55;
+3.1 x 0.26). The site LEF
 is `SITE CmlSite`, `CLASS CORE ;`, `SYMMETRY Y`, `SIZE 0.48 BY 4.2`. lef21's writer is not used: it
 wrote the site's class as `CLASS CORE;`, which OpenROAD refuses, and its antenna attributes
 cannot be made outside the crate (their fields are private).
@@ -117,13 +145,15 @@ template check fails it (checks/README.md).
 Every bad input stops `cmlgen` with a message naming the file, the line (from the TOML parser's
 spans) and the item, and no GDS or LEF is written: both are written under temporary names and
 renamed only when both are complete. Refused, among others: a garbled file; an unknown or unused
-net; a pair with one leg; a width off the step, not positive, or past the widest cell
-(`max_width_um` in tech/template.toml, 96 um today, so no coordinate can outgrow GDS's 32-bit
-integers); a length or width not positive or off the kit's 5 nm grid; a column or track outside
-the cell; a run that is not strip, gate, ..., strip; a tie in the wrong well or on the wrong rail; a
-strap whose via misses its rail; a shape past the outline; any difference from the CDL; a rule or
-layer missing from the kit; an empty PDK_ROOT or one without the kit; an output that cannot be
-written. The cases are in tests/cases/cmlgen/ (README.md there).
+net; a pair with one leg; a signal port with no pin, or two; a single pin on a rail or with bad
+access; a resistor's far head with both or neither of `supply` and `far`, or a riser to a rail not
+on Metal1; a resistor head on VBN larger than one via landing; a width off the step, not positive,
+or past the widest cell (`max_width_um` in tech/template.toml, 96 um today, so no coordinate can
+outgrow GDS's 32-bit integers); a length or width not positive or off the kit's 5 nm grid; a column
+or track outside the cell; a run that is not strip, gate, ..., strip; a tie in the wrong well or on
+the wrong rail; a strap whose via misses its rail; a shape past the outline; any difference from the
+CDL; a rule or layer missing from the kit; an empty PDK_ROOT or one without the kit; an output that
+cannot be written. The cases are in tests/cases/cmlgen/ (README.md there).
 
 ## Adding a cell
 

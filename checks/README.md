@@ -98,7 +98,9 @@ Every distinct check has its own tag, so that a test can say which one fired. Fa
   as installed: a 0.19 um via, its landing 0.29 x 0.20 um, 0.21 um clear; a vertical pin 0.20 um
   wide on a column reaches a track when it runs 0.145 um past the track on both sides;
 - `pin-access:pair`: a signal pin X and a signal pin X_N of the same MACRO (the legs of a pair,
-  A and A_N, Y and Y_N) reachable at different sets of Metal3 tracks.
+  A and A_N, Y and Y_N) reachable at different sets of Metal3 tracks. A single pin, whose name
+  has no partner (bias_ref's IREF), is held to `pin-access:count` only (the cases
+  pin_access_single_pin and pin_access_single_pin_short).
 
 A block's LEF (`--macro`) is judged for SIZE and duplicate RECTs only: its rows' rails are not
 those of one cell.

@@ -18,12 +18,13 @@ Each folder is a cell folder that `cmlgen cell` must refuse.
 
 ## One edit of a real cell: edits.toml
 
-Each case copies `cells/CELL` (cml_buf, cml_tap or cml_end as they stand), applies one edit to its
-symbolic cell or CDL (the edit's text must occur exactly once, or the case is broken and the test
-fails) and runs `cmlgen cell` on the copy. The file says, per case, the words the message must
-hold, the line of the symbolic cell it must name and, for a difference from the CDL, the CDL line
-as well. Cases with `ok = true` are the passing side of a limit (a tie's Activ ending exactly on
-the right side; cml_buf at the widest cell, 96 um). The groups, as the repair issue numbers them:
+Each case copies `cells/CELL` (a built cell as it stands), applies one edit to its symbolic cell
+or CDL, or a few that make one change (each edit's text must occur exactly once, or the case is
+broken and the test fails) and runs `cmlgen cell` on the copy. The file says, per case, the words
+the message must hold, the line of the symbolic cell it must name and, for a difference from the
+CDL, the CDL line as well. Cases with `ok = true` are the passing side of a limit (a tie's Activ
+ending exactly on the right side; cml_buf at the widest cell, 96 um). The groups, as the repair
+issue numbers them (8 and 9 came later):
 1. shapes outside the cell (a tie past the right side, by 3.56 um and by 5 nm; pSD past the left
    side; cml_buf at 14.40 um, whose load's pSD reaches 14.405; a run at column 30 or -1; a load
    whose body runs past the left side), and ties in the wrong well or on the wrong rail;
@@ -35,7 +36,19 @@ the right side; cml_buf at the widest cell, 96 um). The groups, as the repair is
    kit's rppd; a finger width off the grid; a gate of length 0;
 5. lines: a pin column and a twist's track outside the cell, named at their own lines;
 6. the width limit: 4800000 um, one step past 96 um, 0 and inf;
-7. a strap at column 9 of a 4-column cell, and a strap whose via misses its rail.
+7. a strap at column 9 of a 4-column cell, and a strap whose via misses its rail;
+8. pin access: an access track on a rail's track, on an edge, listed twice or alone; a grown pin
+   within Metal2's spacing of another net; a signal port with no pin; the LEF class;
+9. single pins, resistor far heads and VBN on Metal1 (design review DR2): bias_ref's IREF pin with
+   one access track, one on the VBN rail's track, on the bottom edge (and the passing track 1), one
+   listed twice; a pin on a rail, on a column outside the cell or on its right side, up to track 11,
+   taken out, given twice (also for a pair's leg, swing_det's P), or on a net not in `route`; a pin
+   on a strap's column (cml_end); a far head on a net not in `route`; a far head with both or
+   neither of `supply` and `far`, with no `far_access`, or `far_access` beside `supply`; a supply on
+   a Metal3 rail; a far head's Metal1 run into the VSS strip; XR_F's VBN head contact 0.03 um off
+   its track (passes) and 0.035 um (its Metal1 0.29 x 0.32 um, past one landing); VBN on the far
+   head 0.155 um off its column, and at l = 4.255 um (0.015 um off: passes) and 4.26 um (0.02 um
+   off: 0.295 um wide).
 
 ## Written out in bad_input.rs
 
