@@ -51,11 +51,15 @@ struct R {
     poly_cnt: i64,  // Cnt_d: GatPoly enclosure of Cont
     cnt_poly_act: i64, // Cnt_e: Cont on GatPoly to Activ
     poly_act: i64,  // Gat_d: GatPoly to Activ
+    poly_s: i64,    // Gat_b
     endcap: i64,    // Gat_c: GatPoly past Activ
     m1_s: i64,
     m1_cap: i64,    // M1_c1: Metal1 endcap over Cont
     m1_area: i64,
     psd_enc: i64,   // pSD_c
+    psd_gate: i64,  // pSD_i: pSD enclosure of a PFET gate
+    nw_enc_p: i64,  // NW_c: NWell enclosure of P+ Activ
+    m1_w: i64,      // M1_a
     rppd_w: i64,    // Rppd_a
     rppd_psd: i64,  // Rppd_b
     rppd_sal: i64,  // Rppd_c: SalBlock to Cont, exactly
@@ -75,12 +79,16 @@ impl R {
             act_cnt: kit.nm("Cnt_c")?,
             poly_cnt: kit.nm("Cnt_d")?,
             cnt_poly_act: kit.nm("Cnt_e")?,
+            poly_s: kit.nm("Gat_b")?,
             poly_act: kit.nm("Gat_d")?,
             endcap: kit.nm("Gat_c")?,
             m1_s: kit.nm("M1_b")?,
             m1_cap: kit.nm("M1_c1")?,
             m1_area: (kit.rule("M1_d")? * 1e6).round() as i64,
             psd_enc: kit.nm("pSD_c")?,
+            psd_gate: kit.nm("pSD_i")?,
+            nw_enc_p: kit.nm("NW_c")?,
+            m1_w: kit.nm("M1_a")?,
             rppd_w: kit.nm("Rppd_a")?,
             rppd_psd: kit.nm("Rppd_b")?,
             rppd_sal: kit.nm("Rppd_c")?,
@@ -128,19 +136,82 @@ impl<'a> Ctx<'a> {
         let (w, h) = tech.pad(0, 0, true);
         (w, h.max(tech.area_length(0, w)))
     }
-    /// The y band of the MOS strips' contacts: from above the VSS rail to below the gate contacts.
-    fn band(&self, tech: &Tech) -> (i64, i64, i64) {
+    /// The rail on a cell edge: track 0 (bottom) or the top track.
+    fn edge_rail(&self, track: i64) -> Option<&'a sym::Rail> {
+        self.t.rail.iter().find(|r| r.track == track)
+    }
+    /// Where a run of `device` lies in y. sg13_lv_nmos: Activ from above the bottom rail up to
+    /// below its gate contacts on the VBN rail's track. sg13_lv_pmos: in the NWell, Activ from
+    /// below the top rail (inside the NWell, and its pSD inside the top edge by half pSD's spacing,
+    /// so that a flipped row's pSD never meets it at a narrow gap) down to above its gate contacts.
+    /// Those sit as low as their poly heads and Metal1 landings stay clear of the sg13_lv_nmos ones
+    /// (Gat_b, M1_b), so that any run of either kind may lie over any other; their landings cover
+    /// the first track above the NWell's lower edge, where the router reaches them.
+    fn band(&self, tech: &Tech, device: &str) -> Result<Band, String> {
         let r = &self.r;
-        let rail = self.rail("VSS").map(|x| um(x.width_um) / 2).unwrap_or(0);
-        let cnt_lo = rail + r.m1_s + r.m1_cap;
-        let act_lo = cnt_lo - r.act_cnt;
-        let gate_y = self.y(self.gate_row());
-        let act_hi = gate_y - r.cnt / 2 - r.cnt_poly_act;
-        let cnt_hi = gate_y - self.landing(tech).1 / 2 - r.m1_s - r.m1_cap;
-        (act_lo, act_hi, cnt_hi.min(act_hi - r.act_cnt))
+        let (lw, lh) = self.landing(tech);
+        let head = r.cnt + 2 * r.poly_cnt;
+        let half = |rail: Option<&sym::Rail>| rail.map(|x| um(x.width_um) / 2).unwrap_or(0);
+        let down = |v: i64| v.div_euclid(r.grid) * r.grid;
+        let n_gate_y = self.y(self.gate_row());
+        match device {
+            sym::NMOS => {
+                let cnt_lo = half(self.edge_rail(0)) + r.m1_s + r.m1_cap;
+                let far = n_gate_y - r.cnt / 2 - r.cnt_poly_act;
+                let cnt_hi = n_gate_y - lh / 2 - r.m1_s - r.m1_cap;
+                // a Metal1 wire or via pad on the track above the rail passes under a strip that starts above it
+                let pass = self.y(1) + tech.pad(0, 0, true).1 / 2 + r.m1_s + r.m1_cap;
+                Ok(Band { pmos: false, rail_edge: cnt_lo - r.act_cnt, far, cnt: (cnt_lo, cnt_hi.min(far - r.act_cnt)), gate_y: n_gate_y, pass })
+            }
+            sym::PMOS => {
+                let top = self.t.cell.height_tracks;
+                let (nw_lo, nw_hi) = (um(self.t.well.nwell_bottom_um), um(self.t.well.nwell_top_um));
+                let track = (nw_lo + self.py - 1).div_euclid(self.py);
+                let n_landing = Rect::centred_on_grid(0, n_gate_y, lw, lh, r.grid);
+                let gate_y = rules::geom::up(self.y(track).max(n_gate_y + head / 2 + r.poly_s + head / 2).max(n_landing.y1 + r.m1_s + lh / 2), r.grid);
+                let landing = Rect::centred_on_grid(0, gate_y, lw, lh, r.grid);
+                if landing.y0 > self.y(track) {
+                    return Err(format!("the sg13_lv_pmos gate contacts, at y = {} um to clear the sg13_lv_nmos ones, leave track {track} and reach no track", at_um(gate_y)));
+                }
+                let cnt_hi = self.h - half(self.edge_rail(top)) - r.m1_s - r.m1_cap;
+                let implant = r.psd_enc.max(r.psd_gate);
+                let rail_edge = down((cnt_hi + r.act_cnt).min(nw_hi - r.nw_enc_p).min(self.h - r.psd_s / 2 - implant));
+                let far = rules::geom::up((gate_y + r.cnt / 2 + r.cnt_poly_act).max(nw_lo + r.nw_enc_p), r.grid);
+                let cnt_lo = landing.y1 + r.m1_s + r.m1_cap;
+                let pass = self.y(top - 1) - tech.pad(0, 0, true).1 / 2 - r.m1_s - r.m1_cap;
+                Ok(Band { pmos: true, rail_edge, far, cnt: (cnt_lo.max(far + r.act_cnt), cnt_hi.min(rail_edge - r.act_cnt)), gate_y, pass })
+            }
+            other => Err(format!("device {other} is not drawn by this compactor ({} or {} only)", sym::NMOS, sym::PMOS)),
+        }
     }
     fn gate_row(&self) -> i64 {
         self.rail("VBN").map(|r| r.track).unwrap_or(5)
+    }
+}
+
+/// A MOS band in y (nm): the Activ's edge on its rail's side, how far its other edge may reach
+/// toward the gate contacts, the strip contacts' bounds, the gate contacts' centre line, and the
+/// bound a `pass_under` strip's contacts keep from the track next to the rail.
+struct Band {
+    pmos: bool,
+    rail_edge: i64,
+    far: i64,
+    cnt: (i64, i64),
+    gate_y: i64,
+    pass: i64,
+}
+
+impl Band {
+    /// The Activ of fingers `w` wide, (low, high) in y.
+    fn activ(&self, w: i64) -> Option<(i64, i64)> {
+        if self.pmos {
+            (self.rail_edge - w >= self.far).then_some((self.rail_edge - w, self.rail_edge))
+        } else {
+            (self.rail_edge + w <= self.far).then_some((self.rail_edge, self.rail_edge + w))
+        }
+    }
+    fn room(&self) -> i64 {
+        (self.far - self.rail_edge).abs()
     }
 }
 
@@ -261,7 +332,7 @@ pub fn build(kit: &Kit, template: &Template, dir: &Path) -> Result<Built, Error>
     };
 
     c.d.add(&template.cell.outline, Rect::new(0, 0, width, h), None);
-    draw_rails(&mut c);
+    draw_rails(&mut c, &tech, &s.ends);
     c.d.add("NWell.drawing", Rect::new(0, frame.nwell_bottom, width, um(template.well.nwell_top_um)), None);
     for (i, run) in s.run.iter().enumerate() {
         let (at, m) = ([At::K("run"), At::I(i)], mark(&c));
@@ -327,11 +398,14 @@ pub fn build(kit: &Kit, template: &Template, dir: &Path) -> Result<Built, Error>
     Ok(Built { drawing: c.d, pairs: reports, ports: s.ports.clone(), outputs: s.outputs.clone(), site: template.cell.site.clone(), lef_class: s.lef_class.clone() })
 }
 
-fn draw_rails(c: &mut Ctx) {
-    let w = c.d.width;
+/// The template's rails, edge to edge; a rail the cell ends stops its layer's spacing short of the
+/// right edge, so that it meets the next cell's rail at no less than that spacing.
+fn draw_rails(c: &mut Ctx, tech: &Tech, ends: &[String]) {
     for rail in c.t.rail.clone() {
         let y = c.y(rail.track);
-        let rect = Rect::centred(w / 2, y, w, um(rail.width_um));
+        let space = tech.metals.iter().find(|m| m.name == rail.layer).map_or(0, |m| m.space);
+        let w = if ends.contains(&rail.net) { c.d.width - space } else { c.d.width };
+        let rect = Rect::new(0, y - um(rail.width_um) / 2, w, y - um(rail.width_um) / 2 + um(rail.width_um));
         c.d.add(&format!("{}.drawing", rail.layer), rect, Some(&rail.net));
         c.d.add(&format!("{}.pin", rail.layer), rect, Some(&rail.net));
         c.d.labels.push(Label { layer: format!("{}.text", rail.layer), text: rail.net.clone(), x: w / 2, y });
@@ -351,30 +425,42 @@ fn contacts(lo: i64, hi: i64, size: i64, space: i64, grid: i64) -> Vec<i64> {
 }
 
 fn draw_run(c: &mut Ctx, tech: &Tech, run: &sym::Run) -> Result<(), String> {
-    if run.device != "sg13_lv_nmos" {
-        return Err(format!("device {} is not drawn by this compactor yet (sg13_lv_nmos only)", run.device));
-    }
-    let (act_lo, act_hi_max, cnt_hi) = c.band(tech);
-    let act_hi = act_lo + um(run.w);
-    if act_hi > act_hi_max {
-        return Err(format!("w {} um does not fit the band below the gate contacts ({} um at most)", run.w, (act_hi_max - act_lo) as f64 / 1000.0));
-    }
+    let band = c.band(tech, &run.device)?;
+    let side = if band.pmos { "between the top rail and its gate contacts" } else { "below the gate contacts" };
+    let w = um(run.w);
+    let (act_lo, act_hi) = band.activ(w).ok_or_else(|| format!("w {} um does not fit the {} band {side} ({} um at most)", run.w, run.device, band.room() as f64 / 1000.0))?;
     let r = &c.r;
     let (cnt, half) = (r.cnt, r.cnt / 2);
-    // a Metal1 wire or via pad on track 1 passes under a strip that starts above it
-    let row1 = c.y(1) + tech.pad(0, 0, true).1 / 2 + r.m1_s + r.m1_cap;
-    let gate_y = c.y(c.gate_row());
+    // a finger too narrow to hold a contact gets an ear of Activ at each contacted strip, on the
+    // side away from its rail, as the kit's nmos and pmos PCells draw one (kept Gat_d from the gates)
+    let ear = cnt + 2 * r.act_cnt;
+    let narrow = w < ear;
+    let (held_lo, held_hi) = match (narrow, band.pmos) {
+        (false, _) => (act_lo, act_hi),
+        (true, false) => (act_lo, act_lo + ear),
+        (true, true) => (act_hi - ear, act_hi),
+    };
+    let gate_y = band.gate_y;
     let (lw, lh) = c.landing(tech);
     let mut col = run.first;
     let mut gates: Vec<(i64, String, i64, bool)> = Vec::new();
+    let mut strips: Vec<(i64, i64)> = Vec::new();
     let mut shapes: Vec<(&str, Rect, Option<String>)> = Vec::new();
     let first_x = c.x(run.first);
     let mut last_x = first_x;
     for (i, it) in run.items.iter().enumerate() {
         match (&it.strip, &it.gate) {
+            (Some(_), None) if it.bare => {
+                last_x = c.x(col + it.cols - 1);
+                col += it.cols;
+            }
             (Some(net), None) => {
-                let lo = if it.pass_under { (act_lo + r.act_cnt).max(row1) } else { act_lo + r.act_cnt };
-                let hi = cnt_hi.min(act_hi - r.act_cnt);
+                let (mut lo, mut hi) = (band.cnt.0.max(held_lo + r.act_cnt), band.cnt.1.min(held_hi - r.act_cnt));
+                if it.pass_under && band.pmos {
+                    hi = hi.min(band.pass);
+                } else if it.pass_under {
+                    lo = lo.max(band.pass);
+                }
                 let ys = contacts(lo, hi, cnt, r.cnt_space, r.grid);
                 if ys.is_empty() {
                     return Err(format!("item {}: no room for a contact on strip {net}", i + 1));
@@ -385,8 +471,23 @@ fn draw_run(c: &mut Ctx, tech: &Tech, run: &sym::Run) -> Result<(), String> {
                     }
                 }
                 let top = ys.last().unwrap() + cnt + r.m1_cap;
-                let m1 = Rect::new(c.x(col) - half, ys[0] - r.m1_cap, c.x(col + it.cols - 1) + half, top);
+                let mut m1 = Rect::new(c.x(col) - half, ys[0] - r.m1_cap, c.x(col + it.cols - 1) + half, top);
+                // a strip holds Metal1's area on its own, and covers a track, where the router
+                // reaches it: short of either, it grows toward its gate contacts, clear of their landings
+                let grow = |m: Rect, to: i64| if band.pmos { Rect::new(m.x0, to.min(m.y0), m.x1, m.y1) } else { Rect::new(m.x0, m.y0, m.x1, to.max(m.y1)) };
+                let need = rules::geom::up((r.m1_area + m1.width() - 1) / m1.width(), r.grid);
+                if m1.height() < need {
+                    m1 = grow(m1, if band.pmos { m1.y1 - need } else { m1.y0 + need });
+                }
+                if m1.y0.div_euclid(c.py) == m1.y1.div_euclid(c.py) && m1.y0.rem_euclid(c.py) != 0 {
+                    m1 = grow(m1, if band.pmos { c.y(m1.y0.div_euclid(c.py)) - r.m1_w / 2 } else { c.y(m1.y1.div_euclid(c.py) + 1) + r.m1_w / 2 });
+                }
+                let landing = Rect::centred_on_grid(0, gate_y, lw, lh, r.grid);
+                if (if band.pmos { m1.y0 - landing.y1 } else { landing.y0 - m1.y1 }) < r.m1_s {
+                    return Err(format!("item {}: strip {net}'s Metal1 cannot reach Metal1's area and a track clear of the gate contacts", i + 1));
+                }
                 shapes.push(("Metal1.drawing", m1, Some(net.clone())));
+                strips.push((col, col + it.cols - 1));
                 last_x = c.x(col + it.cols - 1);
                 col += it.cols;
             }
@@ -398,20 +499,40 @@ fn draw_run(c: &mut Ctx, tech: &Tech, run: &sym::Run) -> Result<(), String> {
             _ => return Err(format!("item {}: give a strip or a gate", i + 1)),
         }
     }
-    shapes.push(("Activ.drawing", Rect::new(first_x - half - r.act_cnt, act_lo, last_x + half + r.act_cnt, act_hi), None));
+    let act = Rect::new(first_x - half - r.act_cnt, act_lo, last_x + half + r.act_cnt, act_hi);
+    shapes.push(("Activ.drawing", act, None));
+    if narrow {
+        for &(a, b) in &strips {
+            shapes.push(("Activ.drawing", Rect::new(c.x(a) - half - r.act_cnt, held_lo, c.x(b) + half + r.act_cnt, held_hi), None));
+        }
+        for (gc, net, l, _) in &gates {
+            let beside = strips.iter().any(|&(a, b)| b + 1 == *gc || a == gc + 1);
+            if beside && c.px - l / 2 - half - r.act_cnt < r.poly_act {
+                return Err(format!("gate {net} at column {gc}: l {} um leaves its poly within Gat_d of the contact ear of a {} um finger", at_um(*l), at_um(w)));
+            }
+        }
+    }
     let head = cnt + 2 * r.poly_cnt;
     let bar = Rect::centred(0, gate_y, head, head);
-    if bar.y0 - act_hi < r.poly_act {
+    if (if band.pmos { held_lo - bar.y1 } else { bar.y0 - held_hi }) < r.poly_act {
         return Err("the gate contacts' poly comes too near the Activ".into());
     }
+    let mut channels: Option<Rect> = None;
     for (k, (gc, net, l, contact)) in gates.iter().enumerate() {
         let x = c.x(*gc);
         // a gate joined to the next one of its net (one strip between) by a bar on the contact track
         let joined_up = gates.get(k + 1).is_some_and(|g| g.1 == *net && g.0 == gc + 2);
         let joined_down = k > 0 && gates[k - 1].1 == *net && gates[k - 1].0 == gc - 2;
         let reach = *contact || joined_up || joined_down;
-        let top = if reach { bar.y1 } else { act_hi + r.endcap };
-        shapes.push(("GatPoly.drawing", Rect::new(x - l / 2, act_lo - r.endcap, x + l / 2, top), Some(net.clone())));
+        let (mut y0, mut y1) = (act_lo - r.endcap, act_hi + r.endcap);
+        if reach && band.pmos {
+            y0 = bar.y0;
+        } else if reach {
+            y1 = bar.y1;
+        }
+        shapes.push(("GatPoly.drawing", Rect::new(x - l / 2, y0, x + l / 2, y1), Some(net.clone())));
+        let channel = Rect::new(x - l / 2, act_lo, x + l / 2, act_hi);
+        channels = Some(channels.map_or(channel, |u| u.union(&channel)));
         if joined_up {
             shapes.push(("GatPoly.drawing", Rect::new(x - head / 2, bar.y0, c.x(gc + 2) + head / 2, bar.y1), Some(net.clone())));
         }
@@ -420,6 +541,25 @@ fn draw_run(c: &mut Ctx, tech: &Tech, run: &sym::Run) -> Result<(), String> {
             shapes.push(("Cont.drawing", Rect::centred(x, gate_y, cnt, cnt), None));
             shapes.push(("Metal1.drawing", Rect::centred_on_grid(x, gate_y, lw, lh, r.grid), Some(net.clone())));
         }
+    }
+    // P+ Activ: pSD around the Activ (pSD_c) and the gates (pSD_i), kept half pSD's spacing inside
+    // the sides, so that an abutted cell's pSD never meets it at a narrow gap
+    if band.pmos {
+        let held = Rect::new(act.x0, held_lo.min(act_lo), act.x1, held_hi.max(act_hi));
+        let mut psd = held.grow(r.psd_enc);
+        if let Some(ch) = channels {
+            psd = psd.union(&ch.grow(r.psd_gate));
+        }
+        if psd.x0 < r.psd_s / 2 || psd.x1 > c.d.width - r.psd_s / 2 {
+            return Err(format!(
+                "its pSD spans x = {} to {} um, within {} um (half pSD's spacing, pSD_b) of the cell's side at 0 or {} um",
+                at_um(psd.x0),
+                at_um(psd.x1),
+                at_um(r.psd_s / 2),
+                at_um(c.d.width)
+            ));
+        }
+        shapes.push(("pSD.drawing", psd, None));
     }
     for (layer, rect, net) in shapes {
         c.d.add(layer, rect, net.as_deref());
@@ -662,6 +802,65 @@ mod tests {
         assert!(o.past("NWell.drawing", &Rect::new(0, 2310, 1440, 4200), None).is_none());
         assert!(o.past("NWell.drawing", &Rect::new(0, 2310, 1440, 4205), None).unwrap().contains("NWell's line"));
         assert!(o.past("NWell.drawing", &Rect::new(0, -5, 1440, 4200), None).is_some());
+    }
+
+    /// A 4.80 um cell of the project's template, with the kit's rules and routing layers.
+    fn with_ctx(test: impl FnOnce(&mut Ctx, &Tech)) {
+        let kit = Kit::from_env().unwrap();
+        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
+        let t = sym::read_template(&root.join("tech/template.toml")).unwrap();
+        let tech = Tech::new(&kit, 480, 420, &t.grid.horizontal).unwrap();
+        let mut c = Ctx { r: R::read(&kit).unwrap(), t: &t, px: 480, py: 420, h: 4200, d: Drawing { name: "t".into(), width: 4800, height: 4200, ..Default::default() } };
+        test(&mut c, &tech);
+    }
+
+    #[test]
+    fn the_pmos_gate_contacts_clear_the_nmos_ones_and_the_band_holds_093_um() {
+        with_ctx(|c, tech| {
+            let (n, p) = (c.band(tech, sym::NMOS).unwrap(), c.band(tech, sym::PMOS).unwrap());
+            assert_eq!((n.rail_edge, n.far, n.gate_y), (290, 1880, 2100));
+            assert_eq!((p.rail_edge, p.far, p.gate_y), (3745, 2815, 2595));
+            let (lw, lh) = c.landing(tech);
+            let (nl, pl) = (Rect::centred_on_grid(0, n.gate_y, lw, lh, 5), Rect::centred_on_grid(0, p.gate_y, lw, lh, 5));
+            assert!(pl.y0 - nl.y1 >= c.r.m1_s && pl.y0 <= 6 * 420, "{nl:?} {pl:?}");
+            let head = c.r.cnt + 2 * c.r.poly_cnt;
+            assert!(p.gate_y - n.gate_y - head >= c.r.poly_s);
+            assert!(p.activ(930).is_some() && p.activ(935).is_none());
+            assert!(c.band(tech, "sg13_lv_nfet").is_err());
+        });
+    }
+
+    #[test]
+    fn a_narrow_pmos_finger_gets_contact_ears_and_its_psd() {
+        with_ctx(|c, tech| {
+            let it = |strip: Option<&str>, gate: Option<&str>| sym::Item { strip: strip.map(Into::into), cols: 1, pass_under: false, bare: false, gate: gate.map(Into::into), l: gate.map(|_| 0.5), device: gate.map(|_| "MP".into()), contact: gate.is_some() };
+            let run = sym::Run { device: sym::PMOS.into(), w: 0.15, first: 2, items: vec![it(Some("VTEST"), None), it(None, Some("VSS")), it(Some("VDET"), None)] };
+            draw_run(c, tech, &run).unwrap();
+            let activ: Vec<Rect> = c.d.on("Activ.drawing").map(|s| s.rect).collect();
+            // the channel, then an ear 0.30 um tall at each strip, both up to the band's top
+            assert_eq!((activ[0].y0, activ[0].y1), (3595, 3745));
+            assert_eq!(activ.len(), 3);
+            assert!(activ[1..].iter().all(|e| (e.y0, e.y1) == (3445, 3745)));
+            let psd = c.d.on("pSD.drawing").next().unwrap().rect;
+            assert_eq!(psd.y1, 3745 + c.r.psd_gate);
+            assert!(psd.y1 <= 4200 - c.r.psd_s / 2);
+            // every strip's Metal1 holds Metal1's area and covers a track
+            for m in c.d.on("Metal1.drawing").filter(|s| s.net.as_deref() != Some("VSS")) {
+                assert!(m.rect.width() * m.rect.height() >= c.r.m1_area, "{:?}", m.rect);
+                assert!((m.rect.y0..=m.rect.y1).any(|y| y % 420 == 0), "{:?}", m.rect);
+            }
+        });
+    }
+
+    #[test]
+    fn an_ended_rail_stops_metal3s_spacing_short_of_the_right_edge() {
+        with_ctx(|c, tech| {
+            draw_rails(c, tech, &["VDET".into()]);
+            let vdet = c.d.on("Metal3.drawing").find(|s| s.net.as_deref() == Some("VDET")).unwrap().rect;
+            let vbn = c.d.on("Metal3.drawing").find(|s| s.net.as_deref() == Some("VBN")).unwrap().rect;
+            assert_eq!((vdet.x0, vdet.x1), (0, 4800 - tech.metals[2].space));
+            assert_eq!((vbn.x0, vbn.x1), (0, 4800));
+        });
     }
 
     #[test]

@@ -41,6 +41,10 @@ pub struct Rail {
     pub layer: String,
     pub track: i64,
     pub width_um: f64,
+    /// a cell may end this rail (`ends` in the symbolic cell): drawn from its left edge, stopping
+    /// the layer's spacing short of its right edge
+    #[serde(default)]
+    pub may_end: bool,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -86,6 +90,10 @@ pub struct Sym {
     /// single nets for the router, in order
     #[serde(default)]
     pub route: Vec<String>,
+    /// the template's rails this cell ends (det_load ends its VDET group, design review DR4): each
+    /// reaches the left edge only
+    #[serde(default)]
+    pub ends: Vec<String>,
     /// the LEF class: "CORE" (default), "CORE WELLTAP" for the tap, "ENDCAP PRE" for the row end
     #[serde(default = "core")]
     pub lef_class: String,
@@ -98,7 +106,12 @@ fn core() -> String {
 /// The LEF classes a cell may take, as LEF writes them: a logic cell, the tap, the row end.
 pub const LEF_CLASSES: [&str; 3] = ["CORE", "CORE WELLTAP", "ENDCAP PRE"];
 
-/// A shared-diffusion run of one device kind in the MOS band, left to right.
+/// The MOS devices a run draws. sg13_lv_nmos sits in the substrate, in the band above the bottom
+/// rail; sg13_lv_pmos in the NWell, in the band below the top rail.
+pub const NMOS: &str = "sg13_lv_nmos";
+pub const PMOS: &str = "sg13_lv_pmos";
+
+/// A shared-diffusion run of one device kind in its MOS band, left to right.
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Run {
@@ -117,9 +130,14 @@ pub struct Item {
     pub strip: Option<String>,
     #[serde(default = "one")]
     pub cols: i64,
-    /// contacts stop above Metal1 track 1, so that a wire on it may pass under the strip
+    /// contacts stop short of the Metal1 track next to the run's rail (track 1 for sg13_lv_nmos,
+    /// the one under the top rail for sg13_lv_pmos), so that a wire on it may pass the strip
     #[serde(default)]
     pub pass_under: bool,
+    /// no contacts and no metal: the diffusion two gates of a series stack share, on a net that
+    /// nothing else names
+    #[serde(default)]
+    pub bare: bool,
     pub gate: Option<String>,
     pub l: Option<f64>,
     pub device: Option<String>,

@@ -58,6 +58,18 @@ pub struct Frame {
     pub top_net: String,
 }
 
+impl Frame {
+    /// A MOS device's body net and where it sits: the substrate (the bottom rail's net) for
+    /// sg13_lv_nmos, the NWell (the top rail's net) for sg13_lv_pmos; None for another device.
+    pub fn body(&self, device: &str) -> Option<(&str, &'static str)> {
+        match device {
+            crate::sym::NMOS => Some((&self.bottom_net, "the substrate")),
+            crate::sym::PMOS => Some((&self.top_net, "the NWell")),
+            _ => None,
+        }
+    }
+}
+
 /// The symbolic cell against the template and the kit's grid. Returns the cell's frame.
 pub fn symbolic(s: &Sym, lines: &Lines, file: &Path, t: &Template, k: &KitValues) -> Result<Frame, InputError> {
     let v = V { file, lines };
@@ -150,11 +162,12 @@ pub fn symbolic(s: &Sym, lines: &Lines, file: &Path, t: &Template, k: &KitValues
     };
     let rail_of = |n: &str| t.rail.iter().find(|r| r.net == n);
 
+    let mut bare: Vec<(&str, [At; 4])> = Vec::new();
     for (i, run) in s.run.iter().enumerate() {
         let p = |k: &'static str| [At::K("run"), At::I(i), At::K(k)];
         let item = format!("run {}", i + 1);
-        if run.device != "sg13_lv_nmos" {
-            return Err(v.err(&p("device"), &item, format!("device {}: the compactor draws sg13_lv_nmos runs only", run.device)));
+        if f.body(&run.device).is_none() {
+            return Err(v.err(&p("device"), &item, format!("device {}: the compactor draws {} and {} runs only", run.device, crate::sym::NMOS, crate::sym::PMOS)));
         }
         let w = on_grid(run.w, g).map_err(|m| v.err(&p("w"), &item, format!("w: {m}")))?;
         if w <= 0 {
@@ -180,6 +193,12 @@ pub fn symbolic(s: &Sym, lines: &Lines, file: &Path, t: &Template, k: &KitValues
                     if it.l.is_some() || it.device.is_some() || it.contact {
                         return Err(v.err(&at, &what, format!("strip {n}: l, device and contact belong to gates")));
                     }
+                    if it.bare && (k == 0 || k + 1 == run.items.len() || it.pass_under) {
+                        return Err(v.err(&at, &what, format!("strip {n} is bare: only the diffusion between two gates may go uncontacted, and nothing passes under it")));
+                    }
+                    if it.bare {
+                        bare.push((n.as_str(), at));
+                    }
                     net(n, &at, &what)?;
                     c = c.saturating_add(it.cols);
                 }
@@ -187,8 +206,8 @@ pub fn symbolic(s: &Sym, lines: &Lines, file: &Path, t: &Template, k: &KitValues
                     if strip_due {
                         return Err(v.err(&at, &what, format!("gate {n} has no strip on its {} side: a run alternates strip, gate, strip and ends on strips", if k == 0 { "left" } else { "left (it follows a gate)" })));
                     }
-                    if it.cols != 1 || it.pass_under {
-                        return Err(v.err(&at, &what, format!("gate {n}: cols and pass_under belong to strips")));
+                    if it.cols != 1 || it.pass_under || it.bare {
+                        return Err(v.err(&at, &what, format!("gate {n}: cols, pass_under and bare belong to strips")));
                     }
                     let l = it.l.ok_or_else(|| v.err(&at, &what, format!("gate {n} has no l")))?;
                     let l_nm = on_grid(l, g).map_err(|m| v.err(&at, &what, format!("gate {n}: l {m}")))?;
@@ -335,6 +354,20 @@ pub fn symbolic(s: &Sym, lines: &Lines, file: &Path, t: &Template, k: &KitValues
             return Err(v.err(&p("access"), &item, format!("{} access track(s): a pair's pins need two or more, so that a router always finds one free", seen.len())));
         }
     }
+    // a bare strip has no metal, so its net must be the diffusion alone: named by no other item
+    for (n, at) in &bare {
+        let strips = s.run.iter().flat_map(|r| &r.items).filter(|it| it.strip.as_deref() == Some(*n)).count();
+        let gates = s.run.iter().flat_map(|r| &r.items).filter(|it| it.gate.as_deref() == Some(*n)).count();
+        let elsewhere = ports.contains(n)
+            || s.route.iter().any(|r| r == n)
+            || s.resistor.iter().any(|r| r.net == *n)
+            || s.tie.iter().any(|t| t.net == *n)
+            || s.strap.iter().any(|t| t.net == *n)
+            || s.pair.iter().any(|p| p.p == *n || p.n == *n);
+        if strips > 1 || gates > 0 || elsewhere {
+            return Err(v.err(at, format!("strip {n}"), format!("strip {n} is bare, with no contact or metal, but {n} is named elsewhere too, which could never reach it")));
+        }
+    }
     // a signal port's pin is a pair's leg: no other pin is drawn, and none would have access
     for (i, port) in s.ports.iter().enumerate() {
         if !rails.contains(port.as_str()) && !s.pair.iter().any(|pr| pr.p == *port || pr.n == *port) {
@@ -343,6 +376,19 @@ pub fn symbolic(s: &Sym, lines: &Lines, file: &Path, t: &Template, k: &KitValues
     }
     if !crate::sym::LEF_CLASSES.contains(&s.lef_class.as_str()) {
         return Err(v.err(&key("lef_class"), "lef_class", format!("{:?}: one of {}", s.lef_class, crate::sym::LEF_CLASSES.join(", "))));
+    }
+
+    let mut ended = BTreeSet::new();
+    for (i, n) in s.ends.iter().enumerate() {
+        let at = [At::K("ends"), At::I(i)];
+        match rail_of(n) {
+            Some(r) if r.may_end => {}
+            Some(_) => return Err(v.err(&at, format!("ends {n}"), format!("the template's {n} rail runs through every cell; only a rail with may_end = true (tech/template.toml) may end in one"))),
+            None => return Err(v.err(&at, format!("ends {n}"), format!("{n} is not one of the template's rails"))),
+        }
+        if !ended.insert(n.as_str()) {
+            return Err(v.err(&at, format!("ends {n}"), "listed twice"));
+        }
     }
 
     let mut routed = BTreeSet::new();
@@ -438,8 +484,9 @@ pub fn against_cdl(s: &Sym, lines: &Lines, file: &Path, cdl: &Cdl, f: &Frame, gr
                 return Err(v.err(&at, &item, format!("l {} um, but the CDL's l is {} ({there})", d.l_nm[n] as f64 / 1000.0, show(c, "l"))));
             }
         }
-        if body != f.bottom_net {
-            return Err(v.err(&at, &item, format!("the CDL's body is {body}, but an sg13_lv_nmos sits in the substrate, which cml_tap ties to {} ({there})", f.bottom_net)));
+        let (want, well) = f.body(d.model).unwrap_or_default();
+        if body != want {
+            return Err(v.err(&at, &item, format!("the CDL's body is {body}, but an {} sits in {well}, which cml_tap ties to {want} ({there})", d.model)));
         }
         let fingers = d.at.len() as i64;
         if count(c, "m") != 1.0 {

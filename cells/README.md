@@ -19,14 +19,42 @@ y = 0); every cell is 10 tracks high. Rails come from the template and are drawn
 | `outputs` | the signal ports the cell drives (LEF direction OUTPUT); other signal ports are inputs |
 | `nets` | the cell's internal nets, as the CDL names them (cml_buf: `TAIL`); every net a device, wire or pair names must be a port or one of these, and each of these must be used |
 | `route` | single nets the router joins, in order, after the pairs |
-| `[[run]]` | a shared-diffusion run of one device kind in the MOS band (Activ from above the VSS rail to below the gate-contact track, track 5): `device`, finger width `w` (um), the column of its `first` item, and `items` left to right |
-| run item `{ strip = NET }` | source/drain contacts of NET on one column (`cols = 2` for two); `pass_under = true` starts the contacts above Metal1 track 1 so that a wire may pass under |
-| run item `{ gate = NET, l = L, device = NAME }` | a gate finger of length L um on one column, a finger of the CDL's device NAME; `contact = true` puts its poly contact and Metal1 landing on track 5; gates of one net two columns apart are joined by a poly bar on that track. A run alternates strip, gate, strip and starts and ends on a strip |
+| `[[run]]` | a shared-diffusion run of one device kind in its band (below: MOS bands): `device` (`sg13_lv_nmos` or `sg13_lv_pmos`), finger width `w` (um), the column of its `first` item, and `items` left to right |
+| run item `{ strip = NET }` | source/drain contacts of NET on one column (`cols = 2` for two); `pass_under = true` keeps the contacts off the Metal1 track next to the run's rail (track 1 for sg13_lv_nmos, track 9 for sg13_lv_pmos) so that a wire may pass; `bare = true` draws no contact and no metal: the diffusion two gates of a series stack share, on a net no other item names |
+| run item `{ gate = NET, l = L, device = NAME }` | a gate finger of length L um on one column, a finger of the CDL's device NAME; `contact = true` puts its poly contact and Metal1 landing on the band's gate-contact line; gates of one net two columns apart are joined by a poly bar on that line. A run alternates strip, gate, strip and starts and ends on a strip |
+| `ends` | the template's rails this cell ends: each is drawn from the left edge and stops its layer's spacing short of the right edge, where the next cell's rail begins. Only a rail with `may_end = true` in tech/template.toml may be ended: VDET, which det_load ends (design review DR4) |
 | `[[resistor]]` | a straight rppd along x: `w`, `l` (um, as in the CDL), body centre line `y` (um), the signal head's column `head` and net `net`, reached on Metal1 track `access`; the body runs `toward` east or west to the head tied into the `supply` rail |
 | `[[tie]]` | a substrate (`kind = "substrate"`, P+ under pSD) or NWell (`kind = "nwell"`, N+) tie from x `from` to `to` at y `y` (um), joined to the rail of `net` |
 | `[[strap]]` | a strap through the whole height on `layer` at column `col`, joined by one via to the rail of `net` on track `at` |
 | `[[pair]]` | a differential pair for the router: legs `p` and `n`, `kind` fan or twist, pins at columns `pin` (P) and `pin + 1` (N), `pin_rows`, the Metal1 track `row`, the device columns `to` = [P, N], and `access`, the Metal3 tracks where both pins take a Via2 (below: Pin access). Every signal port must be a leg of a pair |
 | `lef_class` | the LEF class: `CORE` (the default), `CORE WELLTAP` (cml_tap), `ENDCAP PRE` (cml_end); no other is taken |
+
+## MOS bands
+
+Every cell is 4.20 um high, with VSS on the bottom edge, VDD on the top edge and NWell from
+`nwell_bottom_um` (2.31 um) to the top (tech/template.toml). Each run's Activ is anchored on its
+rail's side and grows `w` toward its gate contacts; every bound comes from the kit's rule table.
+
+- sg13_lv_nmos, in the substrate: Activ from 0.29 um (its contacts Metal1's spacing above the VSS
+  rail) up to at most 1.88 um (Cnt_e below the gate contacts on track 5, the VBN rail's track),
+  so `w` is at most 1.59 um.
+- sg13_lv_pmos, in the NWell: P+ Activ under pSD, the pSD around the Activ by pSD_c and around the
+  gates by pSD_i. Activ from 3.745 um down to at least 2.815 um, so `w` is at most 0.93 um. The top
+  is set by the pSD, which stays half pSD's spacing (pSD_b) inside the top edge, so that a flipped
+  row's pSD never meets it at a narrow gap (NW_c and the VDD rail allow more); the pSD likewise
+  stays half its spacing inside the left and right sides, or the run is refused. The gate contacts
+  sit at y = 2.595 um, the lowest line where their poly heads and Metal1 landings clear the
+  sg13_lv_nmos ones on track 5 by Gat_b and M1_b, so that a run of either kind may lie over any
+  run of the other; their landings cover track 6, where the router reaches them. On track 6
+  itself the heads would come 0.12 um from the sg13_lv_nmos heads below them.
+
+A finger narrower than a contact with its Activ enclosure (0.30 um) gets, at each contacted strip,
+an ear of Activ 0.30 um tall on the side away from its rail, as the kit's PCells draw one; a gate
+beside an ear keeps Gat_d from it, which bounds its l (0.52 um on the 0.48 um columns). A strip's
+Metal1 meets Metal1's area on its own and covers a track, where the router reaches it; short of
+either it grows toward its gate contacts. The bodies: sg13_lv_nmos in the substrate, which cml_tap
+ties to VSS; sg13_lv_pmos in the NWell, which cml_tap ties to VDD. No other cell ties its wells:
+signoff's lvs of a row cell joins the well that no tie reaches to VDD (below: Held to the CDL).
 
 ## Pairs
 
@@ -92,12 +120,22 @@ the line in both files, when they differ in:
 - the ports and their order;
 - a device: the gate fingers that name it (`device = NAME`) against the CDL's `MNAME d g s b model
   w= l= ng= m=`: model, gate net, each finger's two strips against drain and source (either way
-  round), body (the substrate: the bottom rail's net, VSS), l of each finger, ng = the fingers
-  drawn, w = fingers x the run's `w`, m = 1;
+  round), l of each finger, ng = the fingers drawn, w = fingers x the run's `w`, m = 1; the body
+  is the well the device sits in: VSS (the bottom rail's net) for sg13_lv_nmos, VDD (the top
+  rail's net) for sg13_lv_pmos;
 - a resistor: `name` against the CDL's `XNAME t1 t2 body rppd w= l= b= m=`: the two heads' nets
   (either way round), the body (the net of the well it is drawn over: VDD in the NWell, else VSS),
   w, l, b = 0 and m = 1;
 - a device in the CDL that the symbolic cell does not draw, or one drawn that the CDL lacks.
+
+No cell but cml_tap ties its wells, so a cell's NWell reaches VDD only through the tap in its row.
+signoff's lvs runs on each cell alone; for a row cell it names the NWell that no tie reaches
+`well@(0,2.31)` and joins it to VDD, the net the tap gives it, so an sg13_lv_pmos whose CDL body is
+VDD matches. A body on any other net fails there too: with VSS it printed `in the layout, port VSS
+lacks 1 sg13_lv_pmos body; unmatched nets of the layout: well@(0,2.31) (1 sg13_lv_pmos body)`.
+The bodies of the placed rows, taps included, are compared by signoff's `routed`. (A trial cell
+with one sg13_lv_pmos and no tie, signoff 1.6c, 2026-12-20; as a block, `row = false`, the same
+cell fails with `port VDD lacks 1 sg13_lv_pmos body`.)
 
 ## The outline
 
