@@ -1,0 +1,92 @@
+"""The bench cases (tests/cases/benches): each bad input of a bench leaves its figure missing or,
+where the case says so, prints the stated value, and its run says why. Each case runs `signoff sim`
+on a copy of its bench's deck, on the schematic, at the typical corner, with no samples.
+"""
+import concurrent.futures
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+CASES = ROOT / "tests" / "cases" / "benches"
+WORK = ROOT / "build" / "bench-cases"
+CONFIG = ROOT / "signoff" / "cml.toml"
+CORNER = "typ_1p20V_25C"
+FIGURE = {"detector": "excursion_mv", "det_load": "hysteresis_mv", "sharing": "n_max"}
+
+
+def deck_of(bench):
+    cfg = tomllib.loads(CONFIG.read_text())
+    decks = [b["deck"] for b in cfg.get("bench", []) if b.get("name") == bench and "deck" in b]
+    if len(decks) != 1:
+        raise AssertionError(f"signoff/cml.toml: {len(decks)} decks for bench {bench}")
+    return decks[0]
+
+
+def prepare(path):
+    case = tomllib.loads(path.read_text())
+    name = path.stem
+    deck = deck_of(case["bench"])
+    text = (ROOT / deck).read_text()
+    for old, new in case["replace"]:
+        n = text.count(old)
+        if n != 1:
+            raise AssertionError(f"{path.name}: '{old}' occurs {n} times in {deck}, not once")
+        text = text.replace(old, new)
+    folder = WORK / name
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    # the case's deck beside the bench's own includes, and a configuration naming it alone
+    for inc in re.findall(r"^\.include\s+(\S+)", text, re.M):
+        shutil.copy(ROOT / Path(deck).parent / inc, folder / inc)
+    (folder / Path(deck).name).write_text(text)
+    cfg = CONFIG.read_text()
+    rel = (folder / Path(deck).name).relative_to(ROOT).as_posix()
+    if cfg.count(f'deck = "{deck}"') != 1:
+        raise AssertionError(f"signoff/cml.toml: the deck line of {case['bench']} is not unique")
+    cfg = cfg.replace(f'deck = "{deck}"', f'deck = "{rel}"')
+    cfg = f'name = "case-{name}"\n' + cfg
+    conf = folder / "cml.toml"
+    conf.write_text(cfg)
+    return case, name, conf
+
+
+def run(path):
+    case, name, conf = prepare(path)
+    env = dict(os.environ)
+    p = subprocess.run(["signoff", "sim", str(conf.relative_to(ROOT)), case["bench"], "--schematic",
+                        "--corner", CORNER, "--samples", "0"], cwd=ROOT, env=env,
+                       capture_output=True, text=True, timeout=1200)
+    logs = list((ROOT / "build" / "signoff").glob(f"case-{name}.sim.{case['bench']}/spec/{case['bench']}/{CORNER}/run.log"))
+    log = logs[0].read_text(errors="replace") if logs else ""
+    return case, name, p.stdout + p.stderr, log
+
+
+class BenchCases(unittest.TestCase):
+    def test_every_case(self):
+        paths = sorted(CASES.glob("*.toml"))
+        self.assertGreater(len(paths), 0, "no bench cases")
+        with concurrent.futures.ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+            results = list(pool.map(run, paths))
+        for case, name, out, log in results:
+            with self.subTest(case=name):
+                self.assertTrue(log, f"{name}: no run.log; signoff said:\n{out[-2000:]}")
+                fig = FIGURE[case["bench"]]
+                printed = re.findall(rf"^{fig}\s+=\s+(\S+)", log, re.M)
+                if case["figure"] == "none":
+                    self.assertEqual(printed, [], f"{name}: {fig} printed although the case must leave it missing")
+                    self.assertRegex(out, r"not measured|gave no value|found nothing|exit code|Error",
+                                     f"{name}: signoff did not report the missing figure:\n{out[-2000:]}")
+                else:
+                    self.assertEqual(len(printed), 1, f"{name}: {fig} printed {len(printed)} times")
+                    self.assertEqual(float(printed[0]), float(case["figure"]), f"{name}: {fig}")
+                if case["says"]:
+                    self.assertIn(case["says"], log, f"{name}: the run does not say '{case['says']}'")
+
+
+if __name__ == "__main__":
+    unittest.main()
