@@ -426,3 +426,117 @@ edit = [
   { file = "cdl", find = ".SUBCKT cml_buf A A_N Y Y_N VDD VSS VBN VTEST VDET", replace = ".SUBCKT cml_buf A A_N Y Y_N B VDD VSS VBN VTEST VDET" },
 ]
 says = ["port B", "must be a leg of a [[pair]]"]
+
+# --- 9. sg13_lv_pmos runs, narrow fingers, bare strips and rails a cell ends (det_load) ---
+
+[[case]]
+name = "dl_device_unknown"
+cell = "det_load"
+what = "a run of a device the compactor does not draw"
+edit = [{ file = "sym", find = "device = \"sg13_lv_pmos\"\nw = 0.3", replace = "device = \"sg13_hv_pmos\"\nw = 0.3" }]
+says = ["run 8", "device sg13_hv_pmos", "draws sg13_lv_nmos and sg13_lv_pmos runs only"]
+
+[[case]]
+name = "dl_pmos_body_vss"
+cell = "det_load"
+what = "the CDL's MP_D with its body on VSS, where the device sits in the NWell"
+edit = [{ file = "cdl", find = "MP_D VDET VDET VTEST VDD", replace = "MP_D VDET VDET VTEST VSS" }]
+says = ["device MP_D", "the CDL's body is VSS", "sg13_lv_pmos sits in the NWell", "ties to VDD"]
+line = "{ gate = \"VDET\", l = 0.5, device = \"MP_D\", contact = true }"
+cdl_line = "MP_D VDET"
+
+[[case]]
+name = "dl_nmos_body_vdd"
+cell = "det_load"
+what = "the CDL's MN_S with its body on VDD, where the device sits in the substrate"
+edit = [{ file = "cdl", find = "MN_S VREF FLAG_N H VSS", replace = "MN_S VREF FLAG_N H VDD" }]
+says = ["device MN_S", "the CDL's body is VDD", "sg13_lv_nmos sits in the substrate", "ties to VSS"]
+line = "{ gate = \"FLAG_N\", l = 0.13, device = \"MN_S\", contact = true }"
+cdl_line = "MN_S VREF"
+
+[[case]]
+name = "dl_pmos_w_past_band"
+cell = "det_load"
+what = "MP_I2 at 0.935 um, 5 nm past the widest finger the PMOS band holds (0.93 um)"
+edit = [
+  { file = "sym", find = "w = 0.6\nfirst = 26", replace = "w = 0.935\nfirst = 26" },
+  { file = "cdl", find = "MP_I2 FLAG FLAG_N VTEST VDD sg13_lv_pmos m=1 w=600n", replace = "MP_I2 FLAG FLAG_N VTEST VDD sg13_lv_pmos m=1 w=935n" },
+]
+says = ["run 9", "w 0.935 um does not fit the sg13_lv_pmos band", "0.93 um at most"]
+line = "[[run]]\ndevice = \"sg13_lv_pmos\"\nw = 0.935"
+
+[[case]]
+name = "dl_pmos_w_at_band"
+cell = "det_load"
+what = "the passing side: MP_I2 at 0.93 um, the widest finger the PMOS band holds"
+edit = [
+  { file = "sym", find = "w = 0.6\nfirst = 26", replace = "w = 0.93\nfirst = 26" },
+  { file = "cdl", find = "MP_I2 FLAG FLAG_N VTEST VDD sg13_lv_pmos m=1 w=600n", replace = "MP_I2 FLAG FLAG_N VTEST VDD sg13_lv_pmos m=1 w=930n" },
+]
+ok = true
+
+[[case]]
+name = "dl_pmos_psd_near_left"
+cell = "det_load"
+what = "the first PMOS run at column 1: its pSD comes 0.150 um from the left side, 5 nm inside half pSD's spacing"
+edit = [{ file = "sym", find = "w = 0.15\nfirst = 2", replace = "w = 0.15\nfirst = 1" }]
+says = ["run 7", "pSD spans x = 0.150", "within 0.155 um (half pSD's spacing, pSD_b)"]
+line = "[[run]]\ndevice = \"sg13_lv_pmos\"\nw = 0.15"
+
+[[case]]
+name = "dl_narrow_gate_too_long"
+cell = "det_load"
+what = "MN_1 at l = 0.525 um: next to a 0.15 um finger's contact ear, its poly comes 5 nm inside Gat_d"
+edit = [
+  { file = "sym", find = "{ gate = \"VDET\", l = 0.5, device = \"MN_1\", contact = true }", replace = "{ gate = \"VDET\", l = 0.525, device = \"MN_1\", contact = true }" },
+  { file = "cdl", find = "MN_1 D1 VDET S VSS sg13_lv_nmos m=1 w=150n l=500n", replace = "MN_1 D1 VDET S VSS sg13_lv_nmos m=1 w=150n l=525n" },
+]
+says = ["run 6", "gate VDET at column 54", "within Gat_d of the contact ear"]
+line = "[[run]]\ndevice = \"sg13_lv_nmos\"\nw = 0.15\nfirst = 53"
+
+[[case]]
+name = "dl_narrow_gate_at_limit"
+cell = "det_load"
+what = "the passing side: MN_1 at l = 0.52 um, its poly Gat_d from the contact ears"
+edit = [
+  { file = "sym", find = "{ gate = \"VDET\", l = 0.5, device = \"MN_1\", contact = true }", replace = "{ gate = \"VDET\", l = 0.52, device = \"MN_1\", contact = true }" },
+  { file = "cdl", find = "MN_1 D1 VDET S VSS sg13_lv_nmos m=1 w=150n l=500n", replace = "MN_1 D1 VDET S VSS sg13_lv_nmos m=1 w=150n l=520n" },
+]
+ok = true
+
+[[case]]
+name = "dl_bare_at_run_end"
+cell = "det_load"
+what = "a bare strip at a run's end, whose diffusion nothing would contact"
+edit = [{ file = "sym", find = "{ gate = \"VBN\", l = 0.5, device = \"MN_B1\" },\n  { strip = \"H\" }", replace = "{ gate = \"VBN\", l = 0.5, device = \"MN_B1\" },\n  { strip = \"H\", bare = true }" }]
+says = ["run 2 item 17", "strip H is bare", "only the diffusion between two gates"]
+line = "{ strip = \"H\", bare = true }"
+
+[[case]]
+name = "dl_bare_net_routed"
+cell = "det_load"
+what = "a bare strip's net handed to the router, which could never reach it"
+edit = [{ file = "sym", find = "\"D1\", \"VREF\"]", replace = "\"D1\", \"VREF\", \"B1\"]" }]
+says = ["strip B1", "is bare, with no contact or metal", "named elsewhere"]
+line = "{ strip = \"B1\", bare = true }"
+
+[[case]]
+name = "dl_ends_vbn"
+cell = "det_load"
+what = "a cell that ends the VBN rail, which runs through every cell"
+edit = [{ file = "sym", find = "ends = [\"VDET\"]", replace = "ends = [\"VBN\"]" }]
+says = ["ends VBN", "only a rail with may_end = true"]
+
+[[case]]
+name = "dl_ends_unknown"
+cell = "det_load"
+what = "a cell that ends a net with no rail"
+edit = [{ file = "sym", find = "ends = [\"VDET\"]", replace = "ends = [\"VREF\"]" }]
+says = ["ends VREF", "not one of the template's rails"]
+
+[[case]]
+name = "dl_ends_twice"
+cell = "det_load"
+what = "VDET listed twice in ends"
+edit = [{ file = "sym", find = "ends = [\"VDET\"]", replace = "ends = [\"VDET\", \"VDET\"]" }]
+says = ["ends VDET", "listed twice"]

@@ -35,7 +35,13 @@ the right side; cml_buf at the widest cell, 96 um). The groups, as the repair is
    kit's rppd; a finger width off the grid; a gate of length 0;
 5. lines: a pin column and a twist's track outside the cell, named at their own lines;
 6. the width limit: 4800000 um, one step past 96 um, 0 and inf;
-7. a strap at column 9 of a 4-column cell, and a strap whose via misses its rail.
+7. a strap at column 9 of a 4-column cell, and a strap whose via misses its rail;
+8. pin access and the LEF class;
+9. det_load: a run of a device the compactor does not draw; an sg13_lv_pmos body on VSS and an
+   sg13_lv_nmos body on VDD in the CDL; a PMOS finger 5 nm past the band's 0.93 um (and at it); a
+   PMOS run whose pSD comes 5 nm inside half pSD's spacing from the left side; a gate 5 nm too long
+   beside a narrow finger's contact ear (and at the limit); a bare strip at a run's end, and one
+   whose net the router is asked to join; a cell ending VBN, a net with no rail, or VDET twice.
 
 ## Written out in bad_input.rs
 
