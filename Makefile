@@ -17,6 +17,7 @@ CMLGEN := target/release/cmlgen
 SITE_LEF := build/lef/cml_site.lef
 CELL_GDS := $(BUILT_CELLS:%=build/gds/%.gds)
 CELL_LEF := $(BUILT_CELLS:%=build/lef/%.lef)
+CELL_SYM := $(foreach c,$(BUILT_CELLS),cells/$(c)/$(c).sym.toml)
 
 # The steps of `make test`, in order. A signoff run that ends OPEN passes; FAIL or ERROR fails,
 # and the other signoff run still goes, so that both verdicts are printed.
@@ -54,9 +55,11 @@ endef
 $(foreach c,$(BUILT_CELLS),$(eval $(call cell_rule,$(c))))
 
 # Step: the template check over every built cell (the architecture, section 5). Each LEF takes its
-# own --lef; a stale view of a cell no longer built is not judged.
+# own --lef; a stale view of a cell no longer built is not judged. Each symbolic cell says which
+# rails its cell ends (det_load: VDET, design review DR4).
 check-template: cells check-klayout
-	$(PYTHON) checks/template.py $(addprefix --lef ,$(SITE_LEF) $(CELL_LEF)) $(CELL_GDS)
+	$(PYTHON) checks/template.py $(addprefix --lef ,$(SITE_LEF) $(CELL_LEF)) \
+	  $(addprefix --sym ,$(CELL_SYM)) $(CELL_GDS)
 
 check-klayout:
 	@$(PYTHON) -c 'import klayout.db' 2>/dev/null || { \

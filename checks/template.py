@@ -2,13 +2,15 @@
 
 Outline height and width, the rails on their tracks and layers, design-review DR2 (the bias net VBN
 may touch Metal1 only in via landings no larger than the one a Cont-plus-Via1 stack needs) and DR11
-(every shape inside the outline, but for the edge rails, their landings and the NWell). In a cell
-LEF: DR11 for its rectangles, no rectangle twice, and every signal pin reachable from Metal3 at two
-points, a pair's legs at the same tracks (architecture, section 4a). Layer numbers and rule values
-come from the kit by name (checks/kit.py).
+(every shape inside the outline, but for the edge rails, their landings and the NWell). A rail
+the template marks may_end, which a cell's symbolic cell lists in `ends` (det_load ends VDET,
+design review DR4), runs from the cell's left edge and stops the layer's spacing short of its right
+edge, and its LEF pin stops where it does. In a cell LEF: DR11 for its rectangles, no rectangle
+twice, and every signal pin reachable from Metal3 at two points, a pair's legs at the same tracks
+(architecture, section 4a). Layer numbers and rule values come from the kit by name (checks/kit.py).
 
     $PYTHON_EXE checks/template.py [--template tech/template.toml] [--macro]
-                                   [--lef FILE.lef ...] GDS ...
+                                   [--lef FILE.lef ...] [--sym FILE.sym.toml ...] GDS ...
 """
 import argparse
 import math
@@ -42,6 +44,10 @@ LANDING_RULES = ["V1_a", "V1_c1", "M1_d", "grid"]
 # the kit's Vn and Mn rules are those of Via2 and Metal3.
 PIN_VIA, ACCESS = "Via2", "Metal3"
 ACCESS_RULES = ["Vn_a", "Vn_c", "Vn_c1", "Mn_b"]
+# The kit's spacing rule of each routing metal: where a rail a cell ends must stop short of the
+# next cell's rail.
+SPACING = {"Metal1": "M1_b", **{n: "Mn_b" for n in METALS[1:]}}
+SYM_SUFFIX = ".sym.toml"
 PAIR_SUFFIX = "_N"
 DEFAULT_TEMPLATE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tech",
                                 "template.toml")
@@ -115,7 +121,15 @@ def load_template(path):
             "layer": need(rail, "layer", str, f"rail[{k}].layer"),
             "track": need(rail, "track", int, f"rail[{k}].track"),
             "width": need(rail, "width_um", (int, float), f"rail[{k}].width_um"),
+            "may_end": rail.get("may_end", False) if isinstance(rail, dict) else False,
         })
+        may_end, layer = tpl["rails"][-1]["may_end"], tpl["rails"][-1]["layer"]
+        # a rail a cell may end stops the layer's spacing short of the next cell: a known metal
+        if not isinstance(may_end, bool) or (may_end and layer not in SPACING):
+            why = ("is not true or false" if not isinstance(may_end, bool) else
+                   f"is true on {layer}, which has no spacing rule the check knows "
+                   f"({', '.join(SPACING)})")
+            missing.append(Fault(path, "template:may-end", f"rail[{k}].may_end {why}"))
     under = STACK[STACK.index(PIN_VIA) - 1]
     if isinstance(tpl["pin_layer"], str) and tpl["pin_layer"] != under:
         missing.append(Fault(path, "template:pins", f"pins.layer is {tpl['pin_layer']}; the pin "
@@ -128,6 +142,44 @@ def load_template(path):
     if missing:
         raise Stop(missing)
     return tpl
+
+
+def load_syms(paths, tpl):
+    """The rails each cell ends, from its symbolic cell's `ends` (cells/CELL/CELL.sym.toml, the
+    file cmlgen draws the cell from): ({path: faults}, {cell: nets it may and does end},
+    {cell: path}). A net the template does not mark may_end is a fault and ends nothing."""
+    may = {r["net"] for r in tpl["rails"] if r["may_end"]}
+    rails = {r["net"] for r in tpl["rails"]}
+    out, ends, files = {p: [] for p in paths}, {}, {}
+    for p in paths:
+        if not os.path.isfile(p):
+            out[p].append(Fault(p, "sym:missing", "symbolic cell file is missing"))
+            continue
+        try:
+            with open(p, "rb") as fh:
+                doc = tomllib.load(fh)
+        except tomllib.TOMLDecodeError as err:
+            out[p].append(Fault(p, "sym:toml", f"not readable TOML: {err}"))
+            continue
+        cell, listed = doc.get("cell"), doc.get("ends", [])
+        if (not isinstance(cell, str) or not isinstance(listed, list)
+                or not all(isinstance(n, str) for n in listed)):
+            out[p].append(Fault(p, "sym:key", "cell is missing or not a name, or ends is not a "
+                                              "list of net names"))
+            continue
+        if cell in files:
+            out[p].append(Fault(p, "sym:twice", f"a second symbolic cell of {cell} (the first is "
+                                                f"{files[cell]})", cell))
+            continue
+        files[cell] = p
+        for net in listed:
+            if net not in may:
+                why = ("its rail is not marked may_end" if net in rails
+                       else "the template has no rail of that net")
+                out[p].append(Fault(p, "sym:ends", f"ends {net}, but {why} in the template; only "
+                                                   f"a may_end rail may end in a cell", cell))
+        ends[cell] = {n for n in listed if n in may}
+    return out, ends, files
 
 
 def landing(rules):
@@ -196,6 +248,14 @@ def full_width_bands(reg, x0, x1, ylo, yhi):
     return bands
 
 
+def cover_from(reg, x0, x1, y):
+    """How far right of x0 reg covers the line at y without a break; None when x0 is not
+    covered."""
+    line = (reg & kdb.Region(kdb.Box(x0, y - 1, x1, y + 1))).merged()
+    piece = next((p.bbox() for p in line.each() if p.bbox().left <= x0), None)
+    return None if piece is None else piece.right
+
+
 def strays(reg, texts, area, points, allowed):
     """The bounding box of reg's area inside `area` and of the texts inside `points`, less what
     `allowed` covers; None when nothing is left.
@@ -222,15 +282,17 @@ def span(c, box):
 
 
 class Checker:
-    def __init__(self, tpl, layers, names, limit, access):
+    def __init__(self, tpl, layers, names, limit, access, space, ends):
         """layers: the names the check asks for; names: every (layer, datatype) the kit names;
-        access: the ACCESS_RULES values."""
+        access: the ACCESS_RULES values; space: the SPACING value of each may_end rail's layer;
+        ends: the rails each cell ends, by cell name (load_syms)."""
         self.tpl, self.layers, self.names, self.limit = tpl, layers, names, limit
-        self.access = access
+        self.access, self.space, self.ends = access, space, ends
 
     def gds(self, path, macro):
-        """(faults, record): record holds the cell name and outline for the LEF comparison."""
-        rec = {"cell": None, "size": None, "macro": macro, "dbu": None}
+        """(faults, record): record holds the cell name, its outline and where each rail it ends
+        stops (None: not from the left edge), for the LEF comparison."""
+        rec = {"cell": None, "size": None, "macro": macro, "dbu": None, "ends": {}}
         if not os.path.isfile(path):
             return [Fault(path, "input:missing", "GDS file is missing")], rec
         with open(path, "rb") as fh:
@@ -252,8 +314,10 @@ class Checker:
             return faults, rec
         rec["size"] = (frame.width(), frame.height())
         rows = frame.height() // c.d(self.tpl["tracks"] * self.tpl["h_track"]) if macro else 1
+        # a macro is judged by its rows alone, a cell by its own symbolic cell's ends
+        ends = set() if macro else self.ends.get(c.top.name, set())
         for r in range(max(rows, 1)):
-            faults += self.row(c, frame, r, macro)
+            faults += self.row(c, frame, r, macro, ends, rec["ends"])
         faults += self.bias_metal1(c, frame)
         faults += self.outside(c, frame, macro, max(rows, 1))
         return faults, rec
@@ -285,13 +349,14 @@ class Checker:
               where)
         return box
 
-    def row(self, c, frame, r, macro):
+    def row(self, c, frame, r, macro, ends, stops):
         """Rail faults of row r; a macro row may be either way up, a cell only unflipped."""
         flips = (False, True) if macro else (False,)
-        options = [self.rails(c, frame, r, flip, macro) for flip in flips]
+        options = [self.rails(c, frame, r, flip, macro, ends, stops) for flip in flips]
         return min(options, key=len)
 
-    def rails(self, c, frame, r, flip, macro):
+    def rails(self, c, frame, r, flip, macro, ends, stops):
+        """ends: the rails the cell ends (design review DR4); where each stops goes into stops."""
         tracks, pitch = self.tpl["tracks"], c.d(self.tpl["h_track"])
         y0 = frame.bottom + r * tracks * pitch
         x0, x1 = frame.left, frame.right
@@ -305,7 +370,16 @@ class Checker:
             f = lambda tag, lay, msg: faults.append(
                 Fault(c.path, tag, row + msg, c.top.name, lay, at))
             drawing = f"{layer}.drawing"
-            bands = full_width_bands(c.region(drawing), x0, x1, y - 2 * pitch, y + 2 * pitch)
+            # a rail the cell ends is judged from the left edge to where it stops
+            right = x1
+            if net in ends:
+                right = stops[net] = cover_from(c.region(drawing), x0, x1, y)
+                if right is None:
+                    f(f"rail:{net}:left", drawing, f"{net}: the cell ends this rail, but no "
+                                                   f"{drawing} on track {track} (y {um(c.u(y))}) "
+                                                   f"reaches its left edge")
+                    continue
+            bands = full_width_bands(c.region(drawing), x0, right, y - 2 * pitch, y + 2 * pitch)
             band = next(((lo, hi) for lo, hi in bands if lo < y < hi), None)
             if band is None:
                 near = "; ".join(f"{um(c.u(lo))}..{um(c.u(hi))}" for lo, hi in bands
@@ -332,9 +406,25 @@ class Checker:
             if others:
                 f(f"rail:{net}:extra-label", f"{layer}.text",
                   f"{net}: rail carries label {', '.join(others)}")
-            pin = c.region(f"{layer}.pin") & kdb.Region(kdb.Box(x0, lo, x1, hi))
+            pin = c.region(f"{layer}.pin") & kdb.Region(kdb.Box(x0, lo, right, hi))
             if pin.is_empty():
                 f(f"rail:{net}:pin", f"{layer}.pin", f"{net}: no {layer}.pin shape on the rail")
+            if net not in ends:
+                continue
+            # where the next cell's rail begins, at the right edge, this one keeps the spacing;
+            # it runs as far as that allows, where the template says it stops
+            space = c.d(self.space[layer])
+            rule = f"{layer}'s spacing ({SPACING[layer]}, {um(c.u(space))} um)"
+            if x1 - right < space:
+                f(f"rail:{net}:end-near", drawing, f"{net}: the cell ends this rail, but it runs "
+                                                   f"to x {um(c.u(right))}, "
+                                                   f"{um(c.u(x1 - right))} um from the right "
+                                                   f"edge, under {rule}")
+            elif x1 - right > space:
+                f(f"rail:{net}:end-short", drawing, f"{net}: the cell ends this rail, but it "
+                                                    f"stops at x {um(c.u(right))}, "
+                                                    f"{um(c.u(x1 - right))} um from the right "
+                                                    f"edge, not at {rule}")
         return faults
 
     def labels_of(self, c, net, ylo, yhi):
@@ -518,7 +608,40 @@ class Checker:
                     shapes = placed(m)
                     out[p] += self.lef_outline(p, m, frame, shapes)
                     out[p] += self.pin_access(p, m, frame, shapes)
+                    out[p] += self.lef_ends(p, m, by_cell.get(m.name), shapes)
         return out
+
+    def lef_ends(self, p, m, rec, shapes):
+        """A rail the cell ends: its PIN's RECTs on the rail's layer across the rail's track run
+        from x = 0 without a break to where the GDS rail stops, and no farther."""
+        if rec is None or rec["dbu"] is None:
+            return []   # lef:no-gds says so
+        faults, pitch = [], Fraction(str(self.tpl["h_track"]))
+        for rail in self.tpl["rails"]:
+            net, layer = rail["net"], rail["layer"]
+            stop = rec["ends"].get(net)
+            if stop is None:
+                continue    # not ended, or the GDS rail misses the left edge (rail:NET:left)
+            y = rail["track"] * pitch
+            spans = sorted((r[0], r[2]) for owner, lay, r in shapes
+                           if owner == f"PIN {net}" and lay == layer and r[1] < y < r[3])
+            reach = None
+            for a, b in spans:
+                if a <= (0 if reach is None else reach) < b:
+                    reach = b
+            f = lambda tag, msg: faults.append(Fault(p, tag, msg, f"MACRO {m.name}", layer))
+            gds = um(stop * rec["dbu"])
+            if reach is None:
+                f(f"lef-ends:{net}:left", f"PIN {net}: no RECT on {layer} across track "
+                                          f"{rail['track']} reaches x = 0; the GDS rail runs "
+                                          f"from there to {gds}")
+                continue
+            far = max(b for _, b in spans)
+            if round(float(far) / rec["dbu"]) != stop or reach != far:
+                f(f"lef-ends:{net}:stop", f"PIN {net} on {layer} across track {rail['track']} "
+                                          f"runs from x = 0 to {um(reach)} and reaches "
+                                          f"{um(far)}; the GDS rail stops at {gds}")
+        return faults
 
     def site(self, p, site):
         tpl, faults = self.tpl, []
@@ -721,23 +844,32 @@ def main(argv=None):
     ap.add_argument("--lef", nargs="+", action="extend", default=[], metavar="FILE",
                     help="cell and site LEF files (names ending .lef); the first name after them "
                          "that does not end .lef starts the GDS files")
+    ap.add_argument("--sym", nargs="+", action="extend", default=[], metavar="FILE",
+                    help=f"the cells' symbolic cells (names ending {SYM_SUFFIX}), for the rails "
+                         f"each ends; as with --lef, the first other name starts the GDS files")
     ap.add_argument("--macro", action="store_true",
                     help="GDS files are macros: a whole number of rows, alternately flipped")
     ap.add_argument("gds", nargs="*", metavar="GDS")
     args = ap.parse_args(argv)
     # "--lef a.lef b.lef x.gds": argparse hands x.gds to --lef; it belongs to the GDS files
-    cut = next((k for k, p in enumerate(args.lef) if not p.lower().endswith(".lef")), None)
-    if cut is not None:
-        args.gds[:0], args.lef = args.lef[cut:], args.lef[:cut]
+    for key, suffix in (("lef", ".lef"), ("sym", SYM_SUFFIX)):
+        names = getattr(args, key)
+        cut = next((k for k, p in enumerate(names) if not p.lower().endswith(suffix)), None)
+        if cut is not None:
+            args.gds[:0] = names[cut:]
+            setattr(args, key, names[:cut])
     if not args.gds:
         ap.error("no GDS file given")
-    nfiles = len(args.gds) + len(args.lef)
+    if args.macro and args.sym:
+        ap.error("--sym names cells' symbolic cells; a macro is judged by its rows alone")
+    nfiles = len(args.gds) + len(args.lef) + len(args.sym)
     try:
         kit.root()
         tpl = load_template(args.template)
         kit_layers = kit.Layers()
         layers = kit_layers.resolve(layer_names(tpl))
-        rules = kit.Rules().resolve(LANDING_RULES + ACCESS_RULES)
+        spacing = {r["layer"]: SPACING[r["layer"]] for r in tpl["rails"] if r["may_end"]}
+        rules = kit.Rules().resolve(LANDING_RULES + ACCESS_RULES + sorted(set(spacing.values())))
         limit = landing(rules)
     except kit.KitError as err:
         print(Fault("kit", "kit", str(err)).line())
@@ -751,7 +883,9 @@ def main(argv=None):
     names = {}
     for name, number in kit_layers.table.items():
         names.setdefault(number, name)
-    checker = Checker(tpl, layers, names, limit, {k: rules[k] for k in ACCESS_RULES})
+    sym_faults, ends, sym_files = load_syms(args.sym, tpl)
+    checker = Checker(tpl, layers, names, limit, {k: rules[k] for k in ACCESS_RULES},
+                      {layer: rules[rule] for layer, rule in spacing.items()}, ends)
     total, records = 0, []
     for path in args.gds:
         faults, rec = checker.gds(path, args.macro)
@@ -762,6 +896,17 @@ def main(argv=None):
         if not faults:
             print(f"template: {rec['cell']} ok")
     for path, faults in checker.lefs(args.lef, records, args.macro).items():
+        total += len(faults)
+        for fault in faults:
+            print(fault.line())
+        if not faults:
+            print(f"template: {os.path.basename(path)} ok")
+    drawn = {rec["cell"] for rec in records if rec["size"] is not None}
+    for cell, path in sym_files.items():
+        if cell not in drawn:
+            sym_faults[path].append(Fault(path, "sym:no-gds", "no GDS of this cell with an "
+                                                              "outline among the inputs", cell))
+    for path, faults in sym_faults.items():
         total += len(faults)
         for fault in faults:
             print(fault.line())

@@ -1,9 +1,10 @@
 """The template check against the cases in tests/cases/template/, one test per case file.
 
-Each case is drawn into a temporary folder, the check runs as a command, and the fault tags it
-prints, one per fault, must be exactly the case's `expect`, in any order but as many of each (an
-empty list: the case passes). Each text of the case's `says`, if any, must be in one fault line
-(a case that picks the farthest or the fewest of several names the one it must pick).
+Each case is drawn into a temporary folder with its LEF and symbolic cell files, the check runs
+as a command, and the fault tags it prints, one per fault, must be exactly the case's `expect`, in
+any order but as many of each (an empty list: the case passes). Each text of the case's `says`, if
+any, must be in one fault line (a case that picks the farthest or the fewest of several names the
+one it must pick).
 """
 import glob
 import os
@@ -112,7 +113,7 @@ def run_case(case, tmp, order="makefile"):
     elif what not in ("missing", "drawn", "truncated"):
         raise ValueError(f"run.gds = {what!r}")
     template_path = TEMPLATE
-    edits = ("template_drop", "template_drop_rails", "template_set", "template")
+    edits = ("template_drop", "template_drop_rails", "template_set", "template_sub", "template")
     if any(k in run for k in edits):
         template_path = os.path.join(tmp, "template.toml")
         with open(TEMPLATE) as src:
@@ -123,6 +124,10 @@ def run_case(case, tmp, order="makefile"):
             text = drop_rails(text, run["template_drop_rails"])
         for dotted, value in run.get("template_set", {}).items():
             text = set_key(text, dotted, value)
+        # a [[rail]] table's key, which set_key's [table] heads cannot name
+        for find, replace in run.get("template_sub", []):
+            assert text.count(find) == 1, find
+            text = text.replace(find, replace)
         how = run.get("template", "edited")
         if how == "garbled":
             text += "\n[cell\nthis line is not TOML\n"
@@ -141,19 +146,23 @@ def run_case(case, tmp, order="makefile"):
     args = [sys.executable, CHECK, "--template", template_path]
     if run.get("macro"):
         args.append("--macro")
-    lefs = []
-    for lef in case.get("lef", []):
-        lefs.append(os.path.join(tmp, lef["name"]))
-        if lef.get("missing"):
-            continue
-        with open(lefs[-1], "w") as fh:
-            fh.write(lef["text"])
-    if order == "makefile":     # one --lef, its files, then the GDS
-        args += (["--lef"] + lefs if lefs else []) + [gds]
+    files = {}
+    for key in ("lef", "sym"):
+        files[key] = []
+        for item in case.get(key, []):
+            files[key].append(os.path.join(tmp, item["name"]))
+            if item.get("missing"):
+                continue
+            with open(files[key][-1], "w") as fh:
+                fh.write(item["text"])
+    lists = [[f"--{key}"] + names for key, names in files.items() if names]
+    if order == "makefile":     # one --lef, its files, one --sym, its files, then the GDS
+        args += [a for group in lists for a in group] + [gds]
     elif order == "repeated":
-        args += [a for p in lefs for a in ("--lef", p)] + [gds]
+        args += [a for key, names in files.items() for p in names for a in (f"--{key}", p)]
+        args += [gds]
     else:                       # GDS first
-        args += [gds] + (["--lef"] + lefs if lefs else [])
+        args += [gds] + [a for group in reversed(lists) for a in group]
     return subprocess.run(args, cwd=REPO, env=env, capture_output=True, text=True, timeout=120)
 
 
@@ -189,13 +198,22 @@ for _path in sorted(glob.glob(os.path.join(CASES, "*.toml"))):
 
 class CommandLine(unittest.TestCase):
     def test_lef_and_gds_in_any_order(self):
-        with open(os.path.join(CASES, "lef_clean.toml"), "rb") as fh:
-            case = tomllib.load(fh)
-        for order in ("makefile", "repeated", "gds_first"):
-            with self.subTest(order=order), tempfile.TemporaryDirectory() as tmp:
-                res = run_case(case, tmp, order)
-                self.assertEqual(res.returncode, 0, res.stdout + res.stderr)
-                self.assertEqual(res.stdout.splitlines()[-1], "template: 3 files, 0 faults")
+        for name, files in (("lef_clean.toml", 3), ("ends_clean.toml", 4)):
+            with open(os.path.join(CASES, name), "rb") as fh:
+                case = tomllib.load(fh)
+            for order in ("makefile", "repeated", "gds_first"):
+                with self.subTest(case=name, order=order), tempfile.TemporaryDirectory() as tmp:
+                    res = run_case(case, tmp, order)
+                    self.assertEqual(res.returncode, 0, res.stdout + res.stderr)
+                    self.assertEqual(res.stdout.splitlines()[-1],
+                                     f"template: {files} files, 0 faults")
+
+    def test_sym_with_macro_is_refused(self):
+        # a macro is judged by its rows; a cell's ends do not apply to it
+        res = subprocess.run([sys.executable, CHECK, "--macro", "--sym", "a.sym.toml", "m.gds"],
+                             cwd=REPO, capture_output=True, text=True, timeout=60)
+        self.assertEqual(res.returncode, 2, res.stdout + res.stderr)
+        self.assertIn("--sym", res.stderr)
 
 
 class Landing(unittest.TestCase):

@@ -1,0 +1,24 @@
+what = """\
+The passing side of the right end: a cell that ends VDET, its rail stopping exactly Metal3's
+spacing (0.21 um) short of the right edge; no LEF."""
+expect = []
+
+[[sym]]
+name = "tpl_ends.sym.toml"
+text = """
+cell = "tpl_ends"
+ends = ["VDET"]
+"""
+
+[cells.tpl_ends]
+steps = 4
+rails = [
+  { net = "VDD", layer = "Metal1", track = 10 },
+  { net = "VSS", layer = "Metal1", track = 0 },
+  { net = "VBN", layer = "Metal3", track = 5 },
+  { net = "VTEST", layer = "Metal3", track = 2 },
+  { net = "VDET", layer = "Metal3", track = 8, x = [0.0, 1.71] },
+]
+stacks = [
+  { x = 0.960, track = 5, landing = [0.290, 0.315] },
+]

@@ -1,0 +1,25 @@
+what = """\
+A cell that ends VDET, its rail starting 5 nm right of the left edge: a group's rail reaches a
+det_load from its left."""
+expect = ["rail:VDET:left"]
+says = ["reaches its left edge"]
+
+[[sym]]
+name = "tpl_ends.sym.toml"
+text = """
+cell = "tpl_ends"
+ends = ["VDET"]
+"""
+
+[cells.tpl_ends]
+steps = 4
+rails = [
+  { net = "VDD", layer = "Metal1", track = 10 },
+  { net = "VSS", layer = "Metal1", track = 0 },
+  { net = "VBN", layer = "Metal3", track = 5 },
+  { net = "VTEST", layer = "Metal3", track = 2 },
+  { net = "VDET", layer = "Metal3", track = 8, x = [0.005, 1.71] },
+]
+stacks = [
+  { x = 0.960, track = 5, landing = [0.290, 0.315] },
+]

@@ -1,0 +1,27 @@
+what = """\
+A cell that lists ends = ["VDET"], its rail stopping Metal3's spacing short, checked against a
+template whose VDET rail is not marked may_end: the listing fails, and so does the short rail."""
+expect = ["sym:ends", "rail:VDET:missing"]
+
+[run]
+template_sub = [["may_end = true", "may_end = false"]]
+
+[[sym]]
+name = "tpl_ends.sym.toml"
+text = """
+cell = "tpl_ends"
+ends = ["VDET"]
+"""
+
+[cells.tpl_ends]
+steps = 4
+rails = [
+  { net = "VDD", layer = "Metal1", track = 10 },
+  { net = "VSS", layer = "Metal1", track = 0 },
+  { net = "VBN", layer = "Metal3", track = 5 },
+  { net = "VTEST", layer = "Metal3", track = 2 },
+  { net = "VDET", layer = "Metal3", track = 8, x = [0.0, 1.71] },
+]
+stacks = [
+  { x = 0.960, track = 5, landing = [0.290, 0.315] },
+]

@@ -1,0 +1,25 @@
+what = """\
+A cell whose symbolic cell ends VBN, a rail the template does not mark may_end; its VBN
+rail is full width, and so is VDET, which it does not list."""
+expect = ["sym:ends"]
+says = ["ends VBN, but its rail is not marked may_end"]
+
+[[sym]]
+name = "tpl_ends.sym.toml"
+text = """
+cell = "tpl_ends"
+ends = ["VBN"]
+"""
+
+[cells.tpl_ends]
+steps = 4
+rails = [
+  { net = "VDD", layer = "Metal1", track = 10 },
+  { net = "VSS", layer = "Metal1", track = 0 },
+  { net = "VBN", layer = "Metal3", track = 5 },
+  { net = "VTEST", layer = "Metal3", track = 2 },
+  { net = "VDET", layer = "Metal3", track = 8 },
+]
+stacks = [
+  { x = 0.960, track = 5, landing = [0.290, 0.315] },
+]

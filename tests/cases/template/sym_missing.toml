@@ -1,0 +1,20 @@
+what = """\
+A symbolic cell file named on the command line that does not exist."""
+expect = ["sym:missing"]
+
+[[sym]]
+name = "tpl_clean.sym.toml"
+missing = true
+
+[cells.tpl_clean]
+steps = 4
+rails = [
+  { net = "VDD", layer = "Metal1", track = 10 },
+  { net = "VSS", layer = "Metal1", track = 0 },
+  { net = "VBN", layer = "Metal3", track = 5 },
+  { net = "VTEST", layer = "Metal3", track = 2 },
+  { net = "VDET", layer = "Metal3", track = 8 },
+]
+stacks = [
+  { x = 0.960, track = 5, landing = [0.290, 0.315] },
+]

@@ -1,0 +1,22 @@
+what = """\
+A symbolic cell of a cell whose GDS is not among the inputs."""
+expect = ["sym:no-gds"]
+
+[[sym]]
+name = "tpl_other.sym.toml"
+text = """
+cell = "tpl_other"
+"""
+
+[cells.tpl_clean]
+steps = 4
+rails = [
+  { net = "VDD", layer = "Metal1", track = 10 },
+  { net = "VSS", layer = "Metal1", track = 0 },
+  { net = "VBN", layer = "Metal3", track = 5 },
+  { net = "VTEST", layer = "Metal3", track = 2 },
+  { net = "VDET", layer = "Metal3", track = 8 },
+]
+stacks = [
+  { x = 0.960, track = 5, landing = [0.290, 0.315] },
+]

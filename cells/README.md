@@ -22,7 +22,7 @@ y = 0); every cell is 10 tracks high. Rails come from the template and are drawn
 | `[[run]]` | a shared-diffusion run of one device kind in its band (below: MOS bands): `device` (`sg13_lv_nmos` or `sg13_lv_pmos`), finger width `w` (um), the column of its `first` item, and `items` left to right |
 | run item `{ strip = NET }` | source/drain contacts of NET on one column (`cols = 2` for two); `pass_under = true` keeps the contacts off the Metal1 track next to the run's rail (track 1 for sg13_lv_nmos, track 9 for sg13_lv_pmos) so that a wire may pass; `bare = true` draws no contact and no metal: the diffusion two gates of a series stack share, on a net no other item names |
 | run item `{ gate = NET, l = L, device = NAME }` | a gate finger of length L um on one column, a finger of the CDL's device NAME; `contact = true` puts its poly contact and Metal1 landing on the band's gate-contact line; gates of one net two columns apart are joined by a poly bar on that line. A run alternates strip, gate, strip and starts and ends on a strip |
-| `ends` | the template's rails this cell ends: each is drawn from the left edge and stops its layer's spacing short of the right edge, where the next cell's rail begins. Only a rail with `may_end = true` in tech/template.toml may be ended: VDET, which det_load ends (design review DR4) |
+| `ends` | the template's rails this cell ends: each is drawn from the left edge and stops its layer's spacing short of the right edge, where the next cell's rail begins. Only a rail with `may_end = true` in tech/template.toml may be ended: VDET, which det_load ends (design review DR4). The template check reads `ends` from this file and holds the rail, and the LEF pin, to that end (checks/README.md) |
 | `[[resistor]]` | a straight rppd along x: `w`, `l` (um, as in the CDL), body centre line `y` (um), the signal head's column `head` and net `net`, reached on Metal1 track `access`; the body runs `toward` east or west to the head tied into the `supply` rail |
 | `[[tie]]` | a substrate (`kind = "substrate"`, P+ under pSD) or NWell (`kind = "nwell"`, N+) tie from x `from` to `to` at y `y` (um), joined to the rail of `net` |
 | `[[strap]]` | a strap through the whole height on `layer` at column `col`, joined by one via to the rail of `net` on track `at` |

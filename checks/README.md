@@ -14,26 +14,38 @@ never a skip.
 
 ## template
 
-    $PYTHON_EXE checks/template.py [--template tech/template.toml] [--macro] [--lef FILE.lef ...] GDS ...
+    $PYTHON_EXE checks/template.py [--template tech/template.toml] [--macro] [--lef FILE.lef ...]
+                                   [--sym FILE.sym.toml ...] GDS ...
 
-`--lef` takes the LEF files that follow it (names ending `.lef`); the first other name starts the
-GDS files. `--macro`: the GDS files are macros, a whole number of rows, alternately flipped.
+`--lef` takes the LEF files that follow it (names ending `.lef`), `--sym` the symbolic cells
+(names ending `.sym.toml`); the first other name starts the GDS files. `--macro`: the GDS files are
+macros, a whole number of rows, alternately flipped; it takes no `--sym`.
 
 Reads: `PDK_ROOT` (the kit's layer properties and rule table), `tech/template.toml` (track pitches,
-height in tracks, width step, site, symmetry, outline layer, the rails, the pin layer, the NWell's
-top line), GDS files with one top cell each (hierarchy flattened), optionally cell, site and macro
-LEF files.
+height in tracks, width step, site, symmetry, outline layer, the rails and which of them a cell
+may end, the pin layer, the NWell's top line), GDS files with one top cell each (hierarchy
+flattened), optionally cell, site and macro LEF files, and the cells' symbolic cells
+(`cells/CELL/CELL.sym.toml`, `make check-template` gives every built cell's): of each, only `cell`
+and `ends`, the rails the cell ends. The symbolic cell is the designer's statement, the file cmlgen
+draws from, not anything cmlgen computes; a cell whose symbolic cell is not given ends no rail.
 
 Every distinct check has its own tag, so that a test can say which one fired. Fails (tag) when:
 - `kit`: `PDK_ROOT` unset, `$PDK_ROOT/ihp-sg13g2` missing, a kit file missing, a layer name missing
   from the layer properties, or a rule key (`V1_a`, `V1_c1`, `M1_d`, `grid`, `Vn_a`, `Vn_c`,
-  `Vn_c1`, `Mn_b`) missing from the table;
+  `Vn_c1`, `Mn_b`, and the spacing rule of a `may_end` rail's layer: `M1_b` on Metal1, `Mn_b` on
+  Metal2 to Metal5) missing from the table;
 - `template:missing`, `template:toml`: the template file is missing, or not readable TOML;
   `template:key`: a key it needs is missing or not of its kind (one fault per key, the
   `well.nwell_top_um`, `grid.v_track_um` and `pins.layer` among them); `template:rails`: no
   `[[rail]]` table; `template:net`: no rail for one of VDD, VSS, VBN, VTEST, VDET;
   `template:pins`: `pins.layer` is not Metal2, the metal under Via2 (the pin access rule below
-  reaches pins through Via2 from Metal3);
+  reaches pins through Via2 from Metal3); `template:may-end`: a rail's `may_end` is not true or
+  false, or is true on a layer other than Metal1 to Metal5, whose spacing rule the check knows;
+- `sym:missing`, `sym:toml`, `sym:key`: a symbolic cell missing, not readable TOML, or with no
+  `cell` name or an `ends` that is not a list of net names; `sym:twice`: a second symbolic cell
+  of one cell; `sym:no-gds`: a symbolic cell of a cell with no GDS (with an outline) among the
+  inputs; `sym:ends`: `ends` names a net whose rail the template does not mark `may_end`, or a
+  net with no rail (the cell's rail of that net is then judged as any other);
 - `input:missing`, `input:format`, `input:unreadable`, `input:top-cells`: a GDS missing, not a
   GDSII stream, unreadable, or not exactly one top cell;
 - `outline:missing`, `outline:boxes`, `outline:origin`: no shape on `prBoundary.boundary`, not one
@@ -47,6 +59,19 @@ Every distinct check has its own tag, so that a test can say which one fired. Fa
   another net's label on it; `rail:NET:pin`: no `LAYER.pin` shape on it. Tracks are those of an
   unflipped cell; in a macro each row is taken in the orientation that fits it better (a flipped
   row has track `height_tracks - t`, so VBN stays on track 5);
+- a rail the cell ends (architecture, section 3, Modes; design review DR4: a det_load ends its
+  VDET group, its VDET reaching its left edge only): a rail the template marks `may_end = true`
+  and the cell's symbolic cell lists in `ends`. Its `LAYER.drawing` runs along its track from the
+  left edge without a break to x = E, and the checks above (centre, width, label, pin) are made
+  on 0 to E. `rail:NET:left`: nothing of the layer on the track at the left edge;
+  `rail:NET:end-near`: E nearer the right edge W than the layer's spacing S (the kit's `Mn_b` on
+  Metal3, 0.21 um; `M1_b` on Metal1), where the next cell's rail begins at W (a rail that reaches
+  the right edge among them); `rail:NET:end-short`: E short of W - S, where the template says
+  the rail stops and cmlgen draws it. So E = W - S: at least S short of the right edge for the
+  next cell's sake, and no shorter than the template's statement (the cases ends_near_5nm,
+  ends_at_spacing, ends_short_5nm). Every rail a cell does not end, and every rail
+  not marked `may_end`, is judged full width as above (`rail:NET:missing`; the cases
+  ends_not_listed, ends_no_sym, ends_template_unmarked). In a macro no rail is ended;
 - `vbn-metal1:side`, `vbn-metal1:size`, `vbn-metal1:pin` (design review DR2): a Metal1 shape of
   the VBN net that touches a side of the cell (x = 0 or x = W), is larger than one via landing, or
   overlaps a `Metal1.pin` shape; `vbn-metal1:label`: a VBN label on `Metal1.text` anywhere. The
@@ -98,7 +123,11 @@ Every distinct check has its own tag, so that a test can say which one fired. Fa
   as installed: a 0.19 um via, its landing 0.29 x 0.20 um, 0.21 um clear; a vertical pin 0.20 um
   wide on a column reaches a track when it runs 0.145 um past the track on both sides;
 - `pin-access:pair`: a signal pin X and a signal pin X_N of the same MACRO (the legs of a pair,
-  A and A_N, Y and Y_N) reachable at different sets of Metal3 tracks.
+  A and A_N, Y and Y_N) reachable at different sets of Metal3 tracks;
+- `lef-ends:NET:left`, `lef-ends:NET:stop` (for a cell LEF whose GDS ends the rail NET from its
+  left edge): the PIN NET's RECTs on the rail's layer that cross its track, moved by ORIGIN, do
+  not reach x = 0 (or there are none); or they run from x = 0 without a break to other than the
+  GDS rail's end E, or one of them reaches past it. The LEF pin stops where the GDS rail does.
 
 A block's LEF (`--macro`) is judged for SIZE and duplicate RECTs only: its rows' rails are not
 those of one cell.
@@ -112,8 +141,9 @@ landing's shorter side.
 
 Tests: `$PYTHON_EXE -m unittest discover -s tests/checks -t .` from the repository root. Each case
 in `tests/cases/template/` (TOML: what it is, the fault tags it must raise, the cell drawn from the
-template with what it changes) is drawn into a temporary folder and checked; the tags printed, one
-per fault, must be exactly the expected ones, as many of each. A case's `says`, if any, lists
+template with what it changes, its LEF and symbolic cell files if any, and edits to a copy of the
+template) is drawn into a temporary folder and checked; the tags printed, one per fault, must be
+exactly the expected ones, as many of each. A case's `says`, if any, lists
 texts that must each be in a fault line: where the check picks the farthest of several RECTs, or
 lists what it found, the case names what it must print.
 
