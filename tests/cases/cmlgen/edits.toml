@@ -434,7 +434,7 @@ name = "dl_device_unknown"
 cell = "det_load"
 what = "a run of a device the compactor does not draw"
 edit = [{ file = "sym", find = "device = \"sg13_lv_pmos\"\nw = 0.3", replace = "device = \"sg13_hv_pmos\"\nw = 0.3" }]
-says = ["run 8", "device sg13_hv_pmos", "draws sg13_lv_nmos and sg13_lv_pmos runs only"]
+says = ["run 6", "device sg13_hv_pmos", "draws sg13_lv_nmos and sg13_lv_pmos runs only"]
 
 [[case]]
 name = "dl_pmos_body_vss"
@@ -457,20 +457,22 @@ cdl_line = "MN_S VREF"
 [[case]]
 name = "dl_pmos_w_past_band"
 cell = "det_load"
-what = "MP_I2 at 0.935 um, 5 nm past the widest finger the PMOS band holds (0.93 um)"
+what = "the inverters' MP_I1 and MP_I2 at 0.935 um, 5 nm past the widest finger the PMOS band holds (0.93 um)"
 edit = [
-  { file = "sym", find = "w = 0.6\nfirst = 26", replace = "w = 0.935\nfirst = 26" },
+  { file = "sym", find = "w = 0.6\nfirst = 28", replace = "w = 0.935\nfirst = 28" },
+  { file = "cdl", find = "MP_I1 FLAG_N G VTEST VDD sg13_lv_pmos m=1 w=600n", replace = "MP_I1 FLAG_N G VTEST VDD sg13_lv_pmos m=1 w=935n" },
   { file = "cdl", find = "MP_I2 FLAG FLAG_N VTEST VDD sg13_lv_pmos m=1 w=600n", replace = "MP_I2 FLAG FLAG_N VTEST VDD sg13_lv_pmos m=1 w=935n" },
 ]
-says = ["run 9", "w 0.935 um does not fit the sg13_lv_pmos band", "0.93 um at most"]
+says = ["run 8", "w 0.935 um does not fit the sg13_lv_pmos band", "0.93 um at most"]
 line = "[[run]]\ndevice = \"sg13_lv_pmos\"\nw = 0.935"
 
 [[case]]
 name = "dl_pmos_w_at_band"
 cell = "det_load"
-what = "the passing side: MP_I2 at 0.93 um, the widest finger the PMOS band holds"
+what = "the passing side: the inverters' MP_I1 and MP_I2 at 0.93 um, the widest finger the PMOS band holds"
 edit = [
-  { file = "sym", find = "w = 0.6\nfirst = 26", replace = "w = 0.93\nfirst = 26" },
+  { file = "sym", find = "w = 0.6\nfirst = 28", replace = "w = 0.93\nfirst = 28" },
+  { file = "cdl", find = "MP_I1 FLAG_N G VTEST VDD sg13_lv_pmos m=1 w=600n", replace = "MP_I1 FLAG_N G VTEST VDD sg13_lv_pmos m=1 w=930n" },
   { file = "cdl", find = "MP_I2 FLAG FLAG_N VTEST VDD sg13_lv_pmos m=1 w=600n", replace = "MP_I2 FLAG FLAG_N VTEST VDD sg13_lv_pmos m=1 w=930n" },
 ]
 ok = true
@@ -478,29 +480,29 @@ ok = true
 [[case]]
 name = "dl_pmos_psd_near_left"
 cell = "det_load"
-what = "the first PMOS run at column 1: its pSD comes 0.150 um from the left side, 5 nm inside half pSD's spacing"
-edit = [{ file = "sym", find = "w = 0.15\nfirst = 2", replace = "w = 0.15\nfirst = 1" }]
-says = ["run 7", "pSD spans x = 0.150", "within 0.155 um (half pSD's spacing, pSD_b)"]
-line = "[[run]]\ndevice = \"sg13_lv_pmos\"\nw = 0.15"
+what = "the first PMOS run (MP_D) at column 1: its pSD comes 0.150 um from the left side, 5 nm inside half pSD's spacing"
+edit = [{ file = "sym", find = "w = 0.3\nfirst = 2\n", replace = "w = 0.3\nfirst = 1\n" }]
+says = ["run 6", "pSD spans x = 0.150", "within 0.155 um (half pSD's spacing, pSD_b)"]
+line = "[[run]]\ndevice = \"sg13_lv_pmos\"\nw = 0.3"
 
 [[case]]
 name = "dl_narrow_gate_too_long"
 cell = "det_load"
-what = "MN_1 at l = 0.525 um: next to a 0.15 um finger's contact ear, its poly comes 5 nm inside Gat_d"
+what = "MN_G1 at l = 0.525 um: next to a 0.15 um finger's contact ear (strip G), its poly comes 5 nm inside Gat_d"
 edit = [
-  { file = "sym", find = "{ gate = \"VDET\", l = 0.5, device = \"MN_1\", contact = true }", replace = "{ gate = \"VDET\", l = 0.525, device = \"MN_1\", contact = true }" },
-  { file = "cdl", find = "MN_1 D1 VDET S VSS sg13_lv_nmos m=1 w=150n l=500n", replace = "MN_1 D1 VDET S VSS sg13_lv_nmos m=1 w=150n l=525n" },
+  { file = "sym", find = "{ gate = \"VBN\", l = 0.5, device = \"MN_G1\" }", replace = "{ gate = \"VBN\", l = 0.525, device = \"MN_G1\" }" },
+  { file = "cdl", find = "MN_G1 G VBN G1 VSS sg13_lv_nmos m=1 w=150n l=500n", replace = "MN_G1 G VBN G1 VSS sg13_lv_nmos m=1 w=150n l=525n" },
 ]
-says = ["run 6", "gate VDET at column 54", "within Gat_d of the contact ear"]
-line = "[[run]]\ndevice = \"sg13_lv_nmos\"\nw = 0.15\nfirst = 53"
+says = ["run 2", "gate VBN at column 8", "within Gat_d of the contact ear"]
+line = "[[run]]\ndevice = \"sg13_lv_nmos\"\nw = 0.15\nfirst = 7"
 
 [[case]]
 name = "dl_narrow_gate_at_limit"
 cell = "det_load"
-what = "the passing side: MN_1 at l = 0.52 um, its poly Gat_d from the contact ears"
+what = "the passing side: MN_G1 at l = 0.52 um, its poly Gat_d from the contact ear"
 edit = [
-  { file = "sym", find = "{ gate = \"VDET\", l = 0.5, device = \"MN_1\", contact = true }", replace = "{ gate = \"VDET\", l = 0.52, device = \"MN_1\", contact = true }" },
-  { file = "cdl", find = "MN_1 D1 VDET S VSS sg13_lv_nmos m=1 w=150n l=500n", replace = "MN_1 D1 VDET S VSS sg13_lv_nmos m=1 w=150n l=520n" },
+  { file = "sym", find = "{ gate = \"VBN\", l = 0.5, device = \"MN_G1\" }", replace = "{ gate = \"VBN\", l = 0.52, device = \"MN_G1\" }" },
+  { file = "cdl", find = "MN_G1 G VBN G1 VSS sg13_lv_nmos m=1 w=150n l=500n", replace = "MN_G1 G VBN G1 VSS sg13_lv_nmos m=1 w=150n l=520n" },
 ]
 ok = true
 
