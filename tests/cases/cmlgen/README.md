@@ -49,6 +49,11 @@ issue numbers them (8 and 9 came later):
    its track (passes) and 0.035 um (its Metal1 0.29 x 0.32 um, past one landing); VBN on the far
    head 0.155 um off its column, and at l = 4.255 um (0.015 um off: passes) and 4.26 um (0.02 um
    off: 0.295 um wide).
+10. det_load: a run of a device the compactor does not draw; an sg13_lv_pmos body on VSS and an
+    sg13_lv_nmos body on VDD in the CDL; a PMOS finger 5 nm past the band's 0.93 um (and at it); a
+    PMOS run whose pSD comes 5 nm inside half pSD's spacing from the left side; a gate 5 nm too long
+    beside a narrow finger's contact ear (and at the limit); a bare strip at a run's end, and one
+    whose net the router is asked to join; a cell ending VBN, a net with no rail, or VDET twice.
 
 ## Written out in bad_input.rs
 
