@@ -7,11 +7,12 @@ det_load: the comparator's trip points, falling and rising, and its hysteresis
 * a comparator with its feedback of the wrong sense reads negative. A sweep in which FLAG never
 * sets or never clears, or changes back, prints no figure, and says why.
 
-.param iref=88u itref=20n
+.param iref=94u itref=20n
 
+.include row.inc
 VDD vdd 0 {vdd}
 IREF vdd iref {iref}
-XBIAS iref vdd 0 vbn vtest vdet bias_ref
+XBIAS iref vdd 0 vbn vtest vdet bias_ref_row
 .include replica.inc
 
 * VDET forced at VTEST less VDROP
@@ -21,6 +22,10 @@ VDROP 0 vd 0
 
 * the comparator starts from its unflagged state
 .nodeset v(flag)=0
+
+* A DC sweep that crosses the comparator's fold, where FLAG jumps, needs more Newton iterations at
+* that point than ngspice's 50 (sample 8 at typ stopped there in the run of 2026-12-20).
+.option itl2=500
 
 .control
 set num_threads=1

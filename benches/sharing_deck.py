@@ -23,13 +23,14 @@ HEAD = """sharing: one gate at a 150 mV excursion among fault-free gates on one 
 * cannot reach the excursion, no n_max is printed.
 * VTEST follows the replica rule, as in the detector bench (benches/replica.inc).
 
-.param iref=88u itref=20n
+.param iref=94u itref=20n
 * the faulty gate's detector: in (1) or out (0); the fault-free count is VN less this
 .param fon=0
 
+.include row.inc
 VDD vdd 0 {{vdd}}
 IREF vdd iref {{iref}}
-XBIAS iref vdd 0 vbn vtest vdet bias_ref
+XBIAS iref vdd 0 vbn vtest vdet bias_ref_row
 .include replica.inc
 
 * every gate's input is static: A high, so Y_N is each gate's low leg
@@ -41,18 +42,22 @@ VN vn 0 1
 VG vg 0 0
 
 * the faulty gate and its leak
-X0 vdd a_n y0 y0n vdd 0 vbn vtest vdet cml_buf
-BLEAK x0.tail 0 I = v(x0.tail) * v(vg)
+X0 vdd a_n y0 y0n vdd 0 vbn vtest vdet cml_buf_row
+BLEAK x0.x1.tail 0 I = v(x0.x1.tail) * v(vg)
 E0 vt0 0 vtest 0 {{fon}}
-XD0 y0 y0n vdd 0 vbn vt0 vdet swing_det
+XD0 y0 y0n vdd 0 vbn vt0 vdet swing_det_row
 """
 
-GATE = """X{k} vdd a_n y{k} y{k}n vdd 0 vbn vtest vdet cml_buf
+GATE = """X{k} vdd a_n y{k} y{k}n vdd 0 vbn vtest vdet cml_buf_row
 B{k} vt{k} 0 V = v(vtest) * u(v(vn) - {{fon}} - {k} + 0.5)
-XD{k} y{k} y{k}n vdd 0 vbn vt{k} vdet swing_det
+XD{k} y{k} y{k}n vdd 0 vbn vt{k} vdet swing_det_row
 """
 
 CONTROL = """
+* A DC sweep that crosses the comparator's fold, where FLAG jumps, needs more Newton iterations at
+* that point than ngspice's 50 (as the detector bench found in the run of 2026-12-20).
+.option itl2=500
+
 .control
 set num_threads=1
 * any error, a failed analysis or measure among them, stops the run with no further figure

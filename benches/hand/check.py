@@ -43,6 +43,7 @@ ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "cml.limits.toml"
 CDL = ROOT / "cells" / "cml_buf" / "cml_buf.cdl"
 REPLICA = ROOT / "benches" / "replica.inc"
+ROW = ROOT / "benches" / "row.inc"
 DECK = Path(__file__).resolve().parent / "slow_group.sp"
 NORMAL = Path(__file__).resolve().parent / "normal_mode.sp"
 KIT = "ihp-sg13g2"
@@ -181,6 +182,7 @@ def second_simulation(c, cells, work, pdk, deck=DECK, wanted=("i_gate", "i_sat",
     (work / "corner.inc").write_text(corner_inc(c, models))
     shutil.copy(cells, work / "cells.spice")
     shutil.copy(REPLICA, work / "replica.inc")
+    shutil.copy(ROW, work / "row.inc")
     shutil.copy(deck, work / deck.name)
     shutil.copy(pdk / KIT / "libs.tech" / "ngspice" / ".spiceinit", work / ".spiceinit")
     if shutil.which("ngspice") is None:

@@ -4,19 +4,22 @@ hand check at slow: one detector's current I0, its slope S, and det_load's trip 
 * the detector and sharing benches rest on, with the same bias and replica (replica.inc).
 .include corner.inc
 .include cells.spice
-.param iref=88u itref=20n
+.param iref=94u itref=20n
+.include row.inc
 VDD vdd 0 {vdd}
 IREF vdd iref {iref}
-XBIAS iref vdd 0 vbn vtest vdet bias_ref
+XBIAS iref vdd 0 vbn vtest vdet bias_ref_row
 .include replica.inc
+* the VDET rail passes through the bias and replica cells; here it carries no group: held at VTEST
+VRAIL vdet vtest 0
 
 * one gate at its normal state (A high: Y_N low) and its swing_det, its drains held at VSET (at
 * det_load's trip, the level VDET has when the group's current reaches it) through an ammeter. Both
 * devices count: the N device on the low leg draws, the P device on the high leg, whose drain is
 * then its source, gives a little back.
 VAN a_n 0 {vdd - 0.42}
-XG vdd a_n gy gyn vdd 0 vbn vtest vdet cml_buf
-XGD gy gyn vdd 0 vbn vtest gdet swing_det
+XG vdd a_n gy gyn vdd 0 vbn vtest vdet cml_buf_row
+XGD gy gyn vdd 0 vbn vtest gdet swing_det_row
 VSET vset 0 0
 VAM vset gdet 0
 
@@ -24,7 +27,7 @@ VAM vset gdet 0
 * faulty gate's detector works: a swing_det's N device, its P device tied off on VDD, its drain
 * at VTEST
 VLEG leg 0 0.5
-XSD vdd leg vdd 0 vbn vtest sdet swing_det
+XSD vdd leg vdd 0 vbn vtest sdet swing_det_row
 VAS vtest sdet 0
 
 * det_load drawing a swept current from VDET: the trip current as VDET's sink rises
