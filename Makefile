@@ -1,7 +1,8 @@
 # narrowswing-tiler: build the cells' views, run the own checks and both signoff runs.
 #   make          build cmlgen, the site and every built cell; print where the views are
 #   make test     Rust and Python tests, the removal run, the cells, the template check, the
-#                 views in OpenROAD (interop), KLayout and Magic (readers), lock, both signoff runs
+#                 views in OpenROAD (interop), KLayout and Magic (readers), the benches' tests and
+#                 bad inputs, the hand checks, the sharing report, lock, both signoff runs
 # Build output stays in build/ and target/; only lef/ (make lef-commit) is committed from it.
 
 # Every cell folder cells/NAME that holds NAME.sym.toml is built (cells/README.md: adding a cell);
@@ -22,10 +23,12 @@ CELL_SYM := $(foreach c,$(BUILT_CELLS),cells/$(c)/$(c).sym.toml)
 # The steps of `make test`, in order. A signoff run that ends OPEN passes; FAIL or ERROR fails,
 # and the other signoff run still goes, so that both verdicts are printed.
 TEST_STEPS := test-rust test-checks test-removal cells check-template test-interop test-readers \
+              test-benches test-bench-cases bench-sims test-hand check-sharing \
               lock signoff-cml signoff-chain16
 
 .PHONY: all cells check-template check-klayout test test-rust test-checks test-removal \
-        test-interop test-readers lock signoff-cml signoff-chain16 pending lef-commit clean FORCE
+        test-interop test-readers test-benches test-bench-cases bench-sims test-hand check-sharing \
+        sharing-report lock signoff-cml signoff-chain16 pending lef-commit clean FORCE
 .DEFAULT_GOAL := all
 
 all: cells
@@ -94,6 +97,40 @@ test-checks: check-klayout
 # no test notices a removal that signoff/pending does not list as a miss (review:template_removal:).
 test-removal: check-klayout
 	$(PYTHON) tests/checks/removal.py --known signoff/pending
+
+# Step: the benches' own Python tests (the hand check, the sharing report, the generators).
+test-benches:
+	$(PYTHON) -m unittest discover -s tests/benches -p 'test_[!b]*.py' -t .
+
+# Step: the benches' bad inputs (tests/cases/benches): each run on the schematic by signoff sim
+# must leave its figure missing, or print the case's value, and say why.
+test-bench-cases:
+	$(PYTHON) -m unittest tests.benches.test_bench_cases
+
+# Step: the detector and sharing benches at each corner on the extracted cells, no samples, for
+# the hand check and the sharing report (signoff's own run judges the rows).
+bench-sims: cells
+	$(SIGNOFF) sim signoff/cml.toml detector --samples 0
+	$(SIGNOFF) sim signoff/cml.toml sharing
+
+# Step: the hand checks of the detector and sharing benches (benches/hand/check.py).
+test-hand:
+	$(PYTHON) benches/hand/check.py --sim build/signoff --work build/hand
+
+# Step: reports/sharing.toml, which the tiler reads, is what the sharing bench gives again.
+SHARING_SIM := build/signoff/cml.sim.sharing/spec
+check-sharing:
+	@mkdir -p build/reports
+	$(PYTHON) benches/sharing_report.py $(SHARING_SIM)/values.csv $(SHARING_SIM)/sharing \
+	  "signoff sim signoff/cml.toml sharing" "$$(date -u +%Y-%m-%d)" > build/reports/sharing.toml
+	$(PYTHON) benches/sharing_report.py --check reports/sharing.toml build/reports/sharing.toml
+
+# Writes reports/sharing.toml from the last bench-sims run, to be committed.
+sharing-report:
+	@mkdir -p build/reports
+	$(PYTHON) benches/sharing_report.py $(SHARING_SIM)/values.csv $(SHARING_SIM)/sharing \
+	  "signoff sim signoff/cml.toml sharing" "$$(date -u +%Y-%m-%d)" > build/reports/sharing.toml
+	cp build/reports/sharing.toml reports/sharing.toml
 
 # Step: the locked limits are the shared ones.
 lock:

@@ -23,10 +23,6 @@ VDROP 0 vd 0
 * the comparator starts from its unflagged state
 .nodeset v(flag)=0
 
-* A DC sweep that crosses the comparator's fold, where FLAG jumps, needs more Newton iterations at
-* that point than ngspice's 50 (sample 8 at typ stopped there in the run of 2026-12-20).
-.option itl2=500
-
 .control
 set num_threads=1
 * any error, a failed analysis or measure among them, stops the run with no further figure

@@ -54,26 +54,22 @@ XD{k} y{k} y{k}n vdd 0 vbn vt{k} vdet swing_det_row
 """
 
 CONTROL = """
-* A DC sweep that crosses the comparator's fold, where FLAG jumps, needs more Newton iterations at
-* that point than ngspice's 50 (as the detector bench found in the run of 2026-12-20).
-.option itl2=500
-
 .control
 set num_threads=1
 * any error, a failed analysis or measure among them, stops the run with no further figure
 set strict_errorhandling
 * set variables carry values across analyses: each analysis starts a new plot
-* the faulty leg's leak: swept from none to the campaign's 400 Ohm pipe in 1 uS steps, taken at
-* the first point where its drop reaches {exc_mv:.0f} mV; its detector is out, so FLAG does not
-* matter here
+* the faulty leg's leak: swept from none to 0.5 mS (a 2 kOhm pipe; a leg drops {exc_mv:.0f} mV at some
+* 0.2 mS at typ and 0.3 mS at slow) in 1 uS steps, taken at the first point where its drop
+* reaches {exc_mv:.0f} mV; its detector is out, so FLAG does not matter here
 op
 let x = v(y0n)
 set vlow = "$&x"
-dc VG 0 2.5m 1u
+dc VG 0 0.5m 1u
 let short = ($vlow - v(y0n)) lt {exc}
 let n = length(short)
 if short[n - 1] = 1
-  echo "sharing: a 400 Ohm leak does not reach the excursion: no n_max is printed"
+  echo "sharing: a 2 kOhm leak does not reach the excursion: no n_max is printed"
   quit 1
 end
 * the first point of the sweep whose drop reaches the excursion

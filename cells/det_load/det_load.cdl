@@ -2,20 +2,21 @@
 * Everything runs from VTEST, so that in normal mode (VTEST at 0 V) nothing draws current and FLAG
 * is low. Written by hand, apart from the layout; sizes and the study behind them in
 * cells/det_load/README.md.
-* Load from VTEST to VDET: MP_R0 is R0, a PMOS held on by its gate at VSS. A resistor keeps VDET
-* within some 100 mV of VTEST at the trip current, which the detectors' drains need, and at the
-* group's 1 uA no rppd of that value (some 50 kOhm) fits a cell. MP_D, the diode-connected device,
-* clamps VDET under a large fault; MN_C0 is C0, a MOS capacitor from VDET to VSS (VTEST is an AC
-* ground too), which averages the detectors' current over a toggling data stream.
+* Load from VTEST to VDET: MP_R0A and MP_R0B in series are R0, PMOS held on by their gates at VSS.
+* A resistor keeps VDET within some 100 mV of VTEST at the trip current, which the detectors'
+* drains need, and at the group's 1 uA no rppd of that value (some 90 kOhm) fits a cell. MP_D,
+* the diode-connected device, clamps VDET under a large fault; MN_C0 is C0, a MOS capacitor from
+* VDET to VSS (VTEST is an AC ground too), which averages the detectors' current over a toggling
+* data stream.
 .SUBCKT det_load FLAG VDD VSS VBN VTEST VDET
 *.PININFO FLAG:O VDD:B VSS:B VBN:I VTEST:B VDET:B
 MP_R0A R0M VSS VTEST VDD sg13_lv_pmos m=1 w=150n l=500n ng=1
 MP_R0B VDET VSS R0M VDD sg13_lv_pmos m=1 w=150n l=500n ng=1
 MP_D VDET VDET VTEST VDD sg13_lv_pmos m=1 w=300n l=500n ng=1
 MN_C0 VSS VDET VSS VSS sg13_lv_nmos m=1 w=3.1u l=500n ng=2
-* The reference: R0's device twice in parallel (R0/2) from VTEST to VREF, drawing the VBN stacks'
-* current, so that the trip is at half their current whatever R0 is at the corner. MN_S switches
-* the B stack off while FLAG is high: the hysteresis.
+* The reference: R0's two devices again, each four fingers wide (R0/4), from VTEST to VREF,
+* carrying the VBN stacks' current, so that the trip is at a quarter of their current whatever R0
+* is at the corner. MN_S switches the B stack off while FLAG is high: the hysteresis.
 MP_RRA RRM VSS VTEST VDD sg13_lv_pmos m=1 w=600n l=500n ng=4
 MP_RRB VREF VSS RRM VDD sg13_lv_pmos m=1 w=600n l=500n ng=4
 MN_A1 VREF VBN A1 VSS sg13_lv_nmos m=1 w=300n l=500n ng=1

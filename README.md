@@ -10,7 +10,8 @@ checked by the project's own KLayout checks, and signed off by `signoff`.
 
     make         # builds cmlgen, the site and every cell built so far, and prints where the views are
     make test    # the Rust and Python tests, the template check's removal run, the cells,
-                 # the own checks, signoff lock, both signoff runs (cells and chain16),
+                 # the own checks, the benches' tests, bad inputs and hand checks, the sharing
+                 # report, signoff lock, both signoff runs (cells and chain16),
                  # and prints signoff/pending
 
 `make test` fails when any step fails or when a signoff run ends SIGNOFF FAIL or SIGNOFF ERROR.
@@ -20,7 +21,9 @@ is listed, with its reason, in signoff/pending. The signoff logs stay in build/
 
 Other targets: `make check-template` (the template check over the built cells), `make lef-commit`
 (copies the built LEF into lef/, the committed views that signoff's `rebuilt` holds equal to the
-built ones) and `make clean`. `.ci/run` installs what the build uses and runs `make test` with an
+built ones), `make bench-sims` (the detector and sharing benches on the extracted cells, for the
+hand checks), `make sharing-report` (writes reports/sharing.toml from them, to be committed) and
+`make clean`. `.ci/run` installs what the build uses and runs `make test` with an
 empty HOME, timing each step.
 
 ## Tools the project needs
@@ -35,28 +38,32 @@ empty HOME, timing each step.
 
 ## Repository
 
-As it stands after the first step of the plan; what a later step brings is marked so.
+As it stands after the second step of the plan; what a later step brings is marked so.
 
     README.md  Makefile  Cargo.toml  .ci/run
     tech/template.toml            the template in numbers: tracks, cell height, rails, well
     crates/                       rules, compactor, router, cmlgen (the tiler comes in step 5)
     cells/CELL/                   CELL.sym.toml (symbolic cell), CELL.cdl (hand schematic) and
-                                  README.md: cml_buf, cml_tap and cml_end so far; a cell not
+                                  README.md: cml_buf, cml_tap, cml_end, bias_ref, swing_det and
+                                  det_load so far; a cell not
                                   built yet holds only its README, with its requirements;
                                   cells/README.md says how to add a cell (no list to edit)
     checks/                       the template check (KLayout Python); pairs in step 3,
                                   detectors in step 5
-    benches/                      SPICE benches: cml_buf's sizing and the review run so far;
-                                  detector, sharing and det_load come in step 2, proof, versus
-                                  and detectors in step 6
+    benches/                      SPICE benches: cml_buf's sizing, the review run, detector,
+                                  det_load and sharing (with the replica and row includes), the
+                                  hand checks (hand/) and the sharing report's writer; proof,
+                                  versus and detectors come in step 6
     doc/                          descriptions of parts not built yet (the tiler) and the
                                   project's own design-review cases
     lef/                          committed LEF views (make lef-commit)
     signoff/                      cml.toml (the cells), chain16.toml (the macro), their locked
                                   limits, and pending
     reports/                      review.md (the design-review findings and what covers each),
-                                  ci-time.md (CI's measured step times)
+                                  ci-time.md (CI's measured step times), sharing.toml (the
+                                  sharing bench's limit, which the tiler reads)
     tests/checks/ tests/cases/    the own checks' tests and their cases
+    tests/benches/                the benches' tests and their bad-input cases' runner
     tests/faults/                 planted faults, applied by signoff to a copy of the project
 
 Still to come: tiles/ (sampler, chain16, sreg8; step 5 and 8), char/ and lib/ and verilog/

@@ -1,9 +1,47 @@
 # swing_det
 
-not built yet: step 2 of the plan
+Datasheet stub, written by hand from the study below. The generated datasheet (from the extracted
+Liberty and signoff's report) replaces it in step 4 of the architecture's order of work.
+
+## Circuit
 
 Two sg13_lv_nmos pull-downs, gates on VTEST, sources on the watched legs P and N, drains on VDET
-(the architecture, section 3).
+(the architecture, section 3). In test mode VTEST sits one detector's gate-source voltage above a
+gate's normal low level, so a device on a leg at its normal low draws a small current I0 through
+VDET into det_load, and a leg that drops below that level draws ten times more for every S of
+drop (S, the subthreshold slope). A leg at its high level draws nothing. In normal mode VTEST is
+0 V and both devices are off. Netlist: `swing_det.cdl` (by hand, apart from the layout).
+
+## Sizes
+
+| part | size | why |
+| --- | --- | --- |
+| MN_P, MN_N | w 1 um, l 0.5 um, one finger each | W L = 0.5 um2, for matching (design review DR8): the detector's threshold mismatch moves I0 by its gate slope, and a group's fault-free current and a faulty leg's current are told apart by a factor of 2 to 3 only; l 0.5 um is the longest gate the compactor's 0.48 um columns take |
+| I0 | about 20 nA a fault-free detector (ITREF, the replica's current) | low enough that a 150 mV drop stays in weak inversion: at slow the slope over those 150 mV is 89.6 mV a decade (the hand check's run below), so a 150 mV fault draws some 47 times I0 (10^(150 / 89.6)); a larger I0 would take the faulty device out of weak inversion, where its current grows more slowly with the drop |
+
+## Study
+
+The sizes were chosen on schematic runs of the detector bench (benches/detector.sp, signoff's
+[[bench]] detector: `signoff sim signoff/cml.toml detector --schematic`, 2026-12-20) before layout,
+with det_load's comparator sized alongside (det_load's datasheet). The leak search of those runs
+read some points at a smaller leak than it recorded (fixed since; benches/detector.sp says how),
+so their excursions are not quoted here; the figures below are from the extracted cells.
+
+## Figures on the extracted cells
+
+`signoff run signoff/cml.toml`, 2026-12-20, the detector bench on the extracted cells (16 cml_buf
+with their swing_det on one det_load, VTEST by the replica rule at ITREF 20 nA, IREF 94 uA):
+
+| figure | typ_1p20V_25C | slow_1p08V_125C | limit |
+| --- | --- | --- | --- |
+| smallest flagged drop, the larger of the two legs (detector.excursion_mv) | 99.7 mV; 84.3 to 136.9 mV over 30 mismatch samples | 126.5 mV | at most 150 mV (stretch 110 mV: missed at slow) |
+| false flags in 32 bits of PRBS-7 at 2 Gb/s (detector.false_flags) | 0 in every sample | 0 | 0 |
+| VTEST, where FLAG sets | 1049.9 mV | 865.1 mV | |
+| a gate's normal low | 786.3 mV | 664.2 mV | |
+
+The hand check's second simulation at slow (`make bench-sims test-hand`, same date): one gate's
+detector draws I0 = 10.4 nA with its drain at det_load's trip level, a detector in saturation at
+a normal low 19.9 nA, and its slope over the 150 mV below that level is 89.6 mV a decade.
 
 ## Requirements
 
@@ -12,13 +50,16 @@ Two sg13_lv_nmos pull-downs, gates on VTEST, sources on the watched legs P and N
   die by a replica, a device like this cell's whose source sits on a replica leg at a gate's normal
   low level (a leg built like cml_buf's, its tail on VBN) and which is forced to a reference
   current; its gate gives VTEST, and the tester sets only the reference current. The replica is
-  sized so that its own mismatch takes a small part of the margin; which cell holds it (bias_ref or
-  det_load) is settled in step 2. Why: in the review run of 2026-12-19
+  sized so that its own mismatch takes a small part of the margin. The benches hold it
+  (benches/replica.inc: eight replica legs, eight detector devices forced to ITREF each, an ideal
+  unity buffer standing for the tester's force-and-sense); no cell holds it yet, and its buffer is
+  not designed (signoff/pending, review:vtest_replica). Why: in the review run of 2026-12-19
   (`python3 benches/review/run.py`) an ss and an ff die at 1.08 V and 125 C needed levels 211 mV
   apart, and no one VTEST parted the fault-free from the faulty groups on both (the design review,
   issue 6, case 1).
 - The detector rows (excursion, false flags, 30 mismatch samples) also hold at ss and at ff with
   1.08 V, 125 C and the same VTEST rule, besides the configuration's own corners.
+
 
 ## Layout
 
