@@ -119,18 +119,18 @@ test-hand:
 
 # Step: reports/sharing.toml, which the tiler reads, is what the sharing bench gives again.
 SHARING_SIM := build/signoff/cml.sim.sharing/spec
-check-sharing:
+build/reports/sharing.toml: FORCE
 	@mkdir -p build/reports
 	$(PYTHON) benches/sharing_report.py $(SHARING_SIM)/values.csv $(SHARING_SIM)/sharing \
-	  "signoff sim signoff/cml.toml sharing" "$$(date -u +%Y-%m-%d)" > build/reports/sharing.toml
-	$(PYTHON) benches/sharing_report.py --check reports/sharing.toml build/reports/sharing.toml
+	  "signoff sim signoff/cml.toml sharing" "$$(date -u +%Y-%m-%d)" > $@.part
+	mv $@.part $@
+
+check-sharing: build/reports/sharing.toml
+	$(PYTHON) benches/sharing_report.py --check reports/sharing.toml $<
 
 # Writes reports/sharing.toml from the last bench-sims run, to be committed.
-sharing-report:
-	@mkdir -p build/reports
-	$(PYTHON) benches/sharing_report.py $(SHARING_SIM)/values.csv $(SHARING_SIM)/sharing \
-	  "signoff sim signoff/cml.toml sharing" "$$(date -u +%Y-%m-%d)" > build/reports/sharing.toml
-	cp build/reports/sharing.toml reports/sharing.toml
+sharing-report: build/reports/sharing.toml
+	cp $< reports/sharing.toml
 
 # Step: the locked limits are the shared ones.
 lock:

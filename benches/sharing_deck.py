@@ -76,7 +76,6 @@ end
 let x = mean(short) * n * 1u
 set gfault = "$&x"
 echo "sharing: faulty leg low $vlow V, leak $gfault S for a drop of {exc} V"
-alter VG dc = $gfault
 * sweep A: N fault-free detectors
 alterparam fon = 0
 reset
