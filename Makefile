@@ -1,15 +1,7 @@
-# narrowswing-tiler: build the cells' views, run the own checks and both signoff runs.
-#   make          build cmlgen, the site and every built cell; print where the views are
-#   make test     Rust and Python tests, the removal run, the cells, the template check, the
-#                 views in OpenROAD (interop), KLayout and Magic (readers), the benches' tests and
-#                 bad inputs, the hand checks, the sharing report, lock, both signoff runs
-# Build output stays in build/ and target/; only lef/ (make lef-commit) is committed from it.
-
-# Every cell folder cells/NAME that holds NAME.sym.toml is built (cells/README.md: adding a cell);
-# the rest of the library is in signoff/pending.
+# every cells/NAME holding NAME.sym.toml
 BUILT_CELLS := $(sort $(foreach f,$(wildcard cells/*/*.sym.toml),$(notdir $(patsubst %/,%,$(dir $(f))))))
 
-# KLayout's Python module runs the own checks: the tools' Python where the machine names one.
+# the own checks need klayout.db
 PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CARGO ?= cargo
 SIGNOFF ?= signoff
@@ -20,14 +12,12 @@ CELL_GDS := $(BUILT_CELLS:%=build/gds/%.gds)
 CELL_LEF := $(BUILT_CELLS:%=build/lef/%.lef)
 CELL_SYM := $(foreach c,$(BUILT_CELLS),cells/$(c)/$(c).sym.toml)
 
-# The steps of `make test`, in order. A signoff run that ends OPEN passes; FAIL or ERROR fails,
-# and the other signoff run still goes, so that both verdicts are printed.
+# steps of make test, in order
 TEST_STEPS := test-rust test-checks test-removal cells check-template test-interop test-readers \
-              test-benches test-bench-cases bench-sims test-hand check-sharing \
-              lock signoff-cml signoff-chain16
+              test-benches test-bench-cases lock signoff-cml signoff-chain16 test-hand check-sharing
 
 .PHONY: all cells check-template check-klayout test test-rust test-checks test-removal \
-        test-interop test-readers test-benches test-bench-cases bench-sims test-hand check-sharing \
+        test-interop test-readers test-benches test-bench-cases test-hand check-sharing \
         sharing-report lock signoff-cml signoff-chain16 pending lef-commit clean FORCE
 .DEFAULT_GOAL := all
 
@@ -39,27 +29,23 @@ all: cells
 
 cells: $(SITE_LEF) $(CELL_GDS) $(CELL_LEF)
 
-# Step: the generator. Cargo is asked every time; it touches the binary only when a source changed,
-# so the cells below are redrawn only then.
+# cargo is asked every time; it touches the binary only when a source changed, so the cells are
+# redrawn only then
 $(CMLGEN): FORCE
 	$(CARGO) build --release --locked
 
-# Step: the site, from the template.
+# site
 $(SITE_LEF): $(CMLGEN) tech/template.toml
 	$(CMLGEN) site
 
-# Step: each cell's GDS and LEF, from its symbolic cell held to its CDL, and the template (one run
-# writes both).
-# A rule a cell, since a pattern's prerequisite takes its stem only once (cells/%/%.sym.toml).
+# one rule a cell: a pattern's prerequisite takes its stem only once (cells/%/%.sym.toml)
 define cell_rule
 build/gds/$(1).gds build/lef/$(1).lef &: cells/$(1)/$(1).sym.toml cells/$(1)/$(1).cdl tech/template.toml $(CMLGEN)
 	$(CMLGEN) cell cells/$(1)
 endef
 $(foreach c,$(BUILT_CELLS),$(eval $(call cell_rule,$(c))))
 
-# Step: the template check over every built cell (the architecture, section 5). Each LEF takes its
-# own --lef; a stale view of a cell no longer built is not judged. Each symbolic cell says which
-# rails its cell ends (det_load: VDET, design review DR4).
+# template check over the built cells
 check-template: cells check-klayout
 	$(PYTHON) checks/template.py $(addprefix --lef ,$(SITE_LEF) $(CELL_LEF)) \
 	  $(addprefix --sym ,$(CELL_SYM)) $(CELL_GDS)
@@ -70,74 +56,62 @@ check-klayout:
 	  echo "       Install it (python -m pip install klayout) or run make PYTHON=/path/to/python with it."; \
 	  exit 1; } >&2
 
-# Step: the OpenROAD interop test (tests/interop/README.md): two abutted rows of the committed
-# views, lef/ (the site and every cell), placed, checked and routed in OpenROAD; then the test's
-# own tests. It fails when openroad is not on PATH.
+# committed views in OpenROAD (tests/interop/README.md)
 INTEROP_CELL_LEF := $(filter-out lef/cml_site.lef,$(wildcard lef/*.lef))
 test-interop: cells
 	$(PYTHON) tests/interop/run.py --site lef/cml_site.lef $(addprefix --lef ,$(INTEROP_CELL_LEF)) \
 	  --work build/interop
 	$(PYTHON) -m unittest discover -s tests/interop -t .
 
-# Step: the committed views in KLayout and Magic (tests/readers/lef_readers.py): both readers take
-# every file with no error or warning and make of each macro its SIZE; then the test's own tests.
+# committed views in KLayout and Magic
 test-readers: check-klayout
 	$(PYTHON) tests/readers/lef_readers.py $(sort $(wildcard lef/*.lef))
 	$(PYTHON) -m unittest discover -s tests/readers -t .
 
-# Step: Rust unit and integration tests of every crate.
+# rust tests
 test-rust:
 	$(CARGO) test --release --locked
 
-# Step: the own checks' tests (a case past each limit, a garbled input).
+# own checks' tests
 test-checks: check-klayout
 	$(PYTHON) -m unittest discover -s tests/checks -t .
 
-# Step: the removal run: each check of the template check taken out in turn, on a copy; fails when
-# no test notices a removal that signoff/pending does not list as a miss (review:template_removal:).
+# removal run (checks/README.md)
 test-removal: check-klayout
 	$(PYTHON) tests/checks/removal.py --known signoff/pending
 
-# Step: the benches' own Python tests (the hand check, the sharing report, the generators).
+# benches' own tests
 test-benches:
 	$(PYTHON) -m unittest discover -s tests/benches -p 'test_[!b]*.py' -t .
 
-# Step: the benches' bad inputs (tests/cases/benches): each run on the schematic by signoff sim
-# must leave its figure missing, or print the case's value, and say why.
+# benches' bad inputs (tests/cases/benches/README.md)
 test-bench-cases:
 	$(PYTHON) -m unittest tests.benches.test_bench_cases
 
-# Step: the detector and sharing benches at each corner on the extracted cells, no samples, for
-# the hand check and the sharing report (signoff's own run judges the rows).
-bench-sims: cells
-	$(SIGNOFF) sim signoff/cml.toml detector --samples 0
-	$(SIGNOFF) sim signoff/cml.toml sharing
-
-# Step: the hand checks of the detector and sharing benches (benches/hand/check.py).
+# hand checks on the cells' signoff run (benches/hand/README.md)
+SPEC_RUNS := build/signoff/cml/spec
 test-hand:
-	$(PYTHON) benches/hand/check.py --sim build/signoff --work build/hand
+	$(PYTHON) benches/hand/check.py --runs $(SPEC_RUNS) --work build/hand
 
-# Step: reports/sharing.toml, which the tiler reads, is what the sharing bench gives again.
-SHARING_SIM := build/signoff/cml.sim.sharing/spec
+# sharing report, held to the committed one
 build/reports/sharing.toml: FORCE
 	@mkdir -p build/reports
-	$(PYTHON) benches/sharing_report.py $(SHARING_SIM)/values.csv $(SHARING_SIM)/sharing \
-	  "signoff sim signoff/cml.toml sharing" "$$(date -u +%Y-%m-%d)" > $@.part
+	$(PYTHON) benches/sharing_report.py $(SPEC_RUNS)/values.csv $(SPEC_RUNS)/sharing \
+	  "signoff run signoff/cml.toml" "$$(date -u +%Y-%m-%d)" > $@.part
 	mv $@.part $@
 
 check-sharing: build/reports/sharing.toml
 	$(PYTHON) benches/sharing_report.py --check reports/sharing.toml $<
 
-# Writes reports/sharing.toml from the last bench-sims run, to be committed.
+# sharing report to commit
 sharing-report: build/reports/sharing.toml
 	cp $< reports/sharing.toml
 
-# Step: the locked limits are the shared ones.
+# locked limits
 lock:
 	$(SIGNOFF) lock
 
-# Step: the two signoff runs. Each log is kept in build/; its last line is the verdict.
-# signoff exits 0 on PASS and OPEN, 1 on FAIL, 2 on ERROR.
+# signoff runs, each log's last line its verdict
 signoff-cml signoff-chain16: signoff-%:
 	@mkdir -p build
 	@echo "signoff run signoff/$*.toml > build/signoff-$*.log"
@@ -149,8 +123,8 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# Runs every step, timing each (build/test-times.tsv, for reports/ci-time.md). A failing build or
-# test step stops the rest; a failing signoff run does not stop the other.
+# every step, timed; a failing signoff run does not stop the other, any other failure stops
+# the rest
 test:
 	@mkdir -p build; rm -f build/test-times.tsv; failed=""; \
 	for s in $(TEST_STEPS); do \
@@ -168,7 +142,7 @@ test:
 	if [ -n "$$failed" ]; then echo "make test: failed:$$failed"; exit 1; fi; \
 	echo "make test: every step passed"
 
-# The committed LEF views (lef/) are the built ones; signoff's rebuilt holds them equal.
+# committed LEF
 lef-commit: cells
 	@mkdir -p lef
 	cp build/lef/*.lef lef/

@@ -1,20 +1,7 @@
 detector: 16 cml_buf with a swing_det each on one det_load; a growing tail leak and false flags
-* The detector rows of the specification (signoff/cml.limits.toml: detector_excursion,
-* detector_false_flags), on the extracted cells at each corner and mismatch sample.
-* VTEST follows the replica rule (the design review of issue 6, case 1): detector devices wired as
-* diodes, their sources on the low legs of replica cml_buf and their drains forced to ITREF each,
-* give the level; EVT copies it onto the VTEST rail, standing for the tester's force-and-sense.
-* No level is chosen per corner: the tester sets ITREF only.
-* Prints excursion_mv (the larger of the two legs' smallest flagged drops) and false_flags. A run
-* whose FLAG is set with no leak prints no excursion_mv, so the row fails rather than reads a
-* zero; where FLAG never sets within the sweep, the drop at its top is printed as a lower bound,
-* and only when that top drops the leg by 300 mV or more (else nothing); ngspice stops the run on
-* a point that does not converge.
-* The smallest flagged drop is found by a slow transient ramp of the leak, each leg alone, not by
-* a bisection of DC operating points: those had to cross the comparator's fold, where FLAG jumps,
-* and ngspice found no solution there in three of 30 samples at typ (8, 20, 21) in the run of
-* 2026-12-20, 500 Newton iterations a point notwithstanding. In sample 19 of that run, where both
-* ran, the ramp read a drop of 109.0 mV against the bisection's 108.9 mV.
+* The smallest flagged drop is found by ramping the leak in a transient, each leg alone, not by a
+* bisection of operating points: those must cross the comparator's fold, where ngspice found no
+* solution in three of 30 samples at typ. A run whose FLAG is set with no leak prints no figure.
 
 .param iref=94u itref=20n
 * 0: the static inputs of the leak sweep; 1: the PRBS-7 stream, last
@@ -69,22 +56,25 @@ XD15 y15 y15n vdd 0 vbn vtest vdet swing_det_row
 XD16 y16 y16n vdd 0 vbn vtest vdet swing_det_row
 XLOAD flag vdd 0 vbn vtest vdet det_load
 
-* the drain-source leak of stage 8's tail device, a conductance (S per V) set by VG and VTOP: VG
-* grows it from none to the campaign's 1 kOhm pipe (1 mS) in 20 us, 50 uS a microsecond, slowly
-* against the comparator's response, so that FLAG sets where the growing leak first sets it; VTOP
-* holds it at that top for one operating point first, where FLAG must be set if it ever will
-VG vg 0 PWL(0 0 20u 1m)
-VTOP vtop 0 0
-BLEAK x8.x1.tail 0 I = v(x8.x1.tail) * (v(vg) + v(vtop)) * (1 - {data})
+* stage 8's tail leak, a conductance (S per V) that VG ramps in each transient
+VG vg 0 PWL(0 0 1u 1m)
+BLEAK x8.x1.tail 0 I = v(x8.x1.tail) * v(vg) * (1 - {data})
 
 .control
 set num_threads=1
 * any error, a failed analysis or measure among them, stops the run with no further figure
 set strict_errorhandling
 
+* the sweep's top, the campaign's strongest leak (400 Ohm)
+set gtop = 2.5m
+* ramp rates, S per s: the coarse one 500 uS a microsecond, the fine one 50, slow against the
+* comparator's response
+set coarse = 500
+set rate = 50
+set tsettle = 0.1u
+
 * set variables, not vectors: every analysis starts a new plot, and a vector lives in its plot.
 set worst = 0
-set bound = 0
 * pol 1: stage 8's Y_N is its low leg; pol 0: Y
 foreach p 1 0
   if $p = 1
@@ -95,6 +85,9 @@ foreach p 1 0
   alterparam data = 0
   alterparam pol = $p
   reset
+  * the stream's sources flat: each corner of a PWL is a breakpoint, which cut the ramps' steps
+  alter @vdata[pwl] = [ 0 0 1 0 ]
+  alter @vdata_n[pwl] = [ 0 0 1 0 ]
   op
   let x = v(vtest) / 2
   set thr = "$&x"
@@ -104,60 +97,102 @@ foreach p 1 0
   end
   let x = v($leg)
   set vlow = "$&x"
-  * the top of the sweep first: far past the trip, its operating point is flagged if the leak
-  * ever sets FLAG
-  alter VTOP dc = 1m
-  op
-  alter VTOP dc = 0
-  let x = $vlow - v($leg)
-  set dtop = "$&x"
-  if v(flag) < $thr
-    * FLAG never sets within the sweep: the drop at its top is a lower bound of the excursion, and
-    * stands as the figure only when the top has pulled the leg down by 300 mV or more, the
-    * smallest swing the specification allows; a top short of that has decided nothing, and no
-    * figure is printed
-    if $dtop < 0.3
-      echo "detector: FLAG never sets within the sweep (pol $p, leak to 1 mS), whose top drops the leg by $dtop V only, under 300 mV: no excursion is printed"
+
+  * coarse ramp
+  * the whole sweep, then held at its top for 200 ns: FLAG lags this fast ramp, so the leak at
+  * which it sets bounds the trip from above
+  let x = $gtop / $coarse
+  set ttop = "$&x"
+  let x = $ttop + 0.2u
+  set tcoarse = "$&x"
+  alter @vg[pwl] = [ 0 0 $ttop $gtop $tcoarse $gtop ]
+  delete all
+  stop when v(flag) > $thr
+  * steps of 2 ns at most: after long steps on a slow ramp, the comparator's flip left ngspice
+  * with a time step too small in 5 to 9 of 30 samples at typ
+  tran 10n $tcoarse 0 2n
+  let on = v(flag) gt $thr
+  let n = length(on)
+  * a run halted at its first point holds one value, which ngspice cannot index
+  if n < 2
+    echo "detector: FLAG is set at the coarse ramp's start, with no leak (pol $p): no excursion is printed"
+    quit 1
+  end
+  if on[n - 1] = 0
+    if time[n - 1] < $tcoarse * 0.99995
+      echo "detector: the coarse ramp stopped short, FLAG not set (pol $p): ngspice could not go on; no excursion is printed"
       quit 1
     end
-    echo "detector: FLAG never sets within the sweep (pol $p, leak to 1 mS): excursion_mv is the drop at its top, $dtop V, a lower bound"
-    set bound = 1
+    let x = $vlow - v($leg)[n - 1]
+    set dtop = "$&x"
+    * a lower bound only where the top has pulled the leg down by the smallest legal swing
+    if $dtop < 0.3
+      echo "detector: FLAG never sets within the sweep (pol $p, leak to $gtop S), whose top drops the leg by $dtop V only, under 300 mV: no excursion is printed"
+      quit 1
+    end
+    echo "detector: FLAG never sets within the sweep (pol $p, leak to $gtop S): excursion_mv is the drop at its top, $dtop V, a lower bound"
     if $dtop > $worst
       set worst = $dtop
     end
   else
-  * the ramp, from the operating point with no leak; the run halts where FLAG sets
-  delete all
-  stop when v(flag) > $thr
-  * steps of 2 ns at most: after long steps on the slow ramp, the comparator's flip left ngspice
-  * with a time step too small in 5 to 9 of 30 samples at typ (runs of 2026-12-20); with these
-  * steps and CIREF all 30 ran through
-  tran 10n 20u 0 2n
-  let on = v(flag) gt $thr
-  let n = length(on)
-  if on[n - 1] = 0
-    if time[n - 1] < 19.999u
-      echo "detector: the ramp stopped short, FLAG not set (pol $p): ngspice could not go on; no excursion is printed"
+    let x = v(vg)[n - 1]
+    set gcoarse = "$&x"
+
+    * fine ramp
+    * from an operating point at a fraction of the coarse leak, at the fine rate; FLAG must be
+    * low there and set no sooner than tsettle, once the comparator's lag has built up, else a
+    * lower fraction is tried
+    set found = 0
+    foreach f 0.8 0.6 0.4
+      if $found = 0
+        let x = $f * $gcoarse
+        set gfrom = "$&x"
+        let x = ($gtop - $gfrom) / $rate
+        set tend = "$&x"
+        alter @vg[pwl] = [ 0 $gfrom $tend $gtop ]
+        delete all
+        stop when v(flag) > $thr
+        tran 10n $tend 0 2n
+        let on = v(flag) gt $thr
+        let n = length(on)
+        if n < 2
+          echo "detector: FLAG is set at the fine ramp's start (pol $p, from $f of the coarse leak)"
+        else
+          if on[n - 1] = 0
+            if time[n - 1] < $tend * 0.99995
+              echo "detector: the fine ramp stopped short, FLAG not set (pol $p): ngspice could not go on; no excursion is printed"
+            else
+              echo "detector: FLAG never sets on the fine ramp (pol $p) though it set on the coarse one: no excursion is printed"
+            end
+            quit 1
+          end
+          * the run halts where FLAG sets, so that is the last point; a set point before it would
+          * be FLAG setting and clearing again
+          let k = n - mean(on) * n
+          if k < n - 1
+            echo "detector: FLAG set before the run halted (pol $p): no excursion is printed"
+            quit 1
+          end
+          if time[k] < $tsettle
+            echo "detector: FLAG set before the fine ramp settled (pol $p, from $f of the coarse leak)"
+          else
+            set found = 1
+            let g = v(vg)[k]
+            let drop = $vlow - v($leg)[k]
+            let vt = v(x8.x1.tail)[k]
+            let vtv = v(vtest)[k]
+            echo "detector: pol $p gleak $&g drop $&drop vtail $&vt vlow $vlow vtest $&vtv"
+            if drop > $worst
+              set worst = "$&drop"
+            end
+          end
+        end
+      end
+    end
+    if $found = 0
+      echo "detector: FLAG set at the start or before the fine ramp settled from every fraction (pol $p): no excursion is printed"
       quit 1
     end
-    echo "detector: FLAG never sets within the sweep (pol $p, leak to 1 mS): no excursion is printed"
-    quit 1
-  end
-  * the first point at which FLAG is set: the run halts there, so it is the last; a set point
-  * before it would be FLAG setting and clearing again
-  let k = n - mean(on) * n
-  if k < n - 1
-    echo "detector: FLAG set before the run halted (pol $p): no excursion is printed"
-    quit 1
-  end
-  let g = v(vg)[k]
-  let drop = $vlow - v($leg)[k]
-  let vt = v(x8.x1.tail)[k]
-  let vtv = v(vtest)[k]
-  echo "detector: pol $p gleak $&g drop $&drop vtail $&vt vlow $vlow vtest $&vtv"
-  if drop > $worst
-    set worst = "$&drop"
-  end
   end
 end
 let excursion_mv = $worst * 1000
@@ -167,7 +202,8 @@ print excursion_mv
 delete all
 alterparam data = 1
 reset
-tran 5p 16n
+* steps of at most 20 ps, the stream's edge time
+tran 5p 16n 0 20p
 let half = v(vtest) / 2
 let over = v(flag) gt half
 let n = length(over)

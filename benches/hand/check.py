@@ -1,34 +1,4 @@
 #!/usr/bin/env python3
-"""Hand checks of the detector and sharing benches (the architecture, section 7; design review DR8).
-
-    python3 benches/hand/check.py --sim build/signoff --work build/hand
-
-Reads what `signoff sim signoff/cml.toml detector --samples 0` and `... sharing` left under
---sim (each corner's run.log and cells.spice), and holds two figures to a hand calculation or a
-second simulation:
-
-1. The excursion from a tail leak (typ): the leg's drop at the leak that sets FLAG against the
-   extra current times the load resistance, the current being the leak's (its conductance times
-   the tail node's voltage) and the resistance the rppd's, from the kit's sheet resistance
-   (cornerRES.lib) and the load's w and l in cml_buf's CDL.
-2. The sharing rule E = S log10(N m) (slow): a second simulation (benches/hand/slow_group.sp, the
-   cells signoff simulated at slow) measures det_load's trip current T and VDET's level there, one
-   fault-free gate's swing_det current I0 with its drains at that level, and a detector's current
-   Is at the gate's normal low with its drain at VTEST (in saturation, as the faulty gate's detector
-   works) and its slope S over the 150 mV below that level. A group of N fault-free gates draws N I0, so the largest quiet group is
-   N = floor(T / I0): against the sharing bench's n_max. With 15 such gates, the faulty one's
-   detector must draw T - 15 I0, a drop of E = S log10((T - 15 I0) / Is): against the detector
-   bench's excursion.
-
-3. Normal mode (each corner): with VTEST at 0 V (benches/hand/normal_mode.sp), four gates with
-   their swing_det on one det_load pass under NORMAL_A through VTEST all together, and FLAG stays
-   under NORMAL_V: the detectors, the load and the comparator are off (the architecture, section 3,
-   Modes).
-
-Each comparison passes when the bench's figure lies within LIMIT (25 %) of the hand figure, either
-side, which a factor of 2 or a drop of the wrong sense never does. A missing or garbled input, a
-failed simulation or a missing measure fails the check; nothing is skipped.
-"""
 import argparse
 import math
 import os
@@ -212,42 +182,42 @@ def second_simulation(c, cells, work, pdk, deck=DECK, wanted=("i_gate", "i_sat",
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--sim", required=True, help="signoff's sim folder root (build/signoff)")
+    ap = argparse.ArgumentParser(description="Hand checks of the detector and sharing benches.")
+    ap.add_argument("--runs", required=True,
+                    help="the spec folder of the cells' signoff run (build/signoff/cml/spec)")
     ap.add_argument("--work", required=True, help="a run folder for the second simulation")
     a = ap.parse_args(argv)
-    sim = Path(a.sim)
+    runs = Path(a.runs)
     try:
         pdk = Path(os.environ.get("PDK_ROOT") or "")
         if not (pdk / KIT).is_dir():
             raise Fail("PDK_ROOT does not hold the ihp-sg13g2 kit")
         cs = corners()
         typ, slow = typ_and_slow(cs)
-        det = sim / "cml.sim.detector" / "spec"
         ok = True
 
-        g, drop, vtail = leak_line(read(det / "detector" / typ / "run.log", "detector at typ"), f"detector at {typ}")
+        g, drop, vtail = leak_line(read(runs / "detector" / typ / "run.log", "detector at typ"), f"detector at {typ}")
         w, l = load_geometry()
         r = rppd_ohm(rppd_sheet(pdk / KIT / "libs.tech" / "ngspice" / "models", f"res_{cs[typ].get('res', 'typ')}"), w, l)
         print(f"excursion at {typ}: leak {g * 1e6:.2f} uS on a tail at {vtail * 1e3:.1f} mV, "
               f"load {r:.0f} Ohm (rppd w {w} um, l {l} um)")
         ok &= within(drop * 1e3, vtail * g * r * 1e3, "  drop at the flag, mV")
 
-        got = second_simulation(cs[slow], det / "detector" / slow / "cells.spice", Path(a.work) / slow, pdk)
+        got = second_simulation(cs[slow], runs / "detector" / slow / "cells.spice", Path(a.work) / slow, pdk)
         if min(got.values()) <= 0:
             raise Fail(f"the second simulation: a figure is not positive: {got}")
         t = got["t_rise"] / got["i_gate"]
         print(f"sharing rule at {slow}: I0 {got['i_gate'] * 1e9:.2f} nA, Is {got['i_sat'] * 1e9:.2f} nA, "
               f"S {got['s_mv_dec']:.1f} mV/dec, "
               f"T {got['t_rise'] * 1e9:.0f} nA, T / I0 {t:.1f}")
-        ok &= within(figure(sim / "cml.sim.sharing" / "spec" / "sharing" / slow / "run.log", "n_max"),
+        ok &= within(figure(runs / "sharing" / slow / "run.log", "n_max"),
                      math.floor(t), "  n_max")
         if t <= N_GROUP - 1:
             raise Fail(f"T / I0 = {t:.1f}: {N_GROUP - 1} fault-free detectors alone would trip det_load")
         e16 = got["s_mv_dec"] * math.log10((got["t_rise"] - (N_GROUP - 1) * got["i_gate"]) / got["i_sat"])
-        ok &= within(figure(det / "detector" / slow / "run.log", "excursion_mv"), e16, "  excursion at 16 detectors, mV")
+        ok &= within(figure(runs / "detector" / slow / "run.log", "excursion_mv"), e16, "  excursion at 16 detectors, mV")
         for name in (typ, slow):
-            nm = second_simulation(cs[name], det / "detector" / name / "cells.spice",
+            nm = second_simulation(cs[name], runs / "detector" / name / "cells.spice",
                                    Path(a.work) / f"normal_{name}", pdk, NORMAL, ("i_vtest", "v_flag", "v_vdet"))
             q = quiet(nm["i_vtest"], nm["v_flag"])
             print(f"normal mode at {name}: VTEST carries {nm['i_vtest'] * 1e12:.1f} pA "

@@ -1,7 +1,3 @@
-"""The bench cases (tests/cases/benches): each bad input of a bench leaves its figure missing or,
-where the case says so, prints the stated value, and its run says why. Each case runs `signoff sim`
-on a copy of its bench's deck, on the schematic, at the typical corner, with no samples.
-"""
 import concurrent.futures
 import os
 import re
@@ -70,7 +66,7 @@ class BenchCases(unittest.TestCase):
     def test_every_case(self):
         paths = sorted(CASES.glob("*.toml"))
         self.assertGreater(len(paths), 0, "no bench cases")
-        with concurrent.futures.ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
             results = list(pool.map(run, paths))
         for case, name, out, log in results:
             with self.subTest(case=name):

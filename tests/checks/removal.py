@@ -1,23 +1,3 @@
-"""The removal run: does some test notice when a check of checks/template.py is taken out?
-
-A check is an `if`/`elif` whose body emits a fault, or a fault-emitting statement under no such
-`if`; a fault is emitted by a call of Fault or of a lambda that builds one. Each check is removed in
-turn, with the ast module's positions: an `if`'s condition becomes False, a statement becomes
-`pass`. Each removal runs the template check's tests (tests/checks/test_template.py) on its own
-copy of checks/, tests/ and tech/ in a temporary folder, in a pool of at most os.cpu_count()
-processes. A run that fails noticed the removal; one that passes did not; one past the time-out is
-not decided.
-
-    $PYTHON_EXE tests/checks/removal.py [--known FILE] [--jobs N] [--timeout S] [--only TAG ...]
-                                        [--list | --baseline-only] [--repo DIR]
-
-One line per check (its function, tag and line in the unmodified file), then a summary. Exit 1
-when a removal went unnoticed or undecided and its check is not a known miss: a row
-`review:template_removal:TAG  reason` of the --known file (e.g. signoff/pending; other rows are
-not read). Exit 1 too when the run cannot judge: template.py missing or garbled, no check found,
-two checks with one tag, a garbled known-miss row or one naming no check, or the unmodified
-copy's tests failing.
-"""
 import argparse
 import ast
 import concurrent.futures
@@ -30,13 +10,23 @@ import subprocess
 import sys
 import tempfile
 import time
+import tomllib
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.normpath(os.path.join(HERE, "..", ".."))
 TARGET = os.path.join("checks", "template.py")
 COPIED = ("checks", "tests", "tech")
-TESTS = ["-m", "unittest", "discover", "-s", "tests/checks", "-t", ".",
-         "-p", "test_template.py", "--failfast"]
+LIST = ("import unittest\n"
+        "def ids(suite):\n"
+        "    for t in suite:\n"
+        "        yield from ids(t) if isinstance(t, unittest.TestSuite) else [t.id()]\n"
+        "for i in ids(unittest.defaultTestLoader.discover('tests/checks', 'test_template.py', '.')):\n"
+        "    print(i)\n")
+RAN = re.compile(r"^\w+ \(([\w.]+)\) \.\.\. ok$", re.M)
+CASES = os.path.join("tests", "cases", "template")
+CASE_TEST = "tests.checks.test_template.TemplateCases.test_"
+# the cores this process may run on, which taskset narrows
+CORES = len(os.sched_getaffinity(0))
 KNOWN = "review:template_removal:"
 KNOWN_ROW = re.compile(rf"^{re.escape(KNOWN)}(\S+)\s+(\S.*)$")
 
@@ -161,6 +151,44 @@ def remove(source, check):
     return "".join(lines)
 
 
+def tag_pattern(tag):
+    """A check's tag as a pattern of the tags it prints: {expression} stands for one word."""
+    parts = []
+    for one in tag.split("+"):
+        pieces = re.split(r"\{[^{}]*\}", one)
+        parts.append("[^:\\s]+".join(re.escape(p) for p in pieces))
+    return re.compile("|".join(f"(?:{p})" for p in parts))
+
+
+def read_cases(repo):
+    """{case name: the tags it expects} of the template check's cases."""
+    folder = os.path.join(repo, CASES)
+    if not os.path.isdir(folder):
+        raise Refused(f"{folder} is missing")
+    cases = {}
+    for name in sorted(os.listdir(folder)):
+        if not name.endswith(".toml"):
+            continue
+        path = os.path.join(folder, name)
+        try:
+            with open(path, "rb") as fh:
+                expect = tomllib.load(fh)["expect"]
+        except (tomllib.TOMLDecodeError, KeyError) as err:
+            raise Refused(f"{path}: no readable expect list: {err}") from err
+        if not (isinstance(expect, list) and all(isinstance(t, str) for t in expect)):
+            raise Refused(f"{path}: expect is not a list of tags")
+        cases[name[:-len(".toml")]] = expect
+    if not cases:
+        raise Refused(f"{folder}: no case")
+    return cases
+
+
+def naming(check, cases):
+    """The cases whose expected tags include one that check prints."""
+    pattern = tag_pattern(check.tag)
+    return [name for name, expect in cases.items() if any(pattern.fullmatch(t) for t in expect)]
+
+
 def read_known(path):
     """{tag: reason} from the rows of path that start with review:template_removal:."""
     if not os.path.isfile(path):
@@ -185,10 +213,11 @@ def copy_repo(repo, dest):
                         ignore=shutil.ignore_patterns("__pycache__", "*.pyc"))
 
 
-def run_tests(root, timeout):
-    """('passed' | 'failed' | 'undecided', output) of the template check's tests in root."""
+def run_tests(root, timeout, tests):
+    """('passed' | 'failed' | 'undecided', output) of the named tests in root."""
     env = dict(os.environ, PYTHONDONTWRITEBYTECODE="1")
-    proc = subprocess.Popen([sys.executable] + TESTS, cwd=root, env=env, text=True,
+    proc = subprocess.Popen([sys.executable, "-m", "unittest", "-v", "--failfast"] + tests,
+                            cwd=root, env=env, text=True,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                             start_new_session=True)
     try:
@@ -201,14 +230,49 @@ def run_tests(root, timeout):
     return ("passed" if proc.returncode == 0 else "failed"), out
 
 
+def test_ids(root):
+    """Every test of the template check's suite in root, by its dotted name."""
+    proc = subprocess.run([sys.executable, "-c", LIST], cwd=root, capture_output=True, text=True,
+                          env=dict(os.environ, PYTHONDONTWRITEBYTECODE="1"))
+    ids = proc.stdout.split()
+    if proc.returncode != 0 or not ids:
+        raise Refused(f"the unmodified copy's tests cannot be listed:\n{proc.stderr[-3000:]}")
+    broken = [i for i in ids if i.startswith("unittest.loader")]
+    if broken:
+        raise Refused(f"the unmodified copy's tests do not load: {', '.join(broken)}\n"
+                      f"{proc.stderr[-3000:]}")
+    return ids
+
+
+def baseline(root, timeout, jobs):
+    """The whole suite on the unmodified copy in root, in parallel chunks: the names of the tests
+    that passed; Refused unless every test passed."""
+    ids = test_ids(root)
+    workers = max(1, min(jobs, CORES, len(ids)))
+    chunks = [ids[k::workers] for k in range(workers)]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(lambda c: run_tests(root, timeout, c), chunks))
+    for verdict, out in results:
+        if verdict != "passed":
+            raise Refused(f"the unmodified copy's tests {verdict}:\n{out[-3000:]}")
+    ran = set().union(*(RAN.findall(out) for _, out in results))
+    missing = sorted(set(ids) - ran)
+    if missing:
+        raise Refused(f"the unmodified copy did not pass {', '.join(missing)}")
+    return ran
+
+
 def judge(job):
-    """One removal in its own folder: (index, verdict, seconds)."""
-    index, repo, folder, source, timeout = job
+    """One removal in its own folder, only the tests that name its check: (index, verdict,
+    seconds)."""
+    index, repo, folder, source, timeout, cases = job
     start = time.monotonic()
+    if not cases:
+        return index, "passed", 0.0
     copy_repo(repo, folder)
     with open(os.path.join(folder, TARGET), "w") as fh:
         fh.write(source)
-    verdict, _ = run_tests(folder, timeout)
+    verdict, _ = run_tests(folder, timeout, [CASE_TEST + c for c in cases])
     shutil.rmtree(folder, ignore_errors=True)
     return index, verdict, time.monotonic() - start
 
@@ -238,7 +302,12 @@ def prepare(repo, known_path):
     return source, checks, known
 
 
-def sweep(repo, source, checks, jobs, timeout, tmp):
+def sweep(repo, source, checks, jobs, timeout, tmp, ran):
+    cases = read_cases(repo)
+    # a named test that does not exist would fail, and read as noticed
+    absent = sorted(c for c in cases if CASE_TEST + c not in ran)
+    if absent:
+        raise Refused(f"cases with no passing test in the unmodified copy: {', '.join(absent)}")
     mutants = []
     for k, c in enumerate(checks):
         text = remove(source, c)
@@ -248,13 +317,15 @@ def sweep(repo, source, checks, jobs, timeout, tmp):
             raise Refused(f"removing {c} leaves no Python: {err}") from err
         if same:
             raise Refused(f"removing {c} changed nothing")
-        mutants.append((k, repo, os.path.join(tmp, f"m{k:03d}"), text, timeout))
+        mutants.append((k, repo, os.path.join(tmp, f"m{k:03d}"), text, timeout,
+                        naming(c, cases)))
     verdicts, longest = [None] * len(checks), 0.0
-    workers = max(1, min(jobs, os.cpu_count() or 1, len(mutants)))
+    named = [len(m[-1]) for m in mutants]
+    workers = max(1, min(jobs, CORES, len(mutants)))
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
         for k, verdict, seconds in pool.map(judge, mutants):
             verdicts[k], longest = verdict, max(longest, seconds)
-    return verdicts, workers, longest
+    return verdicts, named, workers, longest
 
 
 def main(argv=None):
@@ -262,8 +333,8 @@ def main(argv=None):
                                              "and see whether its tests notice.")
     ap.add_argument("--known", metavar="FILE",
                     help=f"known misses: rows '{KNOWN}TAG  reason' (e.g. signoff/pending)")
-    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
-                    help="processes (at most os.cpu_count())")
+    ap.add_argument("--jobs", type=int, default=CORES,
+                    help="processes (at most the cores this process may use)")
     ap.add_argument("--timeout", type=float, default=600.0,
                     help="seconds per test run; past it the removal is not decided (default 600)")
     ap.add_argument("--repo", default=REPO, help="the repository (default: this one)")
@@ -290,18 +361,13 @@ def main(argv=None):
         try:
             base = os.path.join(tmp, "unmodified")
             copy_repo(os.path.abspath(args.repo), base)
-            verdict, out = run_tests(base, args.timeout)
-            if verdict != "passed":
-                raise Refused(f"the unmodified copy's tests {verdict}:\n{out[-3000:]}")
-            ran = re.search(r"^Ran (\d+) tests? in", out, re.M)
-            if not ran or int(ran.group(1)) == 0:
-                raise Refused(f"the unmodified copy ran no test:\n{out[-3000:]}")
-            print(f"removal: unmodified copy passes its {ran.group(1)} tests "
+            ran = baseline(base, args.timeout, args.jobs)
+            print(f"removal: unmodified copy passes its {len(ran)} tests "
                   f"({time.monotonic() - start:.0f} s)")
             if args.baseline_only:
                 return 0
-            verdicts, workers, longest = sweep(os.path.abspath(args.repo), source, checks,
-                                               args.jobs, args.timeout, tmp)
+            verdicts, named, workers, longest = sweep(os.path.abspath(args.repo), source,
+                                                      checks, args.jobs, args.timeout, tmp, ran)
         finally:
             shutil.rmtree(tmp, ignore_errors=True)
     except Refused as err:
@@ -309,12 +375,13 @@ def main(argv=None):
         return 1
     word = {"failed": "noticed", "passed": "UNNOTICED", "undecided": "UNDECIDED"}
     bad = []
-    for c, v in zip(checks, verdicts):
+    for c, v, n in zip(checks, verdicts, named):
         excused = v != "failed" and c.tag in known
         note = f"  (known miss: {known[c.tag]})" if excused else ""
         if v == "failed" and c.tag in known:
             note = "  (listed as a known miss, but noticed: the row can go)"
-        print(f"removal: {word[v]:<10} {c}{note}")
+        tests = f"cases naming it: {n}" if n else "no case names it"
+        print(f"removal: {word[v]:<10} {c}, {tests}{note}")
         if v != "failed" and not excused:
             bad.append(c)
     counts = {w: sum(1 for v in verdicts if v == k) for k, w in word.items()}

@@ -1,7 +1,3 @@
-"""The removal run (tests/checks/removal.py) on the cheap: what it finds and what it refuses.
-
-The sweep itself (one test run per check) is not run here; the unmodified copy's run is.
-"""
 import os
 import shutil
 import subprocess
@@ -46,6 +42,57 @@ class Finds(unittest.TestCase):
         text = removal.remove(source, width)
         self.assertEqual(len(text.splitlines()), len(source.splitlines()))
         self.assertEqual(text.splitlines()[width.line - 1].strip(), "elif False:")
+
+
+class Naming(unittest.TestCase):
+    def check(self, tag):
+        return next(c for c in removal.find_checks(
+            f"def f(x):\n    if x:\n        return Fault('a', {tag!r}, 'm')\n"))
+
+    def test_formatted_part_is_one_word(self):
+        pattern = removal.tag_pattern("rail:{net}:width")
+        self.assertTrue(pattern.fullmatch("rail:VDD:width"))
+        self.assertFalse(pattern.fullmatch("rail:VDD:x:width"))
+        self.assertFalse(pattern.fullmatch("rail::width"))
+        self.assertFalse(pattern.fullmatch("rail:VDD:widths"))
+
+    def test_joined_tags_each_name_the_check(self):
+        pattern = removal.tag_pattern("outside:left+outside:right")
+        self.assertTrue(pattern.fullmatch("outside:left"))
+        self.assertTrue(pattern.fullmatch("outside:right"))
+        self.assertFalse(pattern.fullmatch("outside:top"))
+
+    def test_only_the_cases_that_expect_its_tag(self):
+        cases = {"a": ["site:size"], "b": [], "c": ["site:class", "site:size"], "d": ["site:sizes"]}
+        self.assertEqual(removal.naming(self.check("site:size"), cases), ["a", "c"])
+        self.assertEqual(removal.naming(self.check("site:none"), cases), [])
+
+    def test_real_cases_name_the_real_checks(self):
+        cases = removal.read_cases(REPO)
+        found = {c.tag: removal.naming(c, cases) for c in self.checks()}
+        self.assertIn("rail_width", found["rail:{net}:width"])
+        self.assertIn("vbn_landing_long", found["vbn-metal1:size"])
+
+    def checks(self):
+        with open(os.path.join(REPO, "checks", "template.py")) as fh:
+            return removal.find_checks(fh.read())
+
+    def test_no_case_named_is_not_noticed(self):
+        self.assertEqual(removal.judge((0, REPO, "unused", "", 60, []))[1], "passed")
+
+    def test_case_files_garbled_or_missing(self):
+        for text in ["expect = [\n", "what = 'no expect'\n", "expect = 'site:size'\n",
+                     "expect = [1]\n"]:
+            with self.subTest(text=text), tempfile.TemporaryDirectory() as tmp:
+                folder = os.path.join(tmp, removal.CASES)
+                os.makedirs(folder)
+                with open(os.path.join(folder, "bad.toml"), "w") as fh:
+                    fh.write(text)
+                with self.assertRaises(removal.Refused):
+                    removal.read_cases(tmp)
+        with tempfile.TemporaryDirectory() as tmp:
+            with self.assertRaises(removal.Refused):
+                removal.read_cases(tmp)
 
 
 class Refuses(unittest.TestCase):
@@ -120,11 +167,24 @@ class Refuses(unittest.TestCase):
             self.assertIn("unmodified copy's tests failed", res.stdout)
 
 
+class Suite(unittest.TestCase):
+    def test_suite_that_does_not_load(self):
+        with tempfile.TemporaryDirectory() as tmp:
+            root = os.path.join(tmp, "repo")
+            removal.copy_repo(REPO, root)
+            with open(os.path.join(root, "tests", "checks", "test_template.py"), "w") as fh:
+                fh.write("def broken(:\n")
+            res = run("--baseline-only", "--repo", root)
+            self.assertEqual(res.returncode, 1, res.stdout + res.stderr)
+            self.assertIn("do not load", res.stdout)
+
+
 class Unmodified(unittest.TestCase):
-    def test_unmodified_run_passes(self):
-        res = run("--baseline-only")
+    def test_unmodified_run_passes_and_one_removal_is_noticed(self):
+        res = run("--only", "site:class")
         self.assertEqual(res.returncode, 0, res.stdout + res.stderr)
         self.assertRegex(res.stdout, r"unmodified copy passes its \d+ tests")
+        self.assertRegex(res.stdout, r"noticed +site +site:class +line \d+, cases naming it: 1")
 
 
 if __name__ == "__main__":

@@ -10,9 +10,9 @@ checked by the project's own KLayout checks, and signed off by `signoff`.
 
     make         # builds cmlgen, the site and every cell built so far, and prints where the views are
     make test    # the Rust and Python tests, the template check's removal run, the cells,
-                 # the own checks, the benches' tests, bad inputs and hand checks, the sharing
-                 # report, signoff lock, both signoff runs (cells and chain16),
-                 # and prints signoff/pending
+                 # the own checks, the benches' tests and bad inputs, signoff lock, both signoff
+                 # runs (cells and chain16), the hand checks and the sharing report on the cells'
+                 # run, and prints signoff/pending
 
 `make test` fails when any step fails or when a signoff run ends SIGNOFF FAIL or SIGNOFF ERROR.
 Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
@@ -21,9 +21,8 @@ is listed, with its reason, in signoff/pending. The signoff logs stay in build/
 
 Other targets: `make check-template` (the template check over the built cells), `make lef-commit`
 (copies the built LEF into lef/, the committed views that signoff's `rebuilt` holds equal to the
-built ones), `make bench-sims` (the detector and sharing benches on the extracted cells, for the
-hand checks), `make sharing-report` (writes reports/sharing.toml from them, to be committed) and
-`make clean`. `.ci/run` installs what the build uses and runs `make test` with an
+built ones), `make sharing-report` (writes reports/sharing.toml from the last cells' signoff run,
+to be committed) and `make clean`. `.ci/run` installs what the build uses and runs `make test` with an
 empty HOME, timing each step.
 
 ## Tools the project needs

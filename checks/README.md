@@ -151,9 +151,13 @@ lists what it found, the case names what it must print.
 
 The removal run, `$PYTHON_EXE tests/checks/removal.py --known signoff/pending`, takes each check
 of `template.py` out in turn (an `if` whose body emits a fault: its condition becomes False; a
-fault-emitting statement under no such `if`: dropped), runs the tests above on a copy, and prints
-for each check (its function, tag and line) whether a test noticed. It exits 1 when a removal goes
-unnoticed or is not decided within the time-out, unless the `--known` file lists the check's tag in
-a row `review:template_removal:TAG  reason`; and when it cannot judge (template.py missing or
+fault-emitting statement under no such `if`: dropped) and runs, on a copy, only the cases that name
+the check, that is whose `expect` holds a tag the check prints. A check's tag written with a
+formatted part, such as `rail:{net}:width`, names every tag with one word in that place. The
+unmodified copy first runs the whole suite, which must pass and must hold a test for every case.
+For each check the run prints its function, tag and line, how many cases name it, and whether one
+of them noticed. It exits 1 when a removal goes unnoticed (a check that no case names is
+unnoticed) or is not decided within the time-out, unless the `--known` file lists the check's tag
+in a row `review:template_removal:TAG  reason`; and when it cannot judge (template.py missing or
 garbled, no check found, two checks sharing a tag, a garbled known-miss row or one naming no
-check, the unmodified copy's tests failing).
+check, a case file without a readable `expect`, the unmodified copy's tests failing).

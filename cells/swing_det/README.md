@@ -39,7 +39,7 @@ with their swing_det on one det_load, VTEST by the replica rule at ITREF 20 nA, 
 | VTEST, where FLAG sets | 1049.9 mV | 865.1 mV | |
 | a gate's normal low | 786.3 mV | 664.2 mV | |
 
-The hand check's second simulation at slow (`make bench-sims test-hand`, same date): one gate's
+The hand check's second simulation at slow (`make test-hand`, on that run, same date): one gate's
 detector draws I0 = 10.4 nA with its drain at det_load's trip level, a detector in saturation at
 a normal low 19.9 nA, and its slope over the 150 mV below that level is 89.6 mV a decade.
 
