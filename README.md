@@ -22,8 +22,9 @@ is listed, with its reason, in signoff/pending. The signoff logs stay in build/
 Other targets: `make check-template` (the template check over the built cells), `make lef-commit`
 (copies the built LEF into lef/, the committed views that signoff's `rebuilt` holds equal to the
 built ones), `make sharing-report` (writes reports/sharing.toml from the last cells' signoff run,
-to be committed) and `make clean`. `.ci/run` installs what the build uses and runs `make test` with an
-empty HOME, timing each step.
+to be committed) and `make clean`. `.ci/run` installs what the build uses, runs `make test` with
+an empty HOME, and prints each step's minutes and the CPU minutes of the whole run, the figures of
+reports/ci-time.md.
 
 ## Tools the project needs
 

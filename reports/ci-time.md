@@ -1,59 +1,118 @@
 # CI time
 
-The budget (the architecture, section 7a): `.ci/run` within 60 minutes on 8 cores, so that a
-2-core machine stays inside CI's 120. Each row is a step's measured time as `.ci/run` printed it
-at its end; the run names the commit it ran on.
+`.ci/run` must end within 60 minutes on 8 cores, and CI stops any run at 120 minutes. To leave
+room for the steps to come, the project holds itself to 40 minutes at nproc 8 and 100 minutes on
+2 cores. Each figure below is what `.ci/run` printed at its end, on a clean clone, with an empty
+environment but PATH, PDK_ROOT and PYTHON_EXE (`.ci/run` sets HOME to a new empty folder). The
+2-core runs were started under `taskset -c`, which `nproc` and the project's worker pools follow.
 
-Run: `bash .ci/run` on a clean clone of commit 04f082f (main, step 2: bias_ref, swing_det and
-det_load with the detector, det_load and sharing benches), 2026-12-20, on this project's machine
-(nproc 8), with an empty environment but PATH, PDK_ROOT and PYTHON_EXE (.ci/run sets HOME to a new
-empty folder); exit 2: the cells' signoff run ended SIGNOFF FAIL on the planted fault
-detector_pulldown_removed (signoff/pending says why), chain16's SIGNOFF OPEN (signoff's lock is N/A
-in a clone, which has no ../shared beside it). Minutes as the run printed them, to one decimal (0.0 is under 3 seconds).
+## Runs
 
-| step | minutes | nproc | run date |
+| run | commit | cores | wall minutes | CPU minutes | exit | verdicts |
+| --- | --- | --- | --- | --- | --- | --- |
+| before, 8 cores | f2f5adc | 8 | 40.0 | 105.4 | 0 | cml OPEN, chain16 OPEN |
+| before, 2 cores | f2f5adc | 2 (cores 0 and 1) | 66.0 | 107.0 | 0 | cml OPEN, chain16 OPEN |
+| after, 8 cores | e21a5ab | 8 | 9.6 | 34.5 | 0 | cml OPEN, chain16 OPEN |
+| after, 2 cores | e21a5ab | 2 (cores 2 and 3) | 16.1 | 28.0 | 0 | cml OPEN, chain16 OPEN |
+
+All four runs are of 2026-12-20 on this project's machine. CPU minutes are user plus system time
+of every process the run waited for (`/usr/bin/time -v`; `.ci/run` of e21a5ab prints the same
+count itself). The machine was not idle throughout. Beside the 8-core run of f2f5adc, from its
+start, went single-core ngspice runs, a build of the cells, the benches' bad-input cases and
+`signoff sim` runs of the detector bench on up to six cores. Beside the 2-core run of f2f5adc, on
+cores 2 to 7, went the 2-core run of e21a5ab for its 16 minutes, a signoff run of the spec and
+faults checks on five cores for 9 minutes, and single-core ngspice runs. The 2-core run of e21a5ab
+had only the other 2-core run beside it. The 8-core run of e21a5ab had the machine to itself.
+Lock is N/A in a clone, which has no ../shared beside it.
+
+## Step minutes
+
+| step | before, 8 | before, 2 | after, 8 | after, 2 |
+| --- | --- | --- | --- | --- |
+| apt packages, tools, python, rust | 0.1 | 0.0 | 0.0 | 0.0 |
+| make test | 39.9 | 66.0 | 9.6 | 16.1 |
+| make test-rust | 0.4 | 1.5 | 0.5 | 1.3 |
+| make test-checks | 2.1 | 2.1 | 1.3 | 1.3 |
+| make test-removal | 5.6 | 20.6 | 0.4 | 0.9 |
+| make cells | 0.2 | 0.2 | 0.2 | 0.2 |
+| make check-template | 0.0 | 0.0 | 0.0 | 0.0 |
+| make test-interop | 0.2 | 0.1 | 0.2 | 0.2 |
+| make test-readers | 0.1 | 0.1 | 0.1 | 0.1 |
+| make test-benches | 0.0 | 0.0 | 0.0 | 0.0 |
+| make test-bench-cases | 0.4 | 0.3 | 0.3 | 0.5 |
+| make bench-sims | 4.0 | 3.2 | | |
+| make lock | 0.0 | 0.0 | 0.0 | 0.0 |
+| make signoff-cml | 26.7 | 37.7 | 6.4 | 11.5 |
+| make signoff-chain16 | 0.0 | 0.0 | 0.0 | 0.0 |
+| make test-hand | 0.2 | 0.1 | 0.2 | 0.2 |
+| make check-sharing | 0.0 | 0.0 | 0.0 | 0.0 |
+
+Minutes are to one decimal; 0.0 is under 3 seconds. The steps of e21a5ab run in a new order: the
+hand checks and the sharing report come after the signoff runs, whose folders they read, and
+bench-sims is gone.
+
+## What changed
+
+| step | before | after |
+| --- | --- | --- |
+| the planted fault detector_pulldown_removed | its row, detector_excursion, ran the detector bench on 30 mismatch samples one after another: 1147 s of the faults check (8 cores) and 1117 s (2 cores) | its own row, detector_excursion_nominal, runs the bench at each corner's nominal sample: faults check 95 s (8 cores) and 81 s (2 cores) |
+| the detector bench, one run | a leak ramp from none, 50 uS a microsecond, to 1 mS; 59.1 s a run | a coarse ramp locates the trip and a fine ramp at the old rate crosses it from an operating point just below, with the stream's sources flat; 25.9 s a run |
+| the removal run | 60 checks, each running the whole suite of 188 tests until its first failure; 337 s on 8 cores | each removal runs only the cases that name its check (1 to 17), the unmodified copy's suite in parallel chunks; 60 checks, 24 s on 8 cores |
+| bench-sims | the detector and sharing benches simulated once more for the hand checks | the hand checks and the sharing report read the runs of the cells' signoff run |
+
+In the faulted runs of f2f5adc, samples 8, 9, 22 and 28 gave no value, and so the fault did not
+count as caught. In each, the bench stopped with FLAG set with no leak on pol 0. The patch takes
+MN_N out of every swing_det, the replica's four included, so each of the replica's remaining four
+devices carries twice its design current at 8 ITREF. VTEST rises by some S log10(2), and on pol 0,
+where all sixteen watched P legs sit low, the sixteen fault-free detectors draw past det_load's
+trip in those samples. With the top of 1 mS the slow corner's nominal run gave no value either:
+the leak pulled the N leg down by 287 mV only, under the 300 mV that a lower bound needs. The sweep
+now reaches 2.5 mS, the campaign's 400 Ohm leak. In the runs of e21a5ab the fault prints 511.7 mV
+at typ and 383.3 mV at slow, each a lower bound past the 150 mV limit, so it is caught at both
+corners in every run.
+
+## The detector bench, one run
+
+Whole-process figures of `ngspice -b run.sp` in a copy of the nominal typ run's folder as signoff
+left it (deck, cells.spice and .spiceinit), old deck of f2f5adc against the deck of e21a5ab on the
+same extracted cells, 5 counted runs of each after one warm-up, in turn, pinned to core 6,
+2026-12-20, while the 2-core run of f2f5adc went on on cores 0 and 1:
+
+| deck | wall s (min / median / max) | excursion_mv, every run | false_flags, every run |
 | --- | --- | --- | --- |
-| apt packages | 0.0 | 8 | 2026-12-20 |
-| EDA tools and kit | 0.0 | 8 | 2026-12-20 |
-| python packages | 0.0 | 8 | 2026-12-20 |
-| rust toolchain and crates | 0.0 | 8 | 2026-12-20 |
-| make test | 36.1 | 8 | 2026-12-20 |
-|   make test-rust | 0.4 | 8 | 2026-12-20 |
-|   make test-checks | 1.7 | 8 | 2026-12-20 |
-|   make test-removal | 5.3 | 8 | 2026-12-20 |
-|   make cells | 0.2 | 8 | 2026-12-20 |
-|   make check-template | 0.0 | 8 | 2026-12-20 |
-|   make test-interop | 0.2 | 8 | 2026-12-20 |
-|   make test-readers | 0.1 | 8 | 2026-12-20 |
-|   make test-benches | 0.0 | 8 | 2026-12-20 |
-|   make test-bench-cases | 0.3 | 8 | 2026-12-20 |
-|   make bench-sims | 3.7 | 8 | 2026-12-20 |
-|   make test-hand | 0.2 | 8 | 2026-12-20 |
-|   make check-sharing | 0.0 | 8 | 2026-12-20 |
-|   make lock | 0.0 | 8 | 2026-12-20 |
-|   make signoff-cml | 24.2 | 8 | 2026-12-20 |
-|   make signoff-chain16 | 0.0 | 8 | 2026-12-20 |
+| f2f5adc | 50.8 / 59.1 / 63.9 | 99.7497 | 0 |
+| e21a5ab | 24.5 / 25.9 / 34.6 | 99.7473 | 0 |
 
-The whole run took about 36 minutes of the 60-minute budget on 8 cores; no 2-core run was made.
-The cells' signoff run is now the largest step: the detector bench runs 30 mismatch samples at typ
-and one run at slow on the extracted cells, each some 40 s of one core, and the planted fault
-detector_pulldown_removed runs that bench again, its samples one after another. An estimate, not a
-measurement: on 2 cores the samples would take about four times as long, which would put the whole
-run past CI's 120 minutes; the fault's sequential samples do not shrink with cores.
+The ratio of the pairs' wall times was 1.71 / 2.27 / 2.61. Of the old run, the two ramps took
+about 22 s and the 16 ns stream at steps of at most 5 ps about 23 s. The new deck keeps the fine
+ramp at 50 uS a microsecond, so FLAG lags it as it lagged the old ramp. Flat stream sources drop
+some 175 breakpoint steps from each ramp, and the stream's steps are bounded at 20 ps, its edge
+time. Its figures against the old deck's, from the cells' signoff runs of the 8-core runs above
+(the 2-core runs gave the same):
 
-The new steps of this step of the plan: test-benches (the benches' unit tests), test-bench-cases
-(seven bad inputs, each a signoff sim on the schematic), bench-sims (the detector and sharing
-benches on the extracted cells, no samples), test-hand (the hand checks' second simulations) and
-check-sharing (reports/sharing.toml against the bench's run).
+| figure | f2f5adc | e21a5ab |
+| --- | --- | --- |
+| excursion_mv, typ nominal | 99.750 | 99.747 |
+| excursion_mv, slow nominal | 126.459 | 126.460 |
+| excursion_mv, 30 samples at typ | 84.337 to 136.931 | 84.334 to 136.928 |
+| largest change of one sample | | 0.199 (sample 17), all others under 0.004 |
+| false_flags | 0 in every run | 0 in every run |
 
-Earlier runs on the same machine: commit 58e5ff1 (2026-12-20), make test 6.0 minutes; commit
-73365e2 (2026-12-20), 3.4 minutes; commit a377c06 (2026-12-19), 1.4 minutes.
+For the old method's own spread, its deck was run on the nominal typ cells with the ramp's largest
+step at 1.5, 2 and 2.5 ns. It gave 100.22, 99.75 and 100.24 mV, because the figure is read where
+FLAG crosses half of VTEST, in the middle of the comparator's flip. In sample 17 the operating
+point at 0.8 of the coarse leak came out with FLAG set, so the fine ramp started from 0.6 of it.
+
+## Earlier runs
+
+`.ci/run` on clean clones, nproc 8: commit 04f082f (2026-12-20), make test 36.1 minutes; 58e5ff1
+(2026-12-20), 6.0 minutes; 73365e2 (2026-12-20), 3.4 minutes; a377c06 (2026-12-19), 1.4 minutes.
 
 ## The views tests, one run each
 
-Whole-process figures, farm-bench, 5 counted runs after one warm-up, 2026-12-20, nproc 8, on the
-working tree that became commit 58e5ff1 (lef/ as committed in ba48342, unchanged since); wall
-seconds as minimum / median / maximum:
+Whole-process figures, 5 counted runs after one warm-up, 2026-12-20, nproc 8, on the working tree
+that became commit 58e5ff1 (lef/ as committed in ba48342, unchanged since); wall seconds as
+minimum / median / maximum:
 
 | command | wall s (min / median / max) |
 | --- | --- |
@@ -63,9 +122,9 @@ seconds as minimum / median / maximum:
 ## cmlgen cell, per cell
 
 Whole-process figures of `target/release/cmlgen cell cells/CELL --out DIR` (DIR a scratch
-folder; release build of commit 73365e2, which also reads and compares the hand CDL), farm-bench,
-5 counted runs after one warm-up each, 2026-12-20, nproc 8, while a CI run was going on the same
-machine; wall seconds as minimum / median / maximum:
+folder; release build of commit 73365e2, which also reads and compares the hand CDL), 5 counted
+runs after one warm-up each, 2026-12-20, nproc 8, while a CI run was going on the same machine;
+wall seconds as minimum / median / maximum:
 
 | cell | wall s (min / median / max) |
 | --- | --- |
