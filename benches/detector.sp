@@ -56,8 +56,8 @@ XD15 y15 y15n vdd 0 vbn vtest vdet swing_det_row
 XD16 y16 y16n vdd 0 vbn vtest vdet swing_det_row
 XLOAD flag vdd 0 vbn vtest vdet det_load
 
-* stage 8's tail leak, a conductance (S per V) that VG ramps in each transient
-VG vg 0 PWL(0 0 1u 1m)
+* stage 8's tail leak, a conductance (S per V): VG stays at none until each ramp alters it
+VG vg 0 PWL(0 0 1 0)
 BLEAK x8.x1.tail 0 I = v(x8.x1.tail) * v(vg) * (1 - {data})
 
 .control

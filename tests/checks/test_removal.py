@@ -168,6 +168,13 @@ class Refuses(unittest.TestCase):
 
 
 class Suite(unittest.TestCase):
+    def test_case_without_a_passing_test(self):
+        with open(os.path.join(REPO, "checks", "template.py")) as fh:
+            source = fh.read()
+        checks = removal.find_checks(source)
+        with self.assertRaisesRegex(removal.Refused, "no passing test"):
+            removal.sweep(REPO, source, checks, 1, 60, tempfile.gettempdir(), set())
+
     def test_suite_that_does_not_load(self):
         with tempfile.TemporaryDirectory() as tmp:
             root = os.path.join(tmp, "repo")
