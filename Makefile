@@ -14,11 +14,12 @@ CELL_SYM := $(foreach c,$(BUILT_CELLS),cells/$(c)/$(c).sym.toml)
 
 # steps of make test, in order
 TEST_STEPS := test-rust test-checks test-removal cells check-template test-interop test-readers \
-              test-benches test-bench-cases lock signoff-cml signoff-chain16 test-hand check-sharing
+              test-benches test-bench-cases lock signoff-cml signoff-chain16 test-hand check-sharing \
+              detection
 
 .PHONY: all cells check-template check-klayout test test-rust test-checks test-removal \
         test-interop test-readers test-benches test-bench-cases test-hand check-sharing \
-        sharing-report lock signoff-cml signoff-chain16 pending lef-commit clean FORCE
+        detection detection-report sharing-report lock signoff-cml signoff-chain16 pending lef-commit clean FORCE
 .DEFAULT_GOAL := all
 
 all: cells
@@ -106,6 +107,32 @@ check-sharing: build/reports/sharing.toml
 # sharing report to commit
 sharing-report: build/reports/sharing.toml
 	cp $< reports/sharing.toml
+
+# detector at slow and two ff dies, det_load at the ff dies, 30 samples each; the rest from the
+# cells' run
+DETECTOR_DIES := slow_1p08V_125C,ff_1p08V_125C,ff_1p32V_m40C
+DET_LOAD_DIES := ff_1p08V_125C,ff_1p32V_m40C
+DETECTION := signoff sim signoff/detection.toml
+build/reports/detection.md: FORCE
+	@mkdir -p build/reports
+	$(DETECTION) detector --corner $(DETECTOR_DIES) --samples 30 -j $$(nproc) --out build/detection/detector
+	$(DETECTION) det_load --corner $(DET_LOAD_DIES) --samples 30 -j $$(nproc) --out build/detection/det_load
+	$(PYTHON) benches/detection_report.py --runs detector:$(SPEC_RUNS)=typ_1p20V_25C \
+	  --runs detector:build/detection/detector/spec=$(DETECTOR_DIES) \
+	  --runs det_load:$(SPEC_RUNS)=typ_1p20V_25C,slow_1p08V_125C \
+	  --runs det_load:build/detection/det_load/spec=$(DET_LOAD_DIES) \
+	  --named "signoff run signoff/cml.toml" \
+	  --named "$(DETECTION) detector --corner $(DETECTOR_DIES) --samples 30" \
+	  --named "$(DETECTION) det_load --corner $(DET_LOAD_DIES) --samples 30" \
+	  --date "$$(date -u +%Y-%m-%d)" > $@.part
+	mv $@.part $@
+
+detection: build/reports/detection.md
+	$(PYTHON) benches/detection_report.py --check reports/detection.md $<
+
+# detection report to commit
+detection-report: build/reports/detection.md
+	cp $< reports/detection.md
 
 # locked limits
 lock:

@@ -1,11 +1,4 @@
-det_load: the comparator's trip points, falling and rising, and its hysteresis
-* The det_load row of the specification (signoff/cml.limits.toml: det_load_hysteresis), on the
-* extracted cells at each corner. VTEST follows the replica rule as in the detector bench
-* (benches/replica.inc), and bias_ref sets VBN.
-* VDET is forced to VTEST less VDROP, swept down from VTEST and back up: FLAG sets at the falling
-* trip point and clears at the rising one. hysteresis_mv is the rising point less the falling one, so
-* a comparator with its feedback of the wrong sense reads negative. A sweep in which FLAG never
-* sets or never clears, or changes back, prints no figure, and says why.
+det_load: the comparator's trip points, falling and rising, its hysteresis and its answer time
 
 .param iref=94u itref=20n
 
@@ -15,31 +8,32 @@ IREF vdd iref {iref}
 XBIAS iref vdd 0 vbn vtest vdet bias_ref_row
 .include replica.inc
 
-* VDET forced at VTEST less VDROP
+* vdet forced at vdd less vdrop
 XLOAD flag vdd 0 vbn vtest vdet det_load
-EDET vdet vd vtest 0 1
-VDROP 0 vd 0
+EDET vdet vd vdd 0 1
+VDROP 0 vd dc 0 PWL(0 0 1 0)
 
-* the comparator starts from its unflagged state
+* unflagged start
 .nodeset v(flag)=0
 
 .control
 set num_threads=1
-* any error, a failed analysis or measure among them, stops the run with no further figure
+* a failed analysis or measure stops the run
 set strict_errorhandling
-* set variables carry values across analyses: each analysis starts a new plot
+* set variables outlive each analysis's plot
 op
 let x = v(vtest)
 set vtv = "$&x"
+let x = v(vdd)
+set vdv = "$&x"
 let x = v(vtest) / 2
 set thr = "$&x"
 if v(flag) > $thr
-  echo "det_load: FLAG is set with VDET at VTEST: no trip points"
+  echo "det_load: FLAG is set with VDET at VDD: no trip points"
   quit 1
 end
-* 0.5 mV steps over 400 mV, down then up: each point starts from the one before, so the sweep
-* keeps the comparator's state. A trip point is the first point at which FLAG has changed; FLAG
-* must change once in each sweep and not come back.
+* 0.5 mV steps down, then up: each point starts from the one before, so the sweep keeps the
+* comparator's state; FLAG must change once each way
 dc VDROP 0 0.4 0.5m
 let on = v(flag) gt $thr
 let n = length(on)
@@ -49,7 +43,7 @@ if x > 0
   quit 1
 end
 if on[n-1] = 0
-  echo "det_load: FLAG never sets within the sweep (VDET to 400 mV below VTEST): no trip points"
+  echo "det_load: FLAG never sets within the sweep (VDET to 400 mV below VDD): no trip points"
   quit 1
 end
 let x = (n - mean(on) * n) * 0.5m
@@ -63,15 +57,40 @@ if x > 0
   quit 1
 end
 if on[n-1] = 1
-  echo "det_load: FLAG never clears within the sweep (VDET back to VTEST): no trip points"
+  echo "det_load: FLAG never clears within the sweep (VDET back to VDD): no trip points"
   quit 1
 end
 let x = 0.4 - mean(on) * n * 0.5m
 set dclear = "$&x"
-let vfall = $vtv - $dset
-let vrise = $vtv - $dclear
+let vfall = $vdv - $dset
+let vrise = $vdv - $dclear
 echo "det_load: vtest $vtv falling trip $&vfall rising trip $&vrise"
 let hysteresis_mv = (vrise - vfall) * 1000
 print hysteresis_mv
+
+* answer time: from 10 mV short of the rising trip to 10 mV past the falling one
+let x = $dclear - 0.01
+set dpre = "$&x"
+let x = $dset + 0.010
+set dpost = "$&x"
+alter @vdrop[pwl] = [ 0 $dpre 10n $dpre 10.1n $dpost 1u $dpost ]
+set maxsteps = 20000
+delete all
+stop when v(flag) > $thr
+stop after $maxsteps
+tran 20p 500n 0 0.2n
+let on = v(flag) gt $thr
+let n = length(on)
+if n >= $maxsteps
+  echo "det_load: the step's run took $maxsteps time steps, its bound, and stopped: no answer time"
+  quit 1
+end
+if on[n-1] = 0
+  echo "det_load: FLAG not set 490 ns after VDET stepped 10 mV past the falling trip: no answer time"
+  quit 1
+end
+meas tran tset when v(flag)=$thr rise=1
+let response_ns = (tset - 10n) * 1e9
+print response_ns
 .endc
 .end

@@ -1,11 +1,12 @@
 detector: 16 cml_buf with a swing_det each on one det_load; a growing tail leak and false flags
-* The smallest flagged drop is found by ramping the leak in a transient, each leg alone, not by a
-* bisection of operating points: those must cross the comparator's fold, where ngspice found no
-* solution in three of 30 samples at typ. A run whose FLAG is set with no leak prints no figure.
 
 .param iref=94u itref=20n
 * 0: the static inputs of the leak sweep; 1: the PRBS-7 stream, last
 .param data=0 pol=1
+* unflagged start: near the trip an operating point has a flagged and an unflagged solution;
+* with no guess ngspice found neither at a fine ramp's start (the planted fault, typ), and with
+* FLAG's alone at the stream's start (1 of 30 samples at ff, 1.32 V, -40 C)
+.nodeset v(flag)=0 v(vdet)={vdd} v(xload.g)=0
 
 .include row.inc
 VDD vdd 0 {vdd}
@@ -18,7 +19,7 @@ XBIAS iref vdd 0 vbn vtest vdet bias_ref_row
 .include replica.inc
 
 * stage 1's inputs: static levels (pol 1: A high) or the stream
-.include prbs7_32.inc
+.include prbs7_127.inc
 BA a 0 V = {data} * v(data) + (1 - {data}) * ({vdd} - 0.42 * (1 - {pol}))
 BAN a_n 0 V = {data} * v(data_n) + (1 - {data}) * ({vdd} - 0.42 * {pol})
 
@@ -72,9 +73,15 @@ set gtop = 2.5m
 set coarse = 500
 set rate = 50
 set tsettle = 0.1u
+* the most time steps any one transient may take; a run that reaches it stops and says so
+set maxsteps = 20000
 
 * set variables, not vectors: every analysis starts a new plot, and a vector lives in its plot.
 set worst = 0
+set measured = 0
+set staticflags = 0
+* the leak ramped in a transient, each leg alone: a bisection of operating points crossed the
+* comparator's fold, where ngspice found no solution in three of 30 samples at typ
 * pol 1: stage 8's Y_N is its low leg; pol 0: Y
 foreach p 1 0
   if $p = 1
@@ -91,9 +98,12 @@ foreach p 1 0
   op
   let x = v(vtest) / 2
   set thr = "$&x"
+  * a flag with no leak is a false flag, and this leg has no excursion
   if v(flag) > $thr
-    echo "detector: FLAG is set with no leak (pol $p): no excursion is printed"
-    quit 1
+    echo "detector: FLAG is set with no leak (pol $p): a false flag, and no excursion for this leg"
+    let x = $staticflags + 1
+    set staticflags = "$&x"
+    continue
   end
   let x = v($leg)
   set vlow = "$&x"
@@ -108,11 +118,16 @@ foreach p 1 0
   alter @vg[pwl] = [ 0 0 $ttop $gtop $tcoarse $gtop ]
   delete all
   stop when v(flag) > $thr
-  * steps of 2 ns at most: after long steps on a slow ramp, the comparator's flip left ngspice
-  * with a time step too small in 5 to 9 of 30 samples at typ
-  tran 10n $tcoarse 0 2n
+  stop after $maxsteps
+  * steps of 1 ns at most: with 2 ns, the comparator's flip left ngspice with a time step too
+  * small in 3 to 5 of 30 samples at ff, 1.32 V, -40 C
+  tran 10n $tcoarse 0 1n
   let on = v(flag) gt $thr
   let n = length(on)
+  if n >= $maxsteps
+    echo "detector: the coarse ramp took $maxsteps time steps, its bound, and stopped (pol $p): no excursion is printed"
+    quit 1
+  end
   * a run halted at its first point holds one value, which ngspice cannot index
   if n < 2
     echo "detector: FLAG is set at the coarse ramp's start, with no leak (pol $p): no excursion is printed"
@@ -131,6 +146,7 @@ foreach p 1 0
       quit 1
     end
     echo "detector: FLAG never sets within the sweep (pol $p, leak to $gtop S): excursion_mv is the drop at its top, $dtop V, a lower bound"
+    set measured = 1
     if $dtop > $worst
       set worst = $dtop
     end
@@ -152,9 +168,14 @@ foreach p 1 0
         alter @vg[pwl] = [ 0 $gfrom $tend $gtop ]
         delete all
         stop when v(flag) > $thr
-        tran 10n $tend 0 2n
+        stop after $maxsteps
+        tran 10n $tend 0 1n
         let on = v(flag) gt $thr
         let n = length(on)
+        if n >= $maxsteps
+          echo "detector: a fine ramp took $maxsteps time steps, its bound, and stopped (pol $p): no excursion is printed"
+          quit 1
+        end
         if n < 2
           echo "detector: FLAG is set at the fine ramp's start (pol $p, from $f of the coarse leak)"
         else
@@ -182,6 +203,8 @@ foreach p 1 0
             let vt = v(x8.x1.tail)[k]
             let vtv = v(vtest)[k]
             echo "detector: pol $p gleak $&g drop $&drop vtail $&vt vlow $vlow vtest $&vtv"
+            set gflag = "$&g"
+            set measured = 1
             if drop > $worst
               set worst = "$&drop"
             end
@@ -195,22 +218,41 @@ foreach p 1 0
     end
   end
 end
-let excursion_mv = $worst * 1000
-print excursion_mv
+if $measured = 1
+  let excursion_mv = $worst * 1000
+  print excursion_mv
+else
+  echo "detector: FLAG is set with no leak on both legs: no excursion is printed"
+end
 
-* random data in test mode, no leak: every rise of FLAG is a false flag
+* random data in test mode, no leak: every rise of FLAG is a false flag, and so is each static
+* state above that set it. The stream, a whole PRBS-7 period at 2 Gb/s (63.5 ns), outlasts
+* det_load's answer 10 mV past its trip (det_load.response_ns, at most 40 ns), so that a group
+* that sits past the trip sets FLAG before it ends.
 delete all
 alterparam data = 1
 reset
-* steps of at most 20 ps, the stream's edge time
-tran 5p 16n 0 20p
+set tstream = 63.5n
+stop after $maxsteps
+* steps of at most 50 ps: at 100 ps FLAG's rise under a leak came 33 ns early against 20 ps
+tran 5p $tstream 0 50p
+let n = length(time)
+if n >= $maxsteps
+  echo "detector: the stream's run took $maxsteps time steps, its bound, and stopped: no false_flags is printed"
+  quit 1
+end
+if time[n - 1] < $tstream * 0.99995
+  echo "detector: the stream's run stopped short: no false_flags is printed"
+  quit 1
+end
 let half = v(vtest) / 2
 let over = v(flag) gt half
-let n = length(over)
 let now = over[1,n-1]
 let before = over[0,n-2]
 let rises = now gt before
-let false_flags = mean(rises) * (n - 1) + over[0]
+let false_flags = mean(rises) * (n - 1) + over[0] + $staticflags
+let flag_end = over[n - 1]
+echo "detector: the stream took $&n time steps; FLAG at its end: $&flag_end"
 print false_flags
 .endc
 .end

@@ -7,18 +7,18 @@ MACRO det_load
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN det_load 0 0 ;
-  SIZE 28.8 BY 4.2 ;
+  SIZE 29.76 BY 4.2 ;
   SYMMETRY X Y ;
   SITE CmlSite ;
   PIN FLAG
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.5085 LAYER Metal2 ;
+    ANTENNADIFFAREA 0.5325 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
-        RECT 18.62 0.695 18.82 0.985 ;
-        RECT 18.62 0.74 18.82 1.36 ;
-        RECT 18.62 1.16 18.82 3.085 ;
+        RECT 19.58 0.695 19.78 0.985 ;
+        RECT 19.58 0.74 19.78 1.36 ;
+        RECT 19.58 1.16 19.78 3.085 ;
     END
   END FLAG
   PIN VDD
@@ -27,7 +27,40 @@ MACRO det_load
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 4.07 28.8 4.33 ;
+        RECT 0 4.07 29.76 4.33 ;
+        RECT 0.88 3.16 1.04 3.725 ;
+        RECT 0.88 3.28 1.04 3.86 ;
+        RECT 0.88 3.7 1.04 4.28 ;
+        RECT 4.72 3.16 4.88 3.725 ;
+        RECT 4.72 3.28 4.88 3.86 ;
+        RECT 4.72 3.7 4.88 4.28 ;
+        RECT 8.56 3.16 8.72 3.725 ;
+        RECT 8.56 3.28 8.72 3.86 ;
+        RECT 8.56 3.7 8.72 4.28 ;
+        RECT 12.4 3.16 12.56 3.725 ;
+        RECT 12.4 3.28 12.56 3.86 ;
+        RECT 12.4 3.7 12.56 4.28 ;
+        RECT 16.24 3.025 16.4 3.625 ;
+        RECT 16.24 3.28 16.4 3.86 ;
+        RECT 16.24 3.7 16.4 4.28 ;
+        RECT 18.16 3.025 18.32 3.625 ;
+        RECT 18.16 3.28 18.32 3.86 ;
+        RECT 18.16 3.7 18.32 4.28 ;
+        RECT 20.08 3.025 20.24 3.625 ;
+        RECT 20.08 3.28 20.24 3.86 ;
+        RECT 20.08 3.7 20.24 4.28 ;
+        RECT 22 3.025 22.16 3.625 ;
+        RECT 22 3.28 22.16 3.86 ;
+        RECT 22 3.7 22.16 4.28 ;
+        RECT 23.92 3.025 24.08 3.625 ;
+        RECT 23.92 3.28 24.08 3.86 ;
+        RECT 23.92 3.7 24.08 4.28 ;
+        RECT 25.84 3.025 26 3.625 ;
+        RECT 25.84 3.28 26 3.86 ;
+        RECT 25.84 3.7 26 4.28 ;
+        RECT 27.76 3.025 27.92 3.625 ;
+        RECT 27.76 3.28 27.92 3.86 ;
+        RECT 27.76 3.7 27.92 4.28 ;
     END
   END VDD
   PIN VSS
@@ -36,7 +69,7 @@ MACRO det_load
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.13 28.8 0.13 ;
+        RECT 0 -0.13 29.76 0.13 ;
         RECT 0.4 -0.08 0.56 0.5 ;
         RECT 0.4 0.395 0.56 1.675 ;
         RECT 1.36 -0.08 1.52 0.5 ;
@@ -53,8 +86,10 @@ MACRO det_load
         RECT 7.12 0.31 7.28 0.875 ;
         RECT 16.72 -0.08 16.88 0.5 ;
         RECT 16.72 0.31 16.88 0.875 ;
-        RECT 19.6 -0.08 19.76 0.5 ;
-        RECT 19.6 0.31 19.76 0.875 ;
+        RECT 18.64 -0.08 18.8 0.5 ;
+        RECT 18.64 0.31 18.8 0.875 ;
+        RECT 20.56 -0.08 20.72 0.5 ;
+        RECT 20.56 0.31 20.72 0.875 ;
     END
   END VSS
   PIN VBN
@@ -63,7 +98,7 @@ MACRO det_load
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal3 ;
-        RECT 0 2 28.8 2.2 ;
+        RECT 0 2 29.76 2.2 ;
     END
   END VBN
   PIN VTEST
@@ -72,7 +107,7 @@ MACRO det_load
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal3 ;
-        RECT 0 0.74 28.8 0.94 ;
+        RECT 0 0.74 29.76 0.94 ;
     END
   END VTEST
   PIN VDET
@@ -81,15 +116,13 @@ MACRO det_load
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal3 ;
-        RECT 0 3.26 28.59 3.46 ;
+        RECT 0 3.26 29.55 3.46 ;
     END
   END VDET
   OBS
     LAYER Metal1 ;
       RECT 0.815 1.94 1.105 2.255 ;
-      RECT 0.815 3.255 1.105 3.465 ;
       RECT 0.88 2.02 1.52 2.18 ;
-      RECT 0.88 3.16 1.04 3.725 ;
       RECT 1.295 2.435 1.585 2.75 ;
       RECT 1.295 3.255 1.585 3.465 ;
       RECT 1.36 2.02 1.52 2.6 ;
@@ -102,11 +135,10 @@ MACRO det_load
       RECT 2.8 3.16 2.96 3.725 ;
       RECT 3.28 0.31 3.44 0.875 ;
       RECT 3.28 0.76 3.92 0.92 ;
+      RECT 3.695 1.94 3.985 2.255 ;
       RECT 3.76 0.76 4.4 0.92 ;
       RECT 4.24 0.76 4.88 0.92 ;
-      RECT 4.655 3.255 4.945 3.465 ;
       RECT 4.72 0.76 5.36 0.92 ;
-      RECT 4.72 3.16 4.88 3.725 ;
       RECT 5.2 0.76 5.84 0.92 ;
       RECT 5.68 0.76 6.32 0.92 ;
       RECT 5.68 3.16 5.84 3.725 ;
@@ -128,10 +160,8 @@ MACRO det_load
       RECT 7.6 3.16 7.76 3.725 ;
       RECT 8.08 1.18 8.72 1.34 ;
       RECT 8.08 2.44 8.72 2.6 ;
-      RECT 8.495 3.255 8.785 3.465 ;
       RECT 8.56 1.18 9.2 1.34 ;
       RECT 8.56 2.44 9.2 2.6 ;
-      RECT 8.56 3.16 8.72 3.725 ;
       RECT 9.04 1.18 9.68 1.34 ;
       RECT 9.04 2.44 9.68 2.6 ;
       RECT 9.455 3.255 9.745 3.465 ;
@@ -158,10 +188,8 @@ MACRO det_load
       RECT 11.92 0.31 12.08 0.875 ;
       RECT 11.92 1.18 12.56 1.34 ;
       RECT 12.335 1.94 12.625 2.255 ;
-      RECT 12.335 3.255 12.625 3.465 ;
       RECT 12.4 1.18 13.04 1.34 ;
       RECT 12.4 2.02 13.04 2.18 ;
-      RECT 12.4 3.16 12.56 3.725 ;
       RECT 12.815 0.735 13.105 0.945 ;
       RECT 12.88 0.31 13.04 0.875 ;
       RECT 12.88 1.18 13.52 1.34 ;
@@ -177,28 +205,20 @@ MACRO det_load
       RECT 13.84 1.18 14.48 1.34 ;
       RECT 13.84 1.6 14 2.18 ;
       RECT 13.84 2.02 14 2.6 ;
-      RECT 14.255 1.995 14.545 2.205 ;
       RECT 14.255 3.255 14.545 3.465 ;
       RECT 14.32 1.18 14.96 1.34 ;
-      RECT 14.32 2.02 14.96 2.18 ;
       RECT 14.32 3.01 14.48 3.575 ;
       RECT 14.735 2.415 15.025 2.625 ;
       RECT 14.735 2.435 15.025 2.75 ;
       RECT 14.8 1.18 15.44 1.34 ;
-      RECT 14.8 2.02 15.44 2.18 ;
+      RECT 15.215 1.94 15.505 2.255 ;
       RECT 15.28 1.18 15.92 1.34 ;
-      RECT 15.28 2.02 15.92 2.18 ;
       RECT 15.28 3.01 15.44 3.575 ;
       RECT 15.28 3.28 15.92 3.44 ;
       RECT 15.695 3.255 15.985 3.465 ;
       RECT 15.76 1.18 16.4 1.34 ;
-      RECT 15.76 2.02 15.92 2.6 ;
-      RECT 15.76 2.44 15.92 3.02 ;
-      RECT 15.76 2.86 16.4 3.02 ;
       RECT 16.175 1.94 16.465 2.255 ;
       RECT 16.24 1.18 16.88 1.34 ;
-      RECT 16.24 2.86 16.4 3.44 ;
-      RECT 16.24 3.025 16.4 3.625 ;
       RECT 16.655 2.415 16.945 2.625 ;
       RECT 16.655 2.435 16.945 2.75 ;
       RECT 16.72 1.18 17.36 1.34 ;
@@ -211,107 +231,76 @@ MACRO det_load
       RECT 17.2 2.86 17.36 3.44 ;
       RECT 17.2 3.025 17.36 3.625 ;
       RECT 17.615 0.735 17.905 0.945 ;
-      RECT 17.615 1.995 17.905 2.205 ;
       RECT 17.68 0.31 17.84 0.875 ;
-      RECT 17.68 2.02 18.32 2.18 ;
+      RECT 17.68 0.76 18.32 0.92 ;
       RECT 17.68 2.44 18.32 2.6 ;
-      RECT 18.095 3.255 18.385 3.465 ;
-      RECT 18.16 2.02 18.8 2.18 ;
+      RECT 18.16 0.76 18.32 1.34 ;
+      RECT 18.16 1.18 18.8 1.34 ;
       RECT 18.16 2.44 18.8 2.6 ;
-      RECT 18.16 3.025 18.32 3.625 ;
-      RECT 18.575 0.735 18.865 0.945 ;
-      RECT 18.64 0.31 18.8 0.875 ;
-      RECT 18.64 2.02 19.28 2.18 ;
+      RECT 18.64 1.18 19.28 1.34 ;
       RECT 18.64 2.44 18.8 3.02 ;
       RECT 18.64 2.86 19.28 3.02 ;
       RECT 19.055 1.94 19.345 2.255 ;
+      RECT 19.12 1.18 19.76 1.34 ;
       RECT 19.12 2.86 19.28 3.44 ;
       RECT 19.12 3.025 19.28 3.625 ;
+      RECT 19.535 0.735 19.825 0.945 ;
+      RECT 19.6 0.31 19.76 0.875 ;
+      RECT 19.6 1.18 20.24 1.34 ;
       RECT 20.015 1.94 20.305 2.255 ;
-      RECT 20.08 2.86 20.24 3.44 ;
-      RECT 20.08 2.86 20.72 3.02 ;
-      RECT 20.08 3.025 20.24 3.625 ;
-      RECT 20.56 2.44 20.72 3.02 ;
-      RECT 20.56 2.44 21.2 2.6 ;
-      RECT 21.04 2.44 21.68 2.6 ;
+      RECT 20.08 1.18 20.24 1.76 ;
+      RECT 20.08 1.6 20.24 2.18 ;
+      RECT 20.975 1.94 21.265 2.255 ;
       RECT 21.04 3.025 21.2 3.625 ;
       RECT 21.04 3.28 21.68 3.44 ;
-      RECT 21.455 1.995 21.745 2.205 ;
-      RECT 21.455 3.255 21.745 3.465 ;
-      RECT 21.52 2.02 22.16 2.18 ;
+      RECT 21.52 2.44 21.68 3.02 ;
       RECT 21.52 2.44 22.16 2.6 ;
-      RECT 21.935 2.415 22.225 2.625 ;
-      RECT 21.935 3.255 22.225 3.465 ;
-      RECT 22 2.02 22.64 2.18 ;
-      RECT 22 3.025 22.16 3.625 ;
-      RECT 22.48 2.02 23.12 2.18 ;
+      RECT 21.52 2.86 21.68 3.44 ;
+      RECT 22 2.44 22.64 2.6 ;
+      RECT 22.48 2.44 23.12 2.6 ;
       RECT 22.895 3.255 23.185 3.465 ;
-      RECT 22.96 2.02 23.6 2.18 ;
+      RECT 22.96 2.44 23.6 2.6 ;
       RECT 22.96 3.025 23.12 3.625 ;
-      RECT 23.375 0.315 23.665 0.525 ;
       RECT 23.375 2.435 23.665 2.75 ;
-      RECT 23.44 0.31 23.6 0.875 ;
+      RECT 23.44 1.18 23.6 1.76 ;
+      RECT 23.44 1.18 24.08 1.34 ;
+      RECT 23.44 1.6 23.6 2.18 ;
       RECT 23.44 2.02 23.6 2.6 ;
-      RECT 23.44 2.02 24.08 2.18 ;
-      RECT 23.855 3.255 24.145 3.465 ;
-      RECT 23.92 2.02 24.56 2.18 ;
-      RECT 23.92 3.025 24.08 3.625 ;
-      RECT 24.335 3.255 24.625 3.465 ;
-      RECT 24.4 0.32 24.56 1.26 ;
-      RECT 24.4 1.18 24.56 1.76 ;
+      RECT 23.855 1.94 24.145 2.255 ;
+      RECT 23.92 1.18 24.56 1.34 ;
+      RECT 24.4 0.31 24.56 0.875 ;
+      RECT 24.4 0.34 25.04 0.5 ;
       RECT 24.4 1.18 25.04 1.34 ;
-      RECT 24.4 1.6 24.56 2.18 ;
-      RECT 24.4 3.28 25.04 3.44 ;
-      RECT 24.815 1.94 25.105 2.255 ;
+      RECT 24.815 0.315 25.105 0.525 ;
+      RECT 24.815 3.255 25.105 3.465 ;
       RECT 24.88 1.18 25.52 1.34 ;
       RECT 24.88 3.025 25.04 3.625 ;
+      RECT 25.36 0.32 25.52 1.26 ;
       RECT 25.36 1.18 26 1.34 ;
-      RECT 25.775 3.255 26.065 3.465 ;
-      RECT 25.84 1.18 26 1.76 ;
-      RECT 25.84 1.6 26.48 1.76 ;
-      RECT 25.84 3.025 26 3.625 ;
-      RECT 26.255 0.315 26.545 0.525 ;
-      RECT 26.32 0.32 26.48 1.26 ;
-      RECT 26.32 1.6 26.48 2.18 ;
-      RECT 26.32 2.02 26.48 2.6 ;
-      RECT 26.32 2.44 26.48 3.02 ;
-      RECT 26.32 2.86 26.96 3.02 ;
-      RECT 26.735 1.94 27.025 2.255 ;
+      RECT 25.775 1.94 26.065 2.255 ;
+      RECT 25.84 1.18 26.48 1.34 ;
+      RECT 26.32 1.18 26.96 1.34 ;
+      RECT 26.8 1.18 26.96 1.76 ;
+      RECT 26.8 1.6 26.96 2.18 ;
+      RECT 26.8 2.02 26.96 2.6 ;
+      RECT 26.8 2.44 26.96 3.02 ;
       RECT 26.8 2.86 26.96 3.44 ;
       RECT 26.8 3.025 26.96 3.625 ;
-      RECT 27.695 3.255 27.985 3.465 ;
-      RECT 27.76 3.025 27.92 3.625 ;
-      RECT 28.175 1.155 28.465 1.365 ;
-      RECT 28.24 0.32 28.4 1.26 ;
+      RECT 27.215 0.315 27.505 0.525 ;
+      RECT 27.28 0.32 27.44 1.26 ;
+      RECT 27.695 1.94 27.985 2.255 ;
+      RECT 29.135 1.155 29.425 1.365 ;
+      RECT 29.2 0.32 29.36 1.26 ;
     LAYER Metal2 ;
-      RECT 0.86 0.695 1.06 0.985 ;
-      RECT 0.86 0.74 1.06 1.36 ;
-      RECT 0.86 1.16 1.06 1.78 ;
-      RECT 0.86 1.58 1.06 2.2 ;
-      RECT 0.86 2 1.06 2.62 ;
-      RECT 0.86 2.42 1.06 3.04 ;
-      RECT 0.86 2.84 1.06 3.46 ;
-      RECT 0.86 3.215 1.06 3.505 ;
       RECT 1.34 3 1.54 3.72 ;
-      RECT 4.7 0.695 4.9 0.985 ;
-      RECT 4.7 0.74 4.9 1.36 ;
-      RECT 4.7 1.16 4.9 1.78 ;
-      RECT 4.7 1.58 4.9 2.2 ;
-      RECT 4.7 2 4.9 2.62 ;
-      RECT 4.7 2.42 4.9 3.04 ;
-      RECT 4.7 2.84 4.9 3.46 ;
-      RECT 4.7 3.215 4.9 3.505 ;
+      RECT 3.74 0.695 3.94 0.985 ;
+      RECT 3.74 0.74 3.94 1.36 ;
+      RECT 3.74 1.16 3.94 1.78 ;
+      RECT 3.74 1.58 3.94 2.2 ;
+      RECT 3.74 1.955 3.94 2.245 ;
       RECT 6.14 2.79 6.34 3.51 ;
       RECT 6.62 1.74 6.82 2.46 ;
       RECT 7.58 2.79 7.78 3.51 ;
-      RECT 8.54 0.695 8.74 0.985 ;
-      RECT 8.54 0.74 8.74 1.36 ;
-      RECT 8.54 1.16 8.74 1.78 ;
-      RECT 8.54 1.58 8.74 2.2 ;
-      RECT 8.54 2 8.74 2.62 ;
-      RECT 8.54 2.42 8.74 3.04 ;
-      RECT 8.54 2.84 8.74 3.46 ;
-      RECT 8.54 3.215 8.74 3.505 ;
       RECT 9.5 2.79 9.7 3.51 ;
       RECT 11.42 2.79 11.62 3.51 ;
       RECT 11.9 1.115 12.1 1.405 ;
@@ -319,28 +308,24 @@ MACRO det_load
       RECT 11.9 1.58 12.1 2.2 ;
       RECT 11.9 2 12.1 2.62 ;
       RECT 11.9 2.375 12.1 2.665 ;
-      RECT 12.38 0.695 12.58 0.985 ;
-      RECT 12.38 0.74 12.58 1.36 ;
-      RECT 12.38 1.16 12.58 1.78 ;
-      RECT 12.38 1.58 12.58 2.2 ;
-      RECT 12.38 2 12.58 2.62 ;
-      RECT 12.38 2.42 12.58 3.04 ;
-      RECT 12.38 2.84 12.58 3.46 ;
-      RECT 12.38 3.215 12.58 3.505 ;
       RECT 12.86 0.69 13.06 1.41 ;
       RECT 13.34 2.16 13.54 2.88 ;
       RECT 14.3 0.695 14.5 0.985 ;
       RECT 14.3 0.74 14.5 1.36 ;
       RECT 14.3 1.16 14.5 1.78 ;
       RECT 14.3 1.58 14.5 2.2 ;
-      RECT 14.3 1.955 14.5 2.245 ;
       RECT 14.3 2 14.5 2.62 ;
       RECT 14.3 2.42 14.5 3.04 ;
       RECT 14.3 2.84 14.5 3.46 ;
       RECT 14.3 3.215 14.5 3.505 ;
       RECT 14.78 2.16 14.98 2.88 ;
+      RECT 15.26 1.74 15.46 2.46 ;
       RECT 15.74 2.79 15.94 3.51 ;
-      RECT 16.22 1.74 16.42 2.46 ;
+      RECT 16.22 0.695 16.42 0.985 ;
+      RECT 16.22 0.74 16.42 1.36 ;
+      RECT 16.22 1.16 16.42 1.78 ;
+      RECT 16.22 1.58 16.42 2.2 ;
+      RECT 16.22 1.955 16.42 2.245 ;
       RECT 16.7 2.375 16.9 2.665 ;
       RECT 16.7 2.42 16.9 3.04 ;
       RECT 16.7 2.84 16.9 3.46 ;
@@ -350,77 +335,36 @@ MACRO det_load
       RECT 17.66 0.74 17.86 1.36 ;
       RECT 17.66 1.16 17.86 1.78 ;
       RECT 17.66 1.58 17.86 2.2 ;
-      RECT 17.66 1.955 17.86 2.245 ;
       RECT 17.66 2 17.86 2.62 ;
       RECT 17.66 2.375 17.86 2.665 ;
-      RECT 18.14 0.695 18.34 0.985 ;
-      RECT 18.14 0.74 18.34 1.36 ;
-      RECT 18.14 1.16 18.34 1.78 ;
-      RECT 18.14 1.58 18.34 2.2 ;
-      RECT 18.14 2 18.34 2.62 ;
-      RECT 18.14 2.42 18.34 3.04 ;
-      RECT 18.14 2.84 18.34 3.46 ;
-      RECT 18.14 3.215 18.34 3.505 ;
-      RECT 20.06 1.74 20.26 2.46 ;
-      RECT 21.5 1.955 21.7 2.245 ;
-      RECT 21.5 2 21.7 2.62 ;
-      RECT 21.5 2.42 21.7 3.04 ;
-      RECT 21.5 2.84 21.7 3.46 ;
-      RECT 21.5 3.215 21.7 3.505 ;
-      RECT 21.98 0.695 22.18 0.985 ;
-      RECT 21.98 0.74 22.18 1.36 ;
-      RECT 21.98 1.16 22.18 1.78 ;
-      RECT 21.98 1.58 22.18 2.2 ;
-      RECT 21.98 2 22.18 2.62 ;
-      RECT 21.98 2.375 22.18 2.665 ;
-      RECT 21.98 2.42 22.18 3.04 ;
-      RECT 21.98 2.84 22.18 3.46 ;
-      RECT 21.98 3.215 22.18 3.505 ;
+      RECT 19.1 1.74 19.3 2.46 ;
+      RECT 21.02 1.74 21.22 2.46 ;
       RECT 22.94 3.21 23.14 3.93 ;
-      RECT 23.42 0.275 23.62 0.995 ;
       RECT 23.9 0.695 24.1 0.985 ;
       RECT 23.9 0.74 24.1 1.36 ;
       RECT 23.9 1.16 24.1 1.78 ;
       RECT 23.9 1.58 24.1 2.2 ;
-      RECT 23.9 2 24.1 2.62 ;
-      RECT 23.9 2.42 24.1 3.04 ;
-      RECT 23.9 2.84 24.1 3.46 ;
-      RECT 23.9 3.215 24.1 3.505 ;
-      RECT 24.38 3.21 24.58 3.93 ;
-      RECT 24.86 1.955 25.06 2.245 ;
-      RECT 24.86 2 25.06 2.62 ;
-      RECT 24.86 2.42 25.06 3.04 ;
-      RECT 24.86 2.84 25.06 3.46 ;
-      RECT 24.86 3.215 25.06 3.505 ;
-      RECT 25.82 0.695 26.02 0.985 ;
-      RECT 25.82 0.74 26.02 1.36 ;
-      RECT 25.82 1.16 26.02 1.78 ;
-      RECT 25.82 1.58 26.02 2.2 ;
+      RECT 23.9 1.955 24.1 2.245 ;
+      RECT 24.86 0.275 25.06 0.995 ;
+      RECT 24.86 3.21 25.06 3.93 ;
+      RECT 25.82 1.955 26.02 2.245 ;
       RECT 25.82 2 26.02 2.62 ;
       RECT 25.82 2.42 26.02 3.04 ;
       RECT 25.82 2.84 26.02 3.46 ;
       RECT 25.82 3.215 26.02 3.505 ;
-      RECT 26.3 0.275 26.5 0.995 ;
-      RECT 26.78 1.115 26.98 1.405 ;
-      RECT 26.78 1.16 26.98 1.78 ;
-      RECT 26.78 1.58 26.98 2.2 ;
-      RECT 26.78 1.955 26.98 2.245 ;
-      RECT 27.74 0.695 27.94 0.985 ;
-      RECT 27.74 0.74 27.94 1.36 ;
+      RECT 27.26 0.275 27.46 0.995 ;
+      RECT 27.74 1.115 27.94 1.405 ;
       RECT 27.74 1.16 27.94 1.78 ;
       RECT 27.74 1.58 27.94 2.2 ;
-      RECT 27.74 2 27.94 2.62 ;
-      RECT 27.74 2.42 27.94 3.04 ;
-      RECT 27.74 2.84 27.94 3.46 ;
-      RECT 27.74 3.215 27.94 3.505 ;
-      RECT 28.22 1.115 28.42 1.405 ;
-      RECT 28.22 1.16 28.42 1.78 ;
-      RECT 28.22 1.58 28.42 2.2 ;
-      RECT 28.22 2 28.42 2.62 ;
-      RECT 28.22 2.42 28.42 3.04 ;
-      RECT 28.22 2.84 28.42 3.46 ;
-      RECT 28.22 3.26 28.42 3.88 ;
-      RECT 28.22 3.635 28.42 3.925 ;
+      RECT 27.74 1.955 27.94 2.245 ;
+      RECT 29.18 1.115 29.38 1.405 ;
+      RECT 29.18 1.16 29.38 1.78 ;
+      RECT 29.18 1.58 29.38 2.2 ;
+      RECT 29.18 2 29.38 2.62 ;
+      RECT 29.18 2.42 29.38 3.04 ;
+      RECT 29.18 2.84 29.38 3.46 ;
+      RECT 29.18 3.26 29.38 3.88 ;
+      RECT 29.18 3.635 29.38 3.925 ;
     LAYER Metal3 ;
       RECT 6.095 2.84 6.385 3.04 ;
       RECT 6.14 2.84 6.82 3.04 ;
@@ -477,11 +421,13 @@ MACRO det_load
       RECT 18.14 1.16 18.82 1.36 ;
       RECT 18.14 2.84 18.82 3.04 ;
       RECT 18.14 3.68 18.82 3.88 ;
-      RECT 18.575 2.84 18.865 3.04 ;
       RECT 18.62 1.16 19.3 1.36 ;
+      RECT 18.62 2.84 19.3 3.04 ;
       RECT 18.62 3.68 19.3 3.88 ;
       RECT 19.1 1.16 19.78 1.36 ;
+      RECT 19.1 2.84 19.78 3.04 ;
       RECT 19.1 3.68 19.78 3.88 ;
+      RECT 19.535 2.84 19.825 3.04 ;
       RECT 19.58 1.16 20.26 1.36 ;
       RECT 19.58 3.68 20.26 3.88 ;
       RECT 20.06 1.16 20.74 1.36 ;
@@ -499,17 +445,14 @@ MACRO det_load
       RECT 22.895 3.68 23.185 3.88 ;
       RECT 22.94 1.16 23.62 1.36 ;
       RECT 22.94 3.68 23.62 3.88 ;
-      RECT 23.375 0.32 23.665 0.52 ;
-      RECT 23.42 0.32 24.1 0.52 ;
       RECT 23.42 1.16 24.1 1.36 ;
       RECT 23.42 3.68 24.1 3.88 ;
-      RECT 23.9 0.32 24.58 0.52 ;
       RECT 23.9 1.16 24.58 1.36 ;
       RECT 23.9 3.68 24.58 3.88 ;
-      RECT 24.335 3.68 24.625 3.88 ;
-      RECT 24.38 0.32 25.06 0.52 ;
       RECT 24.38 1.16 25.06 1.36 ;
       RECT 24.38 3.68 25.06 3.88 ;
+      RECT 24.815 0.32 25.105 0.52 ;
+      RECT 24.815 3.68 25.105 3.88 ;
       RECT 24.86 0.32 25.54 0.52 ;
       RECT 24.86 1.16 25.54 1.36 ;
       RECT 24.86 3.68 25.54 3.88 ;
@@ -519,14 +462,20 @@ MACRO det_load
       RECT 25.82 0.32 26.5 0.52 ;
       RECT 25.82 1.16 26.5 1.36 ;
       RECT 25.82 3.68 26.5 3.88 ;
-      RECT 26.255 0.32 26.545 0.52 ;
+      RECT 26.3 0.32 26.98 0.52 ;
       RECT 26.3 1.16 26.98 1.36 ;
       RECT 26.3 3.68 26.98 3.88 ;
-      RECT 26.735 1.16 27.025 1.36 ;
+      RECT 26.78 0.32 27.46 0.52 ;
+      RECT 26.78 1.16 27.46 1.36 ;
       RECT 26.78 3.68 27.46 3.88 ;
+      RECT 27.215 0.32 27.505 0.52 ;
+      RECT 27.26 1.16 27.94 1.36 ;
       RECT 27.26 3.68 27.94 3.88 ;
+      RECT 27.695 1.16 27.985 1.36 ;
       RECT 27.74 3.68 28.42 3.88 ;
-      RECT 28.175 3.68 28.465 3.88 ;
+      RECT 28.22 3.68 28.9 3.88 ;
+      RECT 28.7 3.68 29.38 3.88 ;
+      RECT 29.135 3.68 29.425 3.88 ;
   END
 END det_load
 

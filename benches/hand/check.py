@@ -129,9 +129,10 @@ def figure(log_path, name):
     return number(hits[0], f"{log_path}: {name}")
 
 
-def quiet(i_vtest, v_flag):
-    """Normal mode holds: VTEST carries under NORMAL_A either way, FLAG is under NORMAL_V."""
-    return abs(i_vtest) < NORMAL_A and v_flag < NORMAL_V
+def quiet(i_vtest, i_load, v_flag):
+    """Normal mode holds: VTEST and det_load's VDD each carry under NORMAL_A either way, FLAG is
+    under NORMAL_V."""
+    return abs(i_vtest) < NORMAL_A and abs(i_load) < NORMAL_A and v_flag < NORMAL_V
 
 
 def corner_inc(c, models):
@@ -218,9 +219,10 @@ def main(argv=None):
         ok &= within(figure(runs / "detector" / slow / "run.log", "excursion_mv"), e16, "  excursion at 16 detectors, mV")
         for name in (typ, slow):
             nm = second_simulation(cs[name], runs / "detector" / name / "cells.spice",
-                                   Path(a.work) / f"normal_{name}", pdk, NORMAL, ("i_vtest", "v_flag", "v_vdet"))
-            q = quiet(nm["i_vtest"], nm["v_flag"])
-            print(f"normal mode at {name}: VTEST carries {nm['i_vtest'] * 1e12:.1f} pA "
+                                   Path(a.work) / f"normal_{name}", pdk, NORMAL, ("i_vtest", "i_load", "v_flag", "v_vdet"))
+            q = quiet(nm["i_vtest"], nm["i_load"], nm["v_flag"])
+            print(f"normal mode at {name}: VTEST carries {nm['i_vtest'] * 1e12:.1f} pA, "
+                  f"det_load draws {nm['i_load'] * 1e12:.1f} pA from VDD "
                   f"(under {NORMAL_A * 1e12:.0f} pA), FLAG at {nm['v_flag'] * 1e3:.2f} mV "
                   f"(under {NORMAL_V * 1e3:.0f} mV): {'quiet' if q else 'NOT quiet'}")
             ok &= q

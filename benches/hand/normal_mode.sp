@@ -1,8 +1,4 @@
 hand check of normal mode: VTEST at 0 V, the detectors, the load and the comparator draw nothing
-* Run by benches/hand/check.py at each corner, after corner.inc and cells.spice as slow_group.sp.
-* 16 gates at their normal state with their swing_det on one det_load, as the detector bench
-* holds them, but VTEST tied to 0 V (the architecture, section 3, Modes): what VTEST and VDET
-* carry, and FLAG's level, are printed.
 .include corner.inc
 .include cells.spice
 .param iref=94u
@@ -20,15 +16,18 @@ XD1 y1 y1n vdd 0 vbn vtest vdet swing_det_row
 XD2 y2 y2n vdd 0 vbn vtest vdet swing_det_row
 XD3 y3 y3n vdd 0 vbn vtest vdet swing_det_row
 XD4 y4 y4n vdd 0 vbn vtest vdet swing_det_row
-XLOAD flag vdd 0 vbn vtest vdet det_load
+* det_load on a supply of its own, to read what it draws
+VDDL vddl 0 {vdd}
+XLOAD flag vddl 0 vbn vtest vdet det_load
 .control
 set num_threads=1
-* any error, a failed analysis or measure among them, stops the run with no further figure
+* a failed analysis or measure stops the run
 set strict_errorhandling
 op
 let i_vtest = -i(VTEST)
+let i_load = -i(VDDL)
 let v_flag = v(flag)
 let v_vdet = v(vdet)
-print i_vtest v_flag v_vdet
+print i_vtest i_load v_flag v_vdet
 .endc
 .end

@@ -71,9 +71,12 @@ class BenchCases(unittest.TestCase):
         for case, name, out, log in results:
             with self.subTest(case=name):
                 self.assertTrue(log, f"{name}: no run.log; signoff said:\n{out[-2000:]}")
-                fig = FIGURE[case["bench"]]
+                fig = case.get("name", FIGURE[case["bench"]])
                 printed = re.findall(rf"^{fig}\s+=\s+(\S+)", log, re.M)
-                if case["figure"] == "none":
+                if "at_least" in case:
+                    self.assertEqual(len(printed), 1, f"{name}: {fig} printed {len(printed)} times")
+                    self.assertGreaterEqual(float(printed[0]), float(case["at_least"]), f"{name}: {fig}")
+                elif case["figure"] == "none":
                     self.assertEqual(printed, [], f"{name}: {fig} printed although the case must leave it missing")
                     self.assertRegex(out, r"not measured|gave no value|found nothing|exit code|Error",
                                      f"{name}: signoff did not report the missing figure:\n{out[-2000:]}")

@@ -28,11 +28,13 @@ class Within(unittest.TestCase):
 
 class NormalMode(unittest.TestCase):
     def test_limits_just_inside_and_past_either_way(self):
-        self.assertTrue(check.quiet(9.9e-9, 0.049))
-        self.assertTrue(check.quiet(-9.9e-9, 0.0))
-        self.assertFalse(check.quiet(10.1e-9, 0.0))
-        self.assertFalse(check.quiet(-10.1e-9, 0.0))
-        self.assertFalse(check.quiet(0.0, 0.051))
+        self.assertTrue(check.quiet(9.9e-9, 9.9e-9, 0.049))
+        self.assertTrue(check.quiet(-9.9e-9, -9.9e-9, 0.0))
+        self.assertFalse(check.quiet(10.1e-9, 0.0, 0.0))
+        self.assertFalse(check.quiet(-10.1e-9, 0.0, 0.0))
+        self.assertFalse(check.quiet(0.0, 10.1e-9, 0.0))
+        self.assertFalse(check.quiet(0.0, -10.1e-9, 0.0))
+        self.assertFalse(check.quiet(0.0, 0.0, 0.051))
 
 
 class LeakLine(unittest.TestCase):

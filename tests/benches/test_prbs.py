@@ -18,16 +18,16 @@ class Prbs(unittest.TestCase):
         self.assertNotEqual(seq[:63], seq[63:126])
 
     def test_the_two_sources_are_complements(self):
-        out = subprocess.run([sys.executable, str(ROOT / "benches" / "prbs.py"), "32", "2"],
+        out = subprocess.run([sys.executable, str(ROOT / "benches" / "prbs.py"), "127", "2"],
                              capture_output=True, text=True, check=True).stdout
         a, b = out.split("VDATA_N")
         self.assertEqual(a.count("{vdd}"), b.count("{vdd-0.42}"))
         self.assertEqual(a.count("{vdd-0.42}"), b.count("{vdd}"))
 
     def test_the_committed_stream_is_the_generators(self):
-        out = subprocess.run([sys.executable, str(ROOT / "benches" / "prbs.py"), "32", "2"],
+        out = subprocess.run([sys.executable, str(ROOT / "benches" / "prbs.py"), "127", "2"],
                              capture_output=True, text=True, check=True).stdout
-        self.assertEqual(out, (ROOT / "benches" / "prbs7_32.inc").read_text())
+        self.assertEqual(out, (ROOT / "benches" / "prbs7_127.inc").read_text())
 
     def test_bad_counts_and_rates_are_refused(self):
         for args in (["0", "2"], ["1001", "2"], ["32", "0"], ["32"], ["x", "2"]):

@@ -660,7 +660,7 @@ says = ["run 6", "device sg13_hv_pmos", "draws sg13_lv_nmos and sg13_lv_pmos run
 name = "dl_pmos_body_vss"
 cell = "det_load"
 what = "the CDL's MP_D with its body on VSS, where the device sits in the NWell"
-edit = [{ file = "cdl", find = "MP_D VDET VDET VTEST VDD", replace = "MP_D VDET VDET VTEST VSS" }]
+edit = [{ file = "cdl", find = "MP_D VDET VDET VDD VDD", replace = "MP_D VDET VDET VDD VSS" }]
 says = ["device MP_D", "the CDL's body is VSS", "sg13_lv_pmos sits in the NWell", "ties to VDD"]
 line = "{ gate = \"VDET\", l = 0.5, device = \"MP_D\", contact = true }"
 cdl_line = "MP_D VDET"
@@ -710,10 +710,10 @@ name = "dl_narrow_gate_too_long"
 cell = "det_load"
 what = "MN_G1 at l = 0.525 um: next to a 0.15 um finger's contact ear (strip G), its poly comes 5 nm inside Gat_d"
 edit = [
-  { file = "sym", find = "{ gate = \"VBN\", l = 0.5, device = \"MN_G1\" }", replace = "{ gate = \"VBN\", l = 0.525, device = \"MN_G1\" }" },
-  { file = "cdl", find = "MN_G1 G VBN G1 VSS sg13_lv_nmos m=1 w=150n l=500n", replace = "MN_G1 G VBN G1 VSS sg13_lv_nmos m=1 w=150n l=525n" },
+  { file = "sym", find = "{ gate = \"VTEST\", l = 0.5, device = \"MN_G1\", contact = true }", replace = "{ gate = \"VTEST\", l = 0.525, device = \"MN_G1\", contact = true }" },
+  { file = "cdl", find = "MN_G1 G VTEST G1 VSS sg13_lv_nmos m=1 w=150n l=500n", replace = "MN_G1 G VTEST G1 VSS sg13_lv_nmos m=1 w=150n l=525n" },
 ]
-says = ["run 2", "gate VBN at column 8", "within Gat_d of the contact ear"]
+says = ["run 2", "gate VTEST at column 8", "within Gat_d of the contact ear"]
 line = "[[run]]\ndevice = \"sg13_lv_nmos\"\nw = 0.15\nfirst = 7"
 
 [[case]]
@@ -721,8 +721,8 @@ name = "dl_narrow_gate_at_limit"
 cell = "det_load"
 what = "the passing side: MN_G1 at l = 0.52 um, its poly Gat_d from the contact ear"
 edit = [
-  { file = "sym", find = "{ gate = \"VBN\", l = 0.5, device = \"MN_G1\" }", replace = "{ gate = \"VBN\", l = 0.52, device = \"MN_G1\" }" },
-  { file = "cdl", find = "MN_G1 G VBN G1 VSS sg13_lv_nmos m=1 w=150n l=500n", replace = "MN_G1 G VBN G1 VSS sg13_lv_nmos m=1 w=150n l=520n" },
+  { file = "sym", find = "{ gate = \"VTEST\", l = 0.5, device = \"MN_G1\", contact = true }", replace = "{ gate = \"VTEST\", l = 0.52, device = \"MN_G1\", contact = true }" },
+  { file = "cdl", find = "MN_G1 G VTEST G1 VSS sg13_lv_nmos m=1 w=150n l=500n", replace = "MN_G1 G VTEST G1 VSS sg13_lv_nmos m=1 w=150n l=520n" },
 ]
 ok = true
 

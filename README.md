@@ -12,7 +12,8 @@ checked by the project's own KLayout checks, and signed off by `signoff`.
     make test    # the Rust and Python tests, the template check's removal run, the cells,
                  # the own checks, the benches' tests and bad inputs, signoff lock, both signoff
                  # runs (cells and chain16), the hand checks and the sharing report on the cells'
-                 # run, and prints signoff/pending
+                 # run, the detector and det_load benches at three more dies, and prints
+                 # signoff/pending
 
 `make test` fails when any step fails or when a signoff run ends SIGNOFF FAIL or SIGNOFF ERROR.
 Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
@@ -22,7 +23,8 @@ is listed, with its reason, in signoff/pending. The signoff logs stay in build/
 Other targets: `make check-template` (the template check over the built cells), `make lef-commit`
 (copies the built LEF into lef/, the committed views that signoff's `rebuilt` holds equal to the
 built ones), `make sharing-report` (writes reports/sharing.toml from the last cells' signoff run,
-to be committed) and `make clean`. `.ci/run` installs what the build uses, runs `make test` with
+to be committed), `make detection-report` (writes reports/detection.md from the last detection
+runs, to be committed) and `make clean`. `.ci/run` installs what the build uses, runs `make test` with
 an empty HOME, and prints each step's minutes and the CPU minutes of the whole run, the figures of
 reports/ci-time.md.
 
@@ -52,16 +54,18 @@ As it stands after the second step of the plan; what a later step brings is mark
                                   detectors in step 5
     benches/                      SPICE benches: cml_buf's sizing, the review run, detector,
                                   det_load and sharing (with the replica and row includes), the
-                                  hand checks (hand/) and the sharing report's writer; proof,
+                                  hand checks (hand/), the sharing and detection reports'
+                                  writers; proof,
                                   versus and detectors come in step 6
     doc/                          descriptions of parts not built yet (the tiler) and the
                                   project's own design-review cases
     lef/                          committed LEF views (make lef-commit)
-    signoff/                      cml.toml (the cells), chain16.toml (the macro), their locked
-                                  limits, and pending
+    signoff/                      cml.toml (the cells), detection.toml (the cells at two ff dies
+                                  more), chain16.toml (the macro), their locked limits, and pending
     reports/                      review.md (the design-review findings and what covers each),
                                   ci-time.md (CI's measured step times), sharing.toml (the
-                                  sharing bench's limit, which the tiler reads)
+                                  sharing bench's limit, which the tiler reads), detection.md
+                                  (the detector and det_load figures at four dies)
     tests/checks/ tests/cases/    the own checks' tests and their cases
     tests/benches/                the benches' tests and their bad-input cases' runner
     tests/faults/                 planted faults, applied by signoff to a copy of the project

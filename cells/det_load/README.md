@@ -5,94 +5,110 @@ report) replaces it in step 4 of the architecture's order of work.
 
 ## Circuit
 
-The shared load of one detector group and its comparator (the architecture, section 3); it ends
-its group, so its VDET rail reaches its left edge only (design review DR4). Everything runs from
-VTEST: in normal mode (VTEST at 0 V) nothing conducts and FLAG is low. Netlist: `det_load.cdl` (by
-hand, apart from the layout).
+The shared load of one detector group and its comparator. It ends its group, so its VDET rail
+reaches its left edge only. Netlist: `det_load.cdl` (by hand, apart from the layout).
 
-- The load from VTEST to VDET: R0, two sg13_lv_pmos in series held on by their gates at VSS, so
-  that it acts as a resistor of about 90 kOhm at typ; MP_D, the diode-connected device in
-  parallel, which clamps VDET under a large fault; C0 (MN_C0), a MOS capacitor on VDET, which
-  averages the detectors' current over a toggling data stream.
-- The reference: R0's two devices again, four fingers each (R0/4), from VTEST to VREF, carrying
-  the current of two VBN stacks (four 0.5 um devices in series each); so the comparator trips when
-  the group's current reaches a quarter of the stacks' current, whatever R0 is at the corner.
-  While FLAG is high, MN_S switches one stack off: the hysteresis.
-- The comparator: an NMOS pair (VDET against VREF, two 1 um devices in series a side) with a PMOS
-  mirror load on a VBN-stack tail; a PMOS gain stage on a VBN-stack sink, since the pair's output
-  cannot fall below its common source; two inverters give FLAG and FLAG_N, full swing between VSS
-  and VTEST.
+- The load from VDD to VDET: R0, two sg13_lv_pmos in series held on by their gates at VSS, which
+  act as a resistor; MP_D, a diode-connected clamp in parallel; C0
+  (MN_C0), a MOS capacitor on VDET, which averages the detectors' current over a data stream.
+- The reference: R0's two devices again, four fingers each (R0 / 4), from VDD to VREF, carrying
+  the current of two VBN stacks, so that the comparator trips when the group draws a quarter of
+  the stacks' current, whatever R0 is at the die. While FLAG is high, MN_S switches stack B off,
+  which gives the hysteresis.
+- The comparator: an NMOS pair (VDET against VREF) with a PMOS mirror load, a PMOS gain stage and
+  two inverters. The pair and the gain stage run from VDD; the inverters run from VTEST, so that
+  FLAG swings between VSS and VTEST.
+- Normal mode (VTEST at 0 V): the lowest device of stack A and the top devices of the pair's tail
+  and of the gain stage's sink have their gates on VTEST, so no branch conducts. MN_K, a
+  sg13_lv_nmos on VBN, holds FLAG at VSS while the inverters have no supply.
 
-Two departures from the architecture's words, both for what the circuit needs:
-- R0 is a PMOS held on, not an rppd. The detectors' drains must stay above their sources (a
-  gate's normal low) by some 50 mV, which leaves the load 100 to 150 mV of drop at the trip
-  current, about 0.6 uA: some 90 kOhm to 200 kOhm. An rppd of 90 kOhm is some 350 squares
-  (260 ohm a square at typ), 175 um long at 0.5 um wide; no cell holds it. The reference uses the
-  same devices, so R0's spread over corners does not move the trip current.
-- C0 runs from VDET to VSS, not to VTEST: VTEST is a supply, so for the data stream's ripple both
-  are grounds, and a gate on VDET (some 0.7 to 1 V) keeps the MOS capacitor's channel formed.
+The load hangs from VDD, not from VTEST. The detectors' drains then sit 55 to 85 mV below VDD at
+the trip (below: Figures), far above every leg, so a fault-free detector stays saturated at every die, and the
+detector on a leg at its high level stays off. With the load on VTEST, VDET fell below the
+fault-free legs' low at the ff die, 1.08 V, 125 C (below: Study).
 
 ## Sizes
 
 | part | size | why |
 | --- | --- | --- |
-| R0 (MP_R0A, MP_R0B) | sg13_lv_pmos w 0.15 um, l 0.5 um, two in series | the highest resistance the PMOS band takes in two columns: about 90 kOhm at typ, so the trip drops VDET by 70 mV at typ and 130 mV at slow (below), while the detectors' drains stay 71 mV above a gate's normal low at the slow trip |
-| reference (MP_RRA, MP_RRB) | R0's devices, four fingers each | R0 / 4: the trip at a quarter of the stacks' current, with equal drops across R0 and the reference at the trip, so that R0's curvature cancels |
-| VBN stacks A and B | four sg13_lv_nmos in series each, w 0.3 and 0.15 um, l 0.5 um | a few uA from VBN without a device longer than the compactor's 0.5 um gates; B is half of A, so the hysteresis is a third of the trip's current |
-| pair (MN_1A/1B, MN_2A/2B) | w 1 um, l 0.5 um, two in series a side | matching: the pair's offset moves the trip by its share of the 70 mV drop. In the first study (a 0.15 um pair, one replica leg) 12 of 30 mismatch samples flagged with no fault; by hand, the design review's mismatch figure (DR8) scaled by area puts that pair's offset at some 14 mV rms, the largest share; the small W / L (0.5) keeps the pair's common source low enough that the pair stays saturated at slow |
-| mirror and gain stage (MP_1, MP_2, MP_G) | w 3.6 um, l 0.5 um, four 0.9 um fingers each | MP_G equal to MP_2 and its sink half the tail, so that the gain stage switches where the pair balances (a smaller MP_G put the trip 48 mV of VDET away from VREF in the first study) |
-| MP_D | w 0.3 um, l 0.5 um | a clamp only: it conducts once VDET falls some 0.4 V below VTEST, far past the trip |
-| C0 (MN_C0) | w 3.1 um, l 0.5 um, two fingers | some 13 fF of gate on VDET by hand (1.55 um2 at about 8.5 fF/um2); not sized by a run: the false-flag count of the detector bench is the figure that judges it |
+| R0 (MP_R0A, MP_R0B) | sg13_lv_pmos w 0.15 um, l 0.5 um, two in series | the highest resistance the PMOS band takes in two columns; at the trip it drops VDET by 55 to 85 mV, against the pair's offset |
+| reference (MP_RRA, MP_RRB) | R0's devices, four fingers each | R0 / 4: the trip at a quarter of the stacks' current, with equal drops across R0 and the reference, so that R0's curvature cancels |
+| stacks A and B | four sg13_lv_nmos in series each, w 0.3 and 0.15 um, l 0.5 um | a few uA from VBN without a gate longer than the compactor's 0.5 um; B is half of A |
+| pair (MN_1A/1B, MN_2A/2B) | w 1 um, l 0.5 um, two in series a side | matching |
+| mirror and gain stage (MP_1, MP_2, MP_G) | w 3.6 um, l 0.5 um, four fingers each | MP_G equal to MP_2 and its sink half the tail, so that the gain stage switches where the pair balances |
+| MP_D | w 0.3 um, l 0.5 um | a clamp only, far past the trip |
+| C0 (MN_C0) | w 3.1 um, l 0.5 um, two fingers | about 13 fF of gate on VDET |
+| MN_K | w 0.3 um, l 0.5 um, on VBN | holds FLAG low in normal mode; draws about 1 uA from VTEST while FLAG is high in test mode |
 
 ## Figures
 
-On the extracted cells, `signoff sim signoff/cml.toml det_load` and
-`python3 benches/hand/check.py --sim build/signoff --work build/hand`, 2026-12-20 (VTEST by the
-replica rule, ITREF 20 nA, IREF 94 uA):
+The det_load bench (benches/det_load.sp) forces VDET below VDD and sweeps it down and back up, then
+steps it from 10 mV short of the rising trip to 10 mV past the falling one. The figures below are
+the nominal samples of the cells' signoff run (typ, slow) and of `make detection` (the ff dies),
+2026-12-20, on the extracted cells (VTEST by the replica rule, ITREF 20 nA, IREF 94 uA). The
+spread over 30 samples at the ff dies is in reports/detection.md.
 
-| corner | VTEST | falling trip (FLAG sets) | rising trip (FLAG clears) | hysteresis | trip current |
+| die | VTEST | falling trip (FLAG sets) | rising trip (FLAG clears) | hysteresis | answer 10 mV past the trip |
 | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | 1048.5 mV | 978.5 mV | 1003.0 mV | 24.5 mV | not measured |
-| slow_1p08V_125C | 864.5 mV | 735.0 mV | 784.0 mV | 49.0 mV | 602 nA (58 fault-free gates at 10.4 nA each) |
+| typ_1p20V_25C | 1048.5 mV | 1138.5 mV | 1158.5 mV | 20.0 mV | 23.8 ns |
+| slow_1p08V_125C | 864.5 mV | 999.5 mV | 1025.5 mV | 26.0 mV | 31.8 ns |
+| ff_1p08V_125C | 761.1 mV | 996.0 mV | 1025.0 mV | 29.0 mV | 22.2 ns |
+| ff_1p32V_m40C | 1158.8 mV | 1265.5 mV | 1284.0 mV | 18.5 mV | 18.3 ns |
 
-In normal mode (VTEST at 0 V), with four gates and their swing_det on it, VTEST carries 4.9 pA at
-typ and 1.44 nA at slow (the NWell's junctions, at 125 C), and FLAG sits at 0.2 and 11.4 mV (the
-hand check's run above).
+At 5 mV past the trip the answer took 34.8, 46.2, 32.0 and 27.4 ns at the same dies (an earlier
+form of the bench, same cells, same date); the false-flag stream is sized for 10 mV.
+
+The hand check at slow (`make test-hand` on the cells' signoff run of 2026-12-20) measures the trip
+current T = 666 nA against one fault-free detector's I0 = 25.6 nA, so 26 detectors trip it alone.
+
+In normal mode, with 16 gates and their swing_det on it, det_load draws 0.97 nA from VDD at typ and
+1.84 nA at slow, VTEST carries 10 pA and 122 pA, and FLAG sits under 0.01 mV (the same hand
+check). A schematic run of the hand check's normal-mode deck at the ff die, 1.08 V, 125 C gave 47 nA
+from VDD, the off devices' leakage at that die.
 
 ## Study
 
-The first sizes came from schematic runs of the three benches (`signoff sim signoff/cml.toml
-det_load --schematic`, and `detector`, 2026-12-20) on a provisional circuit, changed in turn as
-the table above says: a first comparator whose output could not reach its inverter's threshold
-(the pair's output stays above its common source) never set FLAG at typ; the gain stage fixed
-that; its first size left a 48 mV offset; the narrow pair let 12 of 30 mismatch samples flag with
-no fault; one replica leg added its own mismatch to every sample, hence eight. The leak search of
-those detector runs read some points at a smaller leak than it recorded (fixed since;
-benches/detector.sp says how), so their excursions are not quoted; the figures above are from the
-extracted cells.
+The first det_load ran its load, reference and comparator from VTEST. Its rows held at typ and
+slow, but at the ff die, 1.08 V, 125 C the replica put VTEST only 98 mV above a gate's normal low,
+and the load dropped VDET 158 mV below VTEST at the trip (`signoff sim` of the detector and det_load
+benches at c9a43b9 with the two ff dies added, 2026-12-20). VDET then sat 60 mV below the
+fault-free legs' low, the detectors on the high legs conducted into VDET, and the smallest flagged
+drop was 264.3 mV against the limit of 150 mV.
+
+Moving the load and the comparator to VDD takes VTEST's offset out of the drains' headroom, which
+now follows VDD, not the die's thresholds. The inverters stay on VTEST, so FLAG needs no level
+shift, and the VTEST-gated devices keep normal mode free of current. The stacks' sizes were left as
+they were. In static operating-point runs of the schematic group at the four dies (a scratch
+script, not kept in the project), a stack A of 0.4 um in place of 0.3 um raised the trip current
+by about a fifth, and with it the margin against false flags, but it raised the smallest flagged
+drop by 5 to 20 mV at the nominal sample; with 0.3 um, the largest drop over 30 mismatch samples
+was already within 8 to 17 mV of the limit. The figures of the four dies are in
+reports/detection.md and in swing_det's datasheet.
+
+MN_K was added when the hand check found FLAG floating at 129 mV at slow in normal mode: with the
+gain stage on VDD, its output floats high when VTEST is 0 V, FLAG_N is held low, and nothing
+held FLAG.
 
 ## Requirements
 
-- VTEST comes from the replica rule in swing_det's description, never from a per-corner level
+- VTEST comes from the replica rule in swing_det's description, never from a level chosen per die
   (the benches hold the replica: benches/replica.inc).
-  The ratio of this cell's trip current to the replica's reference current holds at every corner
-  inside the window that a 150 mV fault opens: in the review run of 2026-12-19
-  (`python3 benches/review/run.py`) a group with one fault drew only 4.6 times what 16 fault-free
-  detectors drew, 56 mV of low level (the design review, issue 6, case 1).
-- The comparator works from the lowest VTEST the rule gives: 735 mV in the same run (ff die,
-  420 mV swing, 1.08 V, 125 C, 10 nA a fault-free detector).
-- The detector bench's excursion and false-flag rows run at ss and ff with 1.08 V and 125 C as
-  well as at the configuration's corners, and for every gate type: one of that type among 15
-  cml_buf on one det_load, and 16 of that type. The bench reports at each corner the band around
-  cml_buf's normal low level that a gate type may take; with no margin left it was 46 mV above to
-  26 mV below at ss in the same run (the design review, issue 6, case 2).
+- The detector and det_load rows hold at typ, slow and the two ff dies of signoff/detection.toml,
+  30 mismatch samples each (`make detection`, reports/detection.md).
+- The answer 10 mV past the falling trip stays within 40 ns (signoff's row det_load_response), so
+  that the detector bench's false-flag stream of 63.5 ns outlasts it.
+- The comparator works from the lowest VTEST the replica rule gives over the four dies: 761 mV
+  at ff, 1.08 V, 125 C (only the inverters and the VTEST-gated devices see VTEST).
+- For every gate type: one of that type among 15 cml_buf on one det_load, and 16 of that type; the
+  band around cml_buf's normal low that a gate type may take (the design review, issue 6, case 2).
 - The sharing bench follows the sharing rule in the tiler's description: the smallest N over typ,
   slow and fast, 30 mismatch samples each, clear of the trip points by three standard deviations
   (the design review, issue 6, case 3).
 
 ## Layout
 
-Drawn by `cmlgen cell cells/det_load` from det_load.sym.toml, 28.80 um wide (60 columns): the
-sg13_lv_nmos row sets the width (five runs of four finger widths); the sg13_lv_pmos runs lie in the
-NWell above. No well tie: cml_tap ties the NWell to VDD. FLAG is a single pin on Metal2 column 39,
-reached from Metal3 on tracks 4, 6 and 7. The symbolic cell's header lists every run.
+Drawn by `cmlgen cell cells/det_load` from det_load.sym.toml, 29.76 um wide (62 columns): the
+sg13_lv_nmos row sets the width. The sg13_lv_pmos runs lie in the NWell above, their sources on
+VDD strips that the router joins to the top rail. No well tie: cml_tap ties the NWell to VDD. FLAG
+is a single pin on Metal2 column 41, reached from Metal3 on tracks 4, 6 and 7. The symbolic cell
+lists every run.

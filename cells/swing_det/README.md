@@ -29,19 +29,36 @@ so their excursions are not quoted here; the figures below are from the extracte
 
 ## Figures on the extracted cells
 
-`signoff run signoff/cml.toml`, 2026-12-20, the detector bench on the extracted cells (16 cml_buf
-with their swing_det on one det_load, VTEST by the replica rule at ITREF 20 nA, IREF 94 uA):
+The detector bench (benches/detector.sp): 16 cml_buf with their swing_det on one det_load, VTEST
+by the replica rule at ITREF 20 nA, IREF 94 uA, a tail leak on stage 8 ramped until FLAG sets,
+each leg alone, then 127 bits of PRBS-7 at 2 Gb/s (63.5 ns) with no leak. Typ is from `signoff run
+signoff/cml.toml`, the other dies from `make detection` (`signoff sim signoff/detection.toml
+detector --corner slow_1p08V_125C,ff_1p08V_125C,ff_1p32V_m40C --samples 30`), both 2026-12-20;
+reports/detection.md holds the whole table.
 
-| figure | typ_1p20V_25C | slow_1p08V_125C | limit |
-| --- | --- | --- | --- |
-| smallest flagged drop, the larger of the two legs (detector.excursion_mv) | 99.7 mV; 84.3 to 136.9 mV over 30 mismatch samples | 126.5 mV | at most 150 mV (stretch 110 mV: missed at slow) |
-| false flags in 32 bits of PRBS-7 at 2 Gb/s (detector.false_flags) | 0 in every sample | 0 | 0 |
-| VTEST, where FLAG sets | 1049.9 mV | 865.1 mV | |
-| a gate's normal low | 786.3 mV | 664.2 mV | |
+| die | smallest flagged drop, nominal | over 30 mismatch samples | false flags | VTEST where FLAG sets, pol 1 | a gate's normal low |
+| --- | --- | --- | --- | --- | --- |
+| typ_1p20V_25C | 93.2 mV | 73.3 to 125.1 mV | 0 in every sample | 1049.3 mV | 786.3 mV |
+| slow_1p08V_125C | 91.8 mV | 73.3 to 118.3 mV | 0 in every sample | 865.1 mV | 664.2 mV |
+| ff_1p08V_125C | 99.2 mV | 80.2 to 125.9 mV | 0 in every sample | 761.6 mV | 663.2 mV |
+| ff_1p32V_m40C | 85.5 mV | 64.8 to 124.6 mV | 0 in every sample | 1160.2 mV | 876.8 mV |
 
-The hand check's second simulation at slow (`make test-hand`, on that run, same date): one gate's
-detector draws I0 = 10.4 nA with its drain at det_load's trip level, a detector in saturation at
-a normal low 19.9 nA, and its slope over the 150 mV below that level is 89.6 mV a decade.
+The limit is 150 mV (stretch 110 mV) and no false flag.
+
+The hand check's second simulation at slow (`make test-hand`, on the cells' signoff run, same
+date): one gate's detector draws I0 = 25.6 nA with its drain at det_load's trip level, a detector
+in saturation at a normal low 19.9 nA, and its slope over the 150 mV below that level is 89.6 mV a
+decade.
+
+Under the data stream a group draws less than in a static state, because each leg leaves its low
+level at every edge. The bench cases detector_stream_leak_just_past and _just_short apply stage
+8's leak at 1.1 and 0.9 times the one that set FLAG on the ramp, 1 ns into the stream, on the
+schematic at typ: FLAG rises at 33.5 ns with the first and never with the second. Scratch runs of
+the same two decks on the extracted cells at the four dies (same date, not kept) gave FLAG within
+the stream at 1.1 times the leak at ff, 1.32 V, -40 C only (35.6 ns), at 1.2 times at typ too
+(33.1 ns), and at 1.3 times at every die (typ 25.0, slow 53.2, ff 1.08 V 125 C 37.1, ff 1.32 V
+-40 C 17.3 ns), and never at 0.9 times. Scaled from the flagged drop, not measured, a leak 1.3
+times the flagged one drops the leg by some 120 to 130 mV at the hot dies, under the limit.
 
 ## Requirements
 
@@ -57,8 +74,8 @@ a normal low 19.9 nA, and its slope over the 150 mV below that level is 89.6 mV 
   (`python3 benches/review/run.py`) an ss and an ff die at 1.08 V and 125 C needed levels 211 mV
   apart, and no one VTEST parted the fault-free from the faulty groups on both (the design review,
   issue 6, case 1).
-- The detector rows (excursion, false flags, 30 mismatch samples) also hold at ss and at ff with
-  1.08 V, 125 C and the same VTEST rule, besides the configuration's own corners.
+- The detector rows (excursion, false flags, 30 mismatch samples) also hold at slow and at the two
+  ff dies of signoff/detection.toml with the same VTEST rule (`make detection`).
 
 
 ## Layout
