@@ -14,8 +14,9 @@ environment but PATH, PDK_ROOT and PYTHON_EXE (`.ci/run` sets HOME to a new empt
 | before, 2 cores | f2f5adc | 2 (cores 0 and 1) | 66.0 | 107.0 | 0 | cml OPEN, chain16 OPEN |
 | after, 8 cores | e21a5ab | 8 | 9.6 | 34.5 | 0 | cml OPEN, chain16 OPEN |
 | after, 2 cores | e21a5ab | 2 (cores 2 and 3) | 16.1 | 28.0 | 0 | cml OPEN, chain16 OPEN |
+| detection at four dies, 8 cores | 127c343 | 8 | 12.1 | 68.7 | 0 | cml OPEN, chain16 OPEN |
 
-All four runs are of 2026-12-20 on this project's machine. CPU minutes are user plus system time
+All five runs are of 2026-12-20 on this project's machine. CPU minutes are user plus system time
 of every process the run waited for (`/usr/bin/time -v`; `.ci/run` of e21a5ab prints the same
 count itself). The machine was not idle throughout. Beside the 8-core run of f2f5adc, from its
 start, went single-core ngspice runs, a build of the cells, the benches' bad-input cases and
@@ -23,29 +24,31 @@ start, went single-core ngspice runs, a build of the cells, the benches' bad-inp
 cores 2 to 7, went the 2-core run of e21a5ab for its 16 minutes, a signoff run of the spec and
 faults checks on five cores for 9 minutes, and single-core ngspice runs. The 2-core run of e21a5ab
 had only the other 2-core run beside it. The 8-core run of e21a5ab had the machine to itself.
+Beside the run of 127c343 went one single-core `signoff sim` run of a bench case for some 20 s.
 Lock is N/A in a clone, which has no ../shared beside it.
 
 ## Step minutes
 
-| step | before, 8 | before, 2 | after, 8 | after, 2 |
-| --- | --- | --- | --- | --- |
-| apt packages, tools, python, rust | 0.1 | 0.0 | 0.0 | 0.0 |
-| make test | 39.9 | 66.0 | 9.6 | 16.1 |
-| make test-rust | 0.4 | 1.5 | 0.5 | 1.3 |
-| make test-checks | 2.1 | 2.1 | 1.3 | 1.3 |
-| make test-removal | 5.6 | 20.6 | 0.4 | 0.9 |
-| make cells | 0.2 | 0.2 | 0.2 | 0.2 |
-| make check-template | 0.0 | 0.0 | 0.0 | 0.0 |
-| make test-interop | 0.2 | 0.1 | 0.2 | 0.2 |
-| make test-readers | 0.1 | 0.1 | 0.1 | 0.1 |
-| make test-benches | 0.0 | 0.0 | 0.0 | 0.0 |
-| make test-bench-cases | 0.4 | 0.3 | 0.3 | 0.5 |
-| make bench-sims | 4.0 | 3.2 | | |
-| make lock | 0.0 | 0.0 | 0.0 | 0.0 |
-| make signoff-cml | 26.7 | 37.7 | 6.4 | 11.5 |
-| make signoff-chain16 | 0.0 | 0.0 | 0.0 | 0.0 |
-| make test-hand | 0.2 | 0.1 | 0.2 | 0.2 |
-| make check-sharing | 0.0 | 0.0 | 0.0 | 0.0 |
+| step | before, 8 | before, 2 | after, 8 | after, 2 | detection, 8 |
+| --- | --- | --- | --- | --- | --- |
+| apt packages, tools, python, rust | 0.1 | 0.0 | 0.0 | 0.0 | 0.0 |
+| make test | 39.9 | 66.0 | 9.6 | 16.1 | 12.1 |
+| make test-rust | 0.4 | 1.5 | 0.5 | 1.3 | 0.3 |
+| make test-checks | 2.1 | 2.1 | 1.3 | 1.3 | 1.0 |
+| make test-removal | 5.6 | 20.6 | 0.4 | 0.9 | 0.4 |
+| make cells | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 |
+| make check-template | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| make test-interop | 0.2 | 0.1 | 0.2 | 0.2 | 0.2 |
+| make test-readers | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
+| make test-benches | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| make test-bench-cases | 0.4 | 0.3 | 0.3 | 0.5 | 0.5 |
+| make bench-sims | 4.0 | 3.2 | | | |
+| make lock | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| make signoff-cml | 26.7 | 37.7 | 6.4 | 11.5 | 3.5 |
+| make signoff-chain16 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| make test-hand | 0.2 | 0.1 | 0.2 | 0.2 | 0.2 |
+| make check-sharing | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| make detection | | | | | 5.9 |
 
 Minutes are to one decimal; 0.0 is under 3 seconds. The steps of e21a5ab run in a new order: the
 hand checks and the sharing report come after the signoff runs, whose folders they read, and
@@ -59,6 +62,20 @@ bench-sims is gone.
 | the detector bench, one run | a leak ramp from none, 50 uS a microsecond, to 1 mS; 59.1 s a run | a coarse ramp locates the trip and a fine ramp at the old rate crosses it from an operating point just below, with the stream's sources flat; 25.9 s a run |
 | the removal run | 60 checks, each running the whole suite of 188 tests until its first failure; 337 s on 8 cores | each removal runs only the cases that name its check (1 to 17), the unmodified copy's suite in parallel chunks; 60 checks, 24 s on 8 cores |
 | bench-sims | the detector and sharing benches simulated once more for the hand checks | the hand checks and the sharing report read the runs of the cells' signoff run |
+
+The repair of detection on every die (127c343) added `make detection`: 93 runs of the detector
+bench (slow and the two ff dies, nominal and 30 samples each) and 62 of the det_load bench (the
+two ff dies), 5.9 minutes on 8 cores, within the 8 minutes allowed for them. The same change made
+the cells' signoff run faster, 6.4 to 3.5 minutes, although each detector run grew: ngspice now
+uses KLU, where Sparse 1.3 had ordered some mismatch samples' matrices with ten times the fill-in.
+Together the new and changed steps added 2.5 minutes to `.ci/run`, 9.6 to 12.1 minutes.
+
+| part | before (e21a5ab) | after (127c343) |
+| --- | --- | --- |
+| the detector bench's data stream | 32 bits, 16 ns, steps of at most 20 ps | 127 bits, 63.5 ns, steps of at most 50 ps |
+| the detector bench's leak ramps | steps of at most 2 ns | steps of at most 1 ns |
+| the linear solver | Sparse 1.3, ngspice's default | KLU (signoff/cml.toml, `[spice]`) |
+| the detection runs | none | `make detection`, 5.9 minutes on 8 cores |
 
 In the faulted runs of f2f5adc, samples 8, 9, 22 and 28 gave no value, and so the fault did not
 count as caught. In each, the bench stopped with FLAG set with no leak on pol 0. The patch takes

@@ -25,4 +25,4 @@ judges it now.
 | --- | --- | --- |
 | cell views that OpenROAD and a block flow read as the kit's own | OpenROAD 26Q2 with the kit's tech LEF discarded lef/cml_site.lef (`CLASS CORE;`: LEFPARS-1, ODB-0292) and then warned ODB-0186 for every cell; KLayout and Magic read it silently. The LEFs had no FOREIGN, no SHAPE ABUTMENT, no antenna data, cml_tap and cml_end no class of their own, duplicated OBS rectangles (six in cml_buf), and no line saying they are generated. In cml_buf, Y_N had no spot for a Via2 inside its pin and Y one | cmlgen writes the LEF text itself (cells/README.md, LEF conventions); `cargo test -p cmlgen --test lef_views` reads every view back with lef21 and holds the classes, FOREIGN, SHAPE ABUTMENT, the first line and each rectangle once, and the antenna areas to the hand calculation from the CDL (0.403 um2 on A and A_N, 1.2865 um2 on Y and Y_N). The interop test (`make test-interop`, tests/interop): the kit's tech LEF, the site and every committed cell LEF in OpenROAD, two abutted rows (the second FS), `check_placement`, `global_route` and `detailed_route` of one net a signal pin, failing on any ERROR or WARNING line (two named warnings of the kit's tech LEF and of the missing Liberty are passed over and counted), any violation or pin without access; its failing cases: the old site LEF (tests/cases/interop/site_class_core_nospace.lef), a DEF with cml_buf shifted half a site, a missing LEF, a garbled LEF, no openroad on PATH. The readers test (`make test-readers`, tests/readers): KLayout and Magic read every LEF with no error or warning and make each macro its SIZE; cases: a pin on Metal9, a truncated LEF, a missing file, no magic on PATH. Pin access: both pins of each pair reach Metal3 at two tracks (A/A_N at 3 and 4, Y/Y_N at 7 and 9) without a change to the template; cmlgen refuses an access track on a rail, on an edge, twice, fewer than two, or one whose pin or landing would come within Mn_b of another net (tests/cases/cmlgen/edits.toml, section 8), and the template check counts the points again from each LEF (`pin-access:count`, `pin-access:pair`, with `lef-rect:duplicate`; 69 new cases in tests/cases/template) |
 | cmlgen refuses what would draw a wrong cell, and each template rule has its own failing case | cmlgen wrote GDS and LEF (exit 0) for a tie or run past the cell's side, cml_buf at 14.40 um (pSD at 14.405), a gate on a mistyped net (`AN`, `VB2`) or with the CDL deleted, an rppd of length 0 or 4.3951 um; a refused LEF left its GDS behind; errors named comment lines; a width of 4800000 um wrapped GDS's 32-bit coordinates; messages such as "too close to net its minimum area" and ": no ihp-sg13g2 kit there". Removing any one of five template-check checks (rail width, rail pin, outline one box, outline at (0, 0), extra label on a rail) left all 50 tests green, since tags were compared as a set | `cargo test -p cmlgen --test bad_input` in `make test`: 43 cases of one edit to a real cell (tests/cases/cmlgen/edits.toml) and the tests written out in bad_input.rs (outputs that cannot be written, PDK_ROOT empty or unset, the command line); each refused case must name FILE:LINE from the TOML parser's spans, the CDL's line where the CDL differs, and leave no GDS, LEF or .part file. cmlgen now reads the hand CDL and holds ports, devices, nets and sizes to it. The template check gives each check its own tag and its tests compare the exact list of tags; 42 new cases, among them rail_width, rail_pin_missing, outline_not_one_box, outline_origin and rail_extra_label, each failing that check alone, and the landing cases at one grid step past the limit (0.29 x 0.320 against 0.315). The removal run (`make test-removal`, tests/checks/removal.py): each of the 43 checks of checks/template.py removed in turn on a copy; in the run of 2026-12-20 on this machine (8 cores, 83 s), every removal was noticed by some test, so no check is listed as a miss |
-| detection on every die, and a false-flag window the comparator can answer in | At ff, 1.08 V, 125 C the replica put VTEST 98 mV above a gate's normal low and det_load, running from VTEST, dropped VDET 158 mV below VTEST at the trip: the fault-free legs' detectors lost their drain headroom and the smallest flagged drop was 264.3 mV (`signoff sim` at c9a43b9 with the two ff dies added). The false-flag stream lasted 16 ns against a comparator that answered a small overdrive in some 28 ns, so a group just past the trip could end it unflagged; the stream's transient crawled in some runs with no error; the dies of the design review were never run | det_load's load, reference and comparator run from VDD, its inverters from VTEST, and VTEST-gated devices keep normal mode free of current, with MN_K holding FLAG low (cells/det_load/README.md); the rows hold at typ, slow and both ff dies over 30 samples each (`make detection`, which fails on a missed or unmeasured row, reports/detection.md held to the runs by `--check`, its writer's tests in tests/benches/test_detection_report.py). The stream is a whole PRBS-7 period (63.5 ns), and the row det_load_response holds det_load's answer 10 mV past its trip within 40 ns (18.3 to 31.8 ns at the four dies). The bench cases detector_stream_leak_just_past and _just_short (stage 8's leak at 1.1 and 0.9 times the flagged one, under the stream) report a flag and none. The crawl was Sparse 1.3's pivot order, ten times the fill-in on some mismatch samples (a helper's reruns of c9a43b9 at ff, 1.32 V, -40 C: 205 s against 18 s a run); signoff/cml.toml now has ngspice use KLU. Every transient stops at 20000 time steps and says so (bench cases detector_ramp_bound_reached, detector_stream_bound_reached, det_load_answer_bound_reached). The leak ramps take steps of 1 ns at most, and `.nodeset` guesses the unflagged state, after samples at ff, 1.32 V, -40 C failed with 2 ns steps or with FLAG's guess alone |
+| detection on every die, and a false-flag window the comparator can answer in | At ff, 1.08 V, 125 C the replica put VTEST 98 mV above a gate's normal low and det_load, running from VTEST, dropped VDET 158 mV below VTEST at the trip: the fault-free legs' detectors lost their drain headroom and the smallest flagged drop was 264.3 mV (`signoff sim` at c9a43b9 with the two ff dies added). The false-flag stream lasted 16 ns against a comparator that answered a small overdrive in some 28 ns, so a group just past the trip could end it unflagged; the stream's transient crawled in some runs with no error; the dies of the design review were never run | det_load's load, reference and comparator run from VDD, its inverters from VTEST, and VTEST-gated devices keep normal mode free of current, with MN_K holding FLAG low (cells/det_load/README.md); the rows hold at typ, slow and both ff dies over 30 samples each (`make detection`, which fails on a missed or unmeasured row, reports/detection.md held to the runs by `--check`, its writer's tests in tests/benches/test_detection_report.py). The stream is a whole PRBS-7 period (63.5 ns), and the row det_load_response holds det_load's answer 10 mV past its trip within 40 ns (18.3 to 31.8 ns at the four dies). The bench cases detector_stream_leak_just_past and _just_short (stage 8's leak at 1.1 and 0.9 times the flagged one, under the stream) report a flag and none. The crawl was Sparse 1.3's pivot order, ten times the fill-in on some mismatch samples (reruns of c9a43b9 at ff, 1.32 V, -40 C, 2026-12-20: 205 s against 18 s a run); signoff/cml.toml now has ngspice use KLU. Every transient stops at 20000 time steps and says so (bench cases detector_ramp_bound_reached, detector_stream_bound_reached, det_load_answer_bound_reached). The leak ramps take steps of 1 ns at most, and `.nodeset` guesses the unflagged state, after samples at ff, 1.32 V, -40 C failed with 2 ns steps or with FLAG's guess alone |

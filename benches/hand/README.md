@@ -12,7 +12,7 @@ benches again.
 | drop at the flag | typ | the detector bench's drop of stage 8's low leg at the leak that sets FLAG | the leak's current (its conductance times the tail node's voltage) times the load resistance, from the kit's rppd sheet resistance and the load's w and l in cml_buf's CDL |
 | largest quiet group | slow | the sharing bench's n_max | floor(T / I0), from `slow_group.sp` |
 | excursion with 16 detectors | slow | the detector bench's excursion_mv | S log10((T - 15 I0) / Is), from `slow_group.sp` |
-| normal mode | typ, slow | none | VTEST carries under 10 nA either way and FLAG stays under 50 mV (`normal_mode.sp`) |
+| normal mode | typ, slow | none | VTEST, and det_load's VDD on a supply of its own, each carry under 10 nA either way, and FLAG stays under 50 mV (`normal_mode.sp`) |
 
 The second simulation `slow_group.sp` runs on the cells that signoff simulated at slow. It measures
 det_load's trip current T and VDET's level there, one fault-free gate's swing_det current I0 with

@@ -9,8 +9,8 @@ The shared load of one detector group and its comparator. It ends its group, so 
 reaches its left edge only. Netlist: `det_load.cdl` (by hand, apart from the layout).
 
 - The load from VDD to VDET: R0, two sg13_lv_pmos in series held on by their gates at VSS, which
-  act as a resistor; MP_D, a diode-connected clamp in parallel; C0
-  (MN_C0), a MOS capacitor on VDET, which averages the detectors' current over a data stream.
+  act as a resistor; MP_D, a diode-connected clamp in parallel; C0 (MN_C0), a MOS capacitor on
+  VDET, which averages the detectors' current over a data stream.
 - The reference: R0's two devices again, four fingers each (R0 / 4), from VDD to VREF, carrying
   the current of two VBN stacks, so that the comparator trips when the group draws a quarter of
   the stacks' current, whatever R0 is at the die. While FLAG is high, MN_S switches stack B off,
@@ -23,8 +23,8 @@ reaches its left edge only. Netlist: `det_load.cdl` (by hand, apart from the lay
   sg13_lv_nmos on VBN, holds FLAG at VSS while the inverters have no supply.
 
 The load hangs from VDD, not from VTEST. The detectors' drains then sit 55 to 85 mV below VDD at
-the trip (below: Figures), far above every leg, so a fault-free detector stays saturated at every die, and the
-detector on a leg at its high level stays off. With the load on VTEST, VDET fell below the
+the trip (below: Figures), far above every leg, so a fault-free detector stays saturated at every
+die, and the detector on a leg at its high level stays off. With the load on VTEST, VDET fell below the
 fault-free legs' low at the ff die, 1.08 V, 125 C (below: Study).
 
 ## Sizes
@@ -38,7 +38,7 @@ fault-free legs' low at the ff die, 1.08 V, 125 C (below: Study).
 | mirror and gain stage (MP_1, MP_2, MP_G) | w 3.6 um, l 0.5 um, four fingers each | MP_G equal to MP_2 and its sink half the tail, so that the gain stage switches where the pair balances |
 | MP_D | w 0.3 um, l 0.5 um | a clamp only, far past the trip |
 | C0 (MN_C0) | w 3.1 um, l 0.5 um, two fingers | about 13 fF of gate on VDET |
-| MN_K | w 0.3 um, l 0.5 um, on VBN | holds FLAG low in normal mode; draws about 1 uA from VTEST while FLAG is high in test mode |
+| MN_K | w 0.3 um, l 0.5 um, on VBN | holds FLAG low in normal mode; in test mode it draws from VTEST only while FLAG is high |
 
 ## Figures
 
