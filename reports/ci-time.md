@@ -15,8 +15,10 @@ environment but PATH, PDK_ROOT and PYTHON_EXE (`.ci/run` sets HOME to a new empt
 | after, 8 cores | e21a5ab | 8 | 9.6 | 34.5 | 0 | cml OPEN, chain16 OPEN |
 | after, 2 cores | e21a5ab | 2 (cores 2 and 3) | 16.1 | 28.0 | 0 | cml OPEN, chain16 OPEN |
 | detection at four dies, 8 cores | 127c343 | 8 | 12.1 | 68.7 | 0 | cml OPEN, chain16 OPEN |
+| detection at four dies, 8 cores | bf78bec | 8 | 11.4 | 66.1 | 0 | cml OPEN, chain16 OPEN |
+| detection at four dies, 2 cores | bf78bec | 2 (cores 0 and 1) | 41.5 | 79.4 | 0 | cml OPEN, chain16 OPEN |
 
-All five runs are of 2026-12-20 on this project's machine. CPU minutes are user plus system time
+All seven runs are of 2026-12-20 on this project's machine. CPU minutes are user plus system time
 of every process the run waited for (`/usr/bin/time -v`; `.ci/run` of e21a5ab prints the same
 count itself). The machine was not idle throughout. Beside the 8-core run of f2f5adc, from its
 start, went single-core ngspice runs, a build of the cells, the benches' bad-input cases and
@@ -25,32 +27,35 @@ cores 2 to 7, went the 2-core run of e21a5ab for its 16 minutes, a signoff run o
 faults checks on five cores for 9 minutes, and single-core ngspice runs. The 2-core run of e21a5ab
 had only the other 2-core run beside it. The 8-core run of e21a5ab had the machine to itself.
 Beside the run of 127c343 went one single-core `signoff sim` run of a bench case for some 20 s.
+The 8-core run of bf78bec had the machine to itself; beside its 2-core run went nothing but
+editing.
 Lock is N/A in a clone, which has no ../shared beside it.
 
 ## Step minutes
 
-| step | before, 8 | before, 2 | after, 8 | after, 2 | detection, 8 |
-| --- | --- | --- | --- | --- | --- |
-| apt packages, tools, python, rust | 0.1 | 0.0 | 0.0 | 0.0 | 0.0 |
-| make test | 39.9 | 66.0 | 9.6 | 16.1 | 12.1 |
-| make test-rust | 0.4 | 1.5 | 0.5 | 1.3 | 0.3 |
-| make test-checks | 2.1 | 2.1 | 1.3 | 1.3 | 1.0 |
-| make test-removal | 5.6 | 20.6 | 0.4 | 0.9 | 0.4 |
-| make cells | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 |
-| make check-template | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| make test-interop | 0.2 | 0.1 | 0.2 | 0.2 | 0.2 |
-| make test-readers | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
-| make test-benches | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| make test-bench-cases | 0.4 | 0.3 | 0.3 | 0.5 | 0.5 |
-| make bench-sims | 4.0 | 3.2 | | | |
-| make lock | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| make signoff-cml | 26.7 | 37.7 | 6.4 | 11.5 | 3.5 |
-| make signoff-chain16 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| make test-hand | 0.2 | 0.1 | 0.2 | 0.2 | 0.2 |
-| make check-sharing | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| make detection | | | | | 5.9 |
+| step | before, 8 | before, 2 | after, 8 | after, 2 | detection, 8 | detection, 8 | detection, 2 |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| apt packages, tools, python, rust | 0.1 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| make test | 39.9 | 66.0 | 9.6 | 16.1 | 12.1 | 11.4 | 41.5 |
+| make test-rust | 0.4 | 1.5 | 0.5 | 1.3 | 0.3 | 0.3 | 1.2 |
+| make test-checks | 2.1 | 2.1 | 1.3 | 1.3 | 1.0 | 0.9 | 1.4 |
+| make test-removal | 5.6 | 20.6 | 0.4 | 0.9 | 0.4 | 0.3 | 0.9 |
+| make cells | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 | 0.1 | 0.2 |
+| make check-template | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| make test-interop | 0.2 | 0.1 | 0.2 | 0.2 | 0.2 | 0.1 | 0.1 |
+| make test-readers | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
+| make test-benches | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| make test-bench-cases | 0.4 | 0.3 | 0.3 | 0.5 | 0.5 | 0.4 | 1.0 |
+| make bench-sims | 4.0 | 3.2 | | | | | |
+| make lock | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| make signoff-cml | 26.7 | 37.7 | 6.4 | 11.5 | 3.5 | 3.5 | 9.8 |
+| make signoff-chain16 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| make test-hand | 0.2 | 0.1 | 0.2 | 0.2 | 0.2 | 0.1 | 0.1 |
+| make check-sharing | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| make detection | | | | | 5.9 | 5.6 | 26.7 |
 
-Minutes are to one decimal; 0.0 is under 3 seconds. The steps of e21a5ab run in a new order: the
+Minutes are to one decimal; 0.0 is under 3 seconds. The detection columns are of 127c343 and
+bf78bec (8 cores), and of bf78bec (2 cores). The steps of e21a5ab run in a new order: the
 hand checks and the sharing report come after the signoff runs, whose folders they read, and
 bench-sims is gone.
 
@@ -68,7 +73,9 @@ bench (slow and the two ff dies, nominal and 30 samples each) and 62 of the det_
 two ff dies), 5.9 minutes on 8 cores, within the 8 minutes allowed for them. The same change made
 the cells' signoff run faster, 6.4 to 3.5 minutes, although each detector run grew: ngspice now
 uses KLU, where Sparse 1.3 had ordered some mismatch samples' matrices with ten times the fill-in.
-Together the new and changed steps added 2.5 minutes to `.ci/run`, 9.6 to 12.1 minutes.
+Together the new and changed steps added 2.5 minutes to `.ci/run`, 9.6 to 12.1 minutes. On 2
+cores the detection runs take 26.7 minutes and `.ci/run` of bf78bec 41.5, within the 100 the
+project holds itself to.
 
 | part | before (e21a5ab) | after (127c343) |
 | --- | --- | --- |
