@@ -112,7 +112,7 @@ sharing-report: build/reports/sharing.toml
 # cells' run
 DETECTOR_DIES := slow_1p08V_125C,ff_1p08V_125C,ff_1p32V_m40C
 DET_LOAD_DIES := ff_1p08V_125C,ff_1p32V_m40C
-DETECTION := signoff sim signoff/detection.toml
+DETECTION := $(SIGNOFF) sim signoff/detection.toml
 build/reports/detection.md: FORCE
 	@mkdir -p build/reports
 	$(DETECTION) detector --corner $(DETECTOR_DIES) --samples 30 -j $$(nproc) --out build/detection/detector

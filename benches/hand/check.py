@@ -19,9 +19,9 @@ NORMAL = Path(__file__).resolve().parent / "normal_mode.sp"
 KIT = "ihp-sg13g2"
 LIMIT = 0.25          # a bench figure within 25 % of the hand figure, either side
 N_GROUP = 16          # detectors on one det_load in the detector bench
-# what VTEST may carry in normal mode, either way: half of one fault-free detector's test current
-# (ITREF, 20 nA), a few hundredths of what the comparator draws in test mode; off devices and the
-# NWell's junctions leak some nA at 125 C
+# what VTEST, and det_load's VDD, may carry in normal mode, either way: half of one fault-free
+# detector's test current (ITREF, 20 nA), a few hundredths of what the comparator draws in test
+# mode; off devices and the NWell's junctions leak some nA at 125 C
 NORMAL_A = 10e-9
 NORMAL_V = 0.05       # FLAG's highest low level in normal mode, V
 LINE = re.compile(r"^detector: pol (\d) gleak (\S+) drop (\S+) vtail (\S+) vlow (\S+) vtest (\S+)\s*$")
