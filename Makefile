@@ -13,11 +13,11 @@ CELL_LEF := $(BUILT_CELLS:%=build/lef/%.lef)
 CELL_SYM := $(foreach c,$(BUILT_CELLS),cells/$(c)/$(c).sym.toml)
 
 # steps of make test, in order
-TEST_STEPS := test-rust test-checks test-removal cells check-template test-interop test-readers \
+TEST_STEPS := test-rust test-checks test-removal cells check-template check-pairs test-interop test-readers \
               test-benches test-bench-cases lock signoff-cml signoff-chain16 test-hand check-sharing \
               detection
 
-.PHONY: all cells check-template check-klayout test test-rust test-checks test-removal \
+.PHONY: all cells check-template check-pairs check-klayout test test-rust test-checks test-removal \
         test-interop test-readers test-benches test-bench-cases test-hand check-sharing \
         detection detection-report sharing-report lock signoff-cml signoff-chain16 pending lef-commit clean FORCE
 .DEFAULT_GOAL := all
@@ -50,6 +50,10 @@ $(foreach c,$(BUILT_CELLS),$(eval $(call cell_rule,$(c))))
 check-template: cells check-klayout
 	$(PYTHON) checks/template.py $(addprefix --lef ,$(SITE_LEF) $(CELL_LEF)) \
 	  $(addprefix --sym ,$(CELL_SYM)) $(CELL_GDS)
+
+# pair check over the built cells, against the router's stated limit
+check-pairs: cells check-klayout
+	$(PYTHON) checks/pairs.py --sym $(CELL_SYM) $(CELL_GDS)
 
 check-klayout:
 	@$(PYTHON) -c 'import klayout.db' 2>/dev/null || { \

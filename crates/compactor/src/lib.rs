@@ -403,6 +403,10 @@ pub fn build(kit: &Kit, template: &Template, dir: &Path) -> Result<Built, Error>
         let (at, item) = ([At::K("pair"), At::I(i)], format!("pair {}/{}", p.p, p.n));
         let pair = match p.kind.as_str() {
             "fan" => Pair::fan(&format!("{}/{}", p.p, p.n), (&p.p, &p.n), p.pin, p.pin_rows[0], p.row, p.to[0], p.to[1]),
+            "cross" => {
+                let (d, t) = (p.drains.clone().unwrap_or_default(), p.turn.unwrap_or_default());
+                Pair::cross(&format!("{}/{}", p.p, p.n), (&p.p, &p.n), (&d[0], &d[1]), (p.to[0], p.to[1]), p.pin, p.pin_rows[0], p.row, (t[0], t[1]), c.gate_row())
+            }
             _ => Pair::twist(&format!("{}/{}", p.p, p.n), (&p.p, &p.n), p.to[0], p.to[1], p.pin_rows[0], p.row, p.pin, p.pin_rows[1]),
         };
         reports.push(pair.draw(&mut router).map_err(|e| input(&path, &lines, &at, &item, e.to_string()))?);
@@ -412,6 +416,16 @@ pub fn build(kit: &Kit, template: &Template, dir: &Path) -> Result<Built, Error>
                 return Err(input(&path, &lines, &at, &item, format!("leg {} never reaches its pin column {col} on Metal2", leg.net)));
             };
             pins.push(Pin { net: leg.net.clone(), col, rows: (*lo, *hi), access: p.access.clone(), owner: ("pair", i), item: item.clone() });
+        }
+    }
+    // the pins' access landings stay clear of the single nets
+    let layer_above = router::tech::METALS.iter().position(|n| *n == template.pins.layer).map(|m| m + 1);
+    if let Some(above) = layer_above.filter(|m| *m < router::tech::METALS.len()) {
+        let (lw, lh) = tech.pad(above, above - 1, tech.pad_along_x(above));
+        for pin in &pins {
+            for &r in &pin.access {
+                router.keepout.push((above, Rect::centred(c.x(pin.col), c.y(r), lw, lh), pin.net.clone()));
+            }
         }
     }
     for (i, net) in s.route.iter().enumerate() {

@@ -209,7 +209,7 @@ pub struct Strap {
     pub at: i64,
 }
 
-/// A differential pair for the router: fan (no crossing) or twist.
+/// A differential pair for the router: fan (no crossing), twist, or cross (a cross-coupled pair).
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct PairSpec {
@@ -218,15 +218,22 @@ pub struct PairSpec {
     pub kind: String,
     /// pin columns: P on `pin`, N on `pin + 1`
     pub pin: i64,
-    /// fan: Metal2 pin rows; twist: start row on the device strips and top row of the pins
+    /// fan: Metal2 pin rows; twist and cross: start row on the device strips and top row of the pins
     pub pin_rows: [i64; 2],
-    /// fan: the vias' Metal1 track; twist: the track P turns on (N turns one higher)
+    /// fan: the vias' Metal1 track; twist: the track P turns on (N turns one higher); cross: the
+    /// Metal1 track over the drains
     pub row: i64,
-    /// the device columns each leg reaches: [P, N]
+    /// the device columns each leg reaches: [P, N]; cross: the gate contacts' columns
     pub to: [i64; 2],
     /// the tracks of the layer above the pins (Metal3) at which both legs' pins take a via: two
     /// or more, off the template's rails there, so that a router reaches the pair as one object
     pub access: Vec<i64>,
+    /// cross: the drain columns of P and of N
+    #[serde(default)]
+    pub drains: Option<[Vec<i64>; 2]>,
+    /// cross: the Metal3 tracks P and N run on between the twist and their gates
+    #[serde(default)]
+    pub turn: Option<[i64; 2]>,
 }
 
 /// A signal pin of one net, not a pair's leg (bias_ref's IREF): Metal2 on column `col` from track

@@ -335,8 +335,36 @@ pub fn symbolic(s: &Sym, lines: &Lines, file: &Path, t: &Template, k: &KitValues
         }
         net(&pr.p, &p("p"), &item)?;
         net(&pr.n, &p("n"), &item)?;
-        if pr.kind != "fan" && pr.kind != "twist" {
-            return Err(v.err(&p("kind"), &item, format!("kind {}: fan or twist", pr.kind)));
+        if pr.kind != "fan" && pr.kind != "twist" && pr.kind != "cross" {
+            return Err(v.err(&p("kind"), &item, format!("kind {}: fan, twist or cross", pr.kind)));
+        }
+        if pr.kind != "cross" && (pr.drains.is_some() || pr.turn.is_some()) {
+            return Err(v.err(&p(if pr.drains.is_some() { "drains" } else { "turn" }), &item, format!("drains and turn belong to a cross, not a {}", pr.kind)));
+        }
+        if pr.kind == "cross" {
+            let (Some(drains), Some(turn)) = (&pr.drains, pr.turn) else {
+                return Err(v.err(&p("kind"), &item, "a cross needs drains (P's and N's columns) and turn (P's and N's Metal3 tracks)"));
+            };
+            for (k, side) in drains.iter().enumerate() {
+                if side.is_empty() {
+                    return Err(v.err(&p("drains"), &item, format!("{} has no drain", if k == 0 { "P" } else { "N" })));
+                }
+                for c in side {
+                    col(*c, &p("drains"), &item)?;
+                }
+            }
+            if drains[0].iter().any(|c| *c < pr.pin) || drains[1].iter().any(|c| *c > pr.pin - 1) {
+                return Err(v.err(&p("drains"), &item, format!("P's drains lie at or right of its pin column {}, N's at or left of {}", pr.pin, pr.pin - 1)));
+            }
+            if pr.to[1] != pr.pin + 1 || pr.to[0] >= pr.pin - 1 {
+                return Err(v.err(&p("to"), &item, format!("N's gate is on column {} (N's pin), P's left of column {}", pr.pin + 1, pr.pin - 1)));
+            }
+            for r in turn {
+                track(r, &p("turn"), &item)?;
+            }
+            if turn[0] == turn[1] || turn[0].max(turn[1]) >= pr.row || turn[0].min(turn[1]) <= gate_row_of(t) {
+                return Err(v.err(&p("turn"), &item, format!("two different tracks between the gate contacts' track {} and row {}", gate_row_of(t), pr.row)));
+            }
         }
         col(pr.pin, &p("pin"), &item)?;
         col(pr.pin + 1, &p("pin"), &format!("{item} (N's pin)"))?;
@@ -597,4 +625,9 @@ fn show(d: &crate::cdl::Device, k: &str) -> String {
         Some(v) => format!("{} um", (v * 1e9).round() / 1000.0),
         None => "not given".into(),
     }
+}
+
+/// The gate contacts' track: the VBN rail's (architecture, section 2), 5 when it has none.
+fn gate_row_of(t: &Template) -> i64 {
+    t.rail.iter().find(|r| r.net == "VBN").map(|r| r.track).unwrap_or(5)
 }

@@ -74,6 +74,8 @@ pub struct Router<'t> {
     pub cuts: Vec<(usize, Rect, String)>,
     /// nets that touch Metal1 only in the landings drawn before routing (design review DR2: VBN)
     pub landings_only: HashSet<String>,
+    /// places other nets keep clear of but nothing is drawn on: the pins' access landings
+    pub keepout: Vec<(usize, Rect, String)>,
 }
 
 fn metal_layer(m: usize) -> String {
@@ -106,6 +108,7 @@ impl<'t> Router<'t> {
             metal,
             cuts,
             landings_only: HashSet::new(),
+            keepout: Vec::new(),
         }
     }
 
@@ -145,10 +148,10 @@ impl<'t> Router<'t> {
         if m > 0 && (rect.y0 < space / 2 || rect.y1 > self.height - space / 2) {
             return Some("the cell edge".into());
         }
-        self.metal[m]
-            .iter()
-            .find(|(r, n)| n != net && r.distance(rect) < space as f64)
-            .map(|(_, n)| n.clone())
+        if let Some((_, n)) = self.metal[m].iter().find(|(r, n)| n != net && r.distance(rect) < space as f64) {
+            return Some(n.clone());
+        }
+        self.keepout.iter().find(|(k, r, n)| *k == m && n != net && r.distance(rect) < space as f64).map(|(_, _, n)| n.clone())
     }
 
     /// Nodes covered by the net's drawn metal, grouped by connected piece.
@@ -437,6 +440,26 @@ mod tests {
         d.shapes.pop();
         let r = Router::new(&t, &d, 2);
         assert_eq!(r.pieces("VSS").len(), 2);
+    }
+
+    #[test]
+    fn a_keepout_turns_other_nets_away_and_draws_nothing() {
+        // two Metal3 pieces of S on track 3, and a pin's access landing on track 3 between them
+        let t = tech();
+        let mut d = Drawing { name: "t".into(), width: 4800, height: 4200, ..Default::default() };
+        for x in [960, 3840] {
+            d.add("Metal3.drawing", Rect::centred(x, 1260, 290, 200), Some("S"));
+        }
+        let landing = Rect::centred(2400, 1260, 290, 200);
+        let mut r = Router::new(&t, &d, 2);
+        r.keepout.push((2, landing, "A".into()));
+        assert_eq!(r.clash(2, &landing, "S"), Some("A".into()));
+        assert_eq!(r.clash(2, &landing, "A"), None);
+        let paths = r.route("S").unwrap();
+        assert!(paths.iter().flatten().all(|n| !(n.m == 2 && n.r == 3 && n.c == 5)));
+        let shapes = r.into_shapes(&d);
+        assert!(shapes.iter().filter(|(layer, _, _)| layer == "Metal3.drawing").all(|(_, rect, _)| rect.distance(&landing) >= 210.0));
+        assert!(!shapes.iter().any(|(_, rect, _)| *rect == landing));
     }
 
     /// Two whole VBN landings (0.29 x 0.315 um, as a gate contact's) on track 5, two columns apart.

@@ -7,6 +7,11 @@
 //!   device's Metal1 strip to its own track, runs across on Metal1 under the other leg's Metal2
 //!   and changes layer once, on a diagonal pair of Via1s; the legs' lengths and via counts stay
 //!   equal because the leg that turns one track higher runs one track less on Metal2.
+//! - cross: a cross-coupled pair (cml_latch's hold pair), each leg from its drains to the other
+//!   side's gate. Each leg runs on Metal1 over its drains, changes to Metal3 at its own column of a
+//!   twist, runs on under the other leg and comes down on Metal2 to its gate; the leg whose Metal3
+//!   track is lower climbs further on Metal2 at the twist and less at its gate, so both legs keep
+//!   equal lengths and four vias each.
 //! A bend (a pair turning a corner) makes its outer leg 0.42 + 0.48 um longer, so the router only
 //! accepts bends in cancelling pairs; no cell needs one, and `Pair::check` refuses any that do not
 //! cancel through the length limit.
@@ -14,11 +19,13 @@
 use crate::grid::{Node, RouteError, Router};
 use crate::{PAIR_LENGTH_MISMATCH_NM, PAIR_VIA_MISMATCH};
 
-/// One leg: its nodes in order from the device terminal to the pin.
+/// One leg: its nodes in order from the device terminal to the pin; `branches` are further paths
+/// of the leg's net (a cross leg's risers from its other drains), drawn but not counted.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Leg {
     pub net: String,
     pub path: Vec<Node>,
+    pub branches: Vec<Vec<Node>>,
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -82,6 +89,7 @@ impl Pair {
         let leg = |net: &str, col: i64, to: i64| Leg {
             net: net.into(),
             path: join(&[run(Node::new(0, to, via_row), Node::new(0, col, via_row)), run(Node::new(1, col, via_row), Node::new(1, col, pin_row))]),
+            branches: Vec::new(),
         };
         Pair { name: name.into(), p: leg(nets.0, pin, p_col), n: leg(nets.1, pin + 1, n_col), twists: 0 }
     }
@@ -97,8 +105,41 @@ impl Pair {
                 run(Node::new(0, dev, turn), Node::new(0, col, turn)),
                 run(Node::new(1, col, turn), Node::new(1, col, pin_top)),
             ]),
+            branches: Vec::new(),
         };
         Pair { name: name.into(), p: leg(nets.0, p_dev, row, pin), n: leg(nets.1, n_dev, row + 1, pin + 1), twists: 1 }
+    }
+
+    /// Cross: P's drains at columns `drains.0` (all right of `pin`), N's at `drains.1` (all left of
+    /// `pin - 1`), each climbing from `start_row` to Metal1 track `row`; P's gate contact at `gates.0`
+    /// (left of `pin - 1`), N's at `gates.1`, which must be `pin + 1`, both on track `gate_row`.
+    /// P runs on Metal1 from its farthest drain to `pin`, rises on Metal2 down to Metal3 track
+    /// `turn.0`, runs left to its gate and comes down on Metal2; N runs on Metal1 from its farthest
+    /// drain to `pin - 1`, down on Metal2 to Metal3 track `turn.1`, right to `pin + 1` and down.
+    /// Each leg's path runs from its gate to its farthest drain; its nearer drains are branches.
+    #[allow(clippy::too_many_arguments)]
+    pub fn cross(name: &str, nets: (&str, &str), drains: (&[i64], &[i64]), gates: (i64, i64), pin: i64, start_row: i64, row: i64, turn: (i64, i64), gate_row: i64) -> Pair {
+        let leg = |net: &str, gate: i64, jog: i64, track: i64, drains: &[i64], far: i64| {
+            let path = join(&[
+                run(Node::new(1, gate, gate_row), Node::new(1, gate, track)),
+                run(Node::new(2, gate, track), Node::new(2, jog, track)),
+                run(Node::new(1, jog, track), Node::new(1, jog, row)),
+                run(Node::new(0, jog, row), Node::new(0, far, row)),
+                run(Node::new(0, far, row), Node::new(0, far, start_row)),
+            ]);
+            let mut path = path;
+            path.insert(0, Node::new(0, gate, gate_row));
+            let branches = drains.iter().filter(|d| **d != far).map(|d| run(Node::new(0, *d, start_row), Node::new(0, *d, row))).collect();
+            Leg { net: net.into(), path, branches }
+        };
+        let p_far = drains.0.iter().copied().max().unwrap_or(pin);
+        let n_far = drains.1.iter().copied().min().unwrap_or(pin - 1);
+        Pair {
+            name: name.into(),
+            p: leg(nets.0, gates.0, pin, turn.0, drains.0, p_far),
+            n: leg(nets.1, gates.1, pin - 1, turn.1, drains.1, n_far),
+            twists: 1,
+        }
     }
 
     /// Lengths and vias of both legs; a pair past the stated limit is refused.
@@ -123,8 +164,12 @@ impl Pair {
     /// Checks, then draws both legs.
     pub fn draw(&self, router: &mut Router) -> Result<PairReport, RouteError> {
         let report = self.check(router.tech.pitch_x, router.tech.pitch_y)?;
-        router.draw_path(&self.p.path, &self.p.net)?;
-        router.draw_path(&self.n.path, &self.n.net)?;
+        for leg in [&self.p, &self.n] {
+            router.draw_path(&leg.path, &leg.net)?;
+            for b in &leg.branches {
+                router.draw_path(b, &leg.net)?;
+            }
+        }
         Ok(report)
     }
 }
@@ -140,6 +185,17 @@ mod tests {
         assert_eq!(r.length_nm.0, r.length_nm.1);
         assert_eq!(r.vias, (1, 1));
         assert_eq!(r.twists, 1);
+    }
+
+    #[test]
+    fn a_cross_keeps_lengths_and_vias_equal() {
+        // cml_latch's hold pair: p drains 9 and 13, n drains 0 and 4, gates 3 and 10
+        let c = Pair::cross("Q", ("Q", "Q_N"), (&[9, 13], &[0, 4]), (3, 10), 9, 4, 8, (7, 6), 5);
+        let r = c.check(480, 420).unwrap();
+        assert_eq!(r.length_nm.0, r.length_nm.1);
+        assert_eq!(r.vias, (4, 4));
+        assert_eq!(c.p.branches.len(), 1);
+        assert_eq!(c.n.branches.len(), 1);
     }
 
     #[test]
@@ -159,7 +215,7 @@ mod tests {
     #[test]
     fn one_uncancelled_bend_is_past_the_limit() {
         // outer leg one track of each direction longer: 420 + 480 nm
-        let p = Leg { net: "P".into(), path: join(&[run(Node::new(1, 1, 0), Node::new(1, 1, 3))]) };
+        let p = Leg { net: "P".into(), path: join(&[run(Node::new(1, 1, 0), Node::new(1, 1, 3))]), branches: Vec::new() };
         let mut n = p.clone();
         n.net = "N".into();
         n.path.push(Node::new(1, 1, 4));

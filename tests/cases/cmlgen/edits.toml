@@ -762,3 +762,49 @@ cell = "det_load"
 what = "VDET listed twice in ends"
 edit = [{ file = "sym", find = "ends = [\"VDET\"]", replace = "ends = [\"VDET\", \"VDET\"]" }]
 says = ["ends VDET", "listed twice"]
+
+# --- 11. Cross-coupled pairs (cml_latch's hold pair) ---
+
+[[case]]
+name = "latch_cross_no_turn"
+cell = "cml_latch"
+what = "a cross with no Metal3 tracks for its legs"
+edit = [{ file = "sym", find = "turn = [7, 6]\n", replace = "" }]
+line = "kind = \"cross\""
+says = ["pair Q/Q_N", "a cross needs drains", "turn"]
+
+[[case]]
+name = "latch_cross_same_turn"
+cell = "cml_latch"
+what = "both legs on one Metal3 track, where they would meet"
+edit = [{ file = "sym", find = "turn = [7, 6]", replace = "turn = [7, 7]" }]
+says = ["pair Q/Q_N", "two different tracks"]
+
+[[case]]
+name = "latch_cross_turn_on_row"
+cell = "cml_latch"
+what = "a leg's Metal3 track on the drains' Metal1 track, so the legs could not stay equal"
+edit = [{ file = "sym", find = "turn = [7, 6]", replace = "turn = [8, 6]" }]
+says = ["pair Q/Q_N", "between the gate contacts' track 5 and row 8"]
+
+[[case]]
+name = "latch_cross_drain_wrong_side"
+cell = "cml_latch"
+what = "a drain of N right of the twist, where N's Metal1 would meet P's"
+edit = [{ file = "sym", find = "drains = [[18, 22], [13, 9]]", replace = "drains = [[18, 22], [13, 20]]" }]
+says = ["pair Q/Q_N", "N's at or left of 17"]
+
+[[case]]
+name = "latch_cross_gate_off_pin"
+cell = "cml_latch"
+what = "N's gate away from N's pin column, which the pattern comes down on"
+edit = [{ file = "sym", find = "to = [12, 19]", replace = "to = [12, 21]" }]
+says = ["pair Q/Q_N", "N's gate is on column 19"]
+
+[[case]]
+name = "buf_drains_on_a_twist"
+cell = "cml_buf"
+what = "drains given to a twist, which takes its device columns from to"
+edit = [{ file = "sym", find = "to = [18, 13]", replace = "to = [18, 13]\ndrains = [[18], [13]]" }]
+line = "drains = [[18], [13]]"
+says = ["pair Y/Y_N", "drains and turn belong to a cross, not a twist"]

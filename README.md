@@ -20,7 +20,7 @@ Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everythi
 is listed, with its reason, in signoff/pending. The signoff logs stay in build/
 (build/signoff-cml.log, build/signoff-chain16.log; each tool's own in build/signoff/NAME/).
 
-Other targets: `make check-template` (the template check over the built cells), `make lef-commit`
+Other targets: `make check-template` and `make check-pairs` (the template and pair checks over the built cells, both in `make test`), `make lef-commit`
 (copies the built LEF into lef/, the committed views that signoff's `rebuilt` holds equal to the
 built ones), `make sharing-report` (writes reports/sharing.toml from the last cells' signoff run,
 to be committed), `make detection-report` (writes reports/detection.md from the last detection
@@ -40,19 +40,19 @@ reports/ci-time.md.
 
 ## Repository
 
-As it stands after the second step of the plan; what a later step brings is marked so.
+As it stands after the third step of the plan; what a later step brings is marked so.
 
     README.md  Makefile  Cargo.toml  .ci/run
     tech/template.toml            the template in numbers: tracks, cell height, rails, well
     crates/                       rules, compactor, router, cmlgen (the tiler comes in step 5)
     cells/CELL/                   CELL.sym.toml (symbolic cell), CELL.cdl (hand schematic) and
-                                  README.md: cml_buf, cml_tap, cml_end, bias_ref, swing_det and
-                                  det_load so far; a cell not
+                                  README.md: cml_buf, cml_tap, cml_end, bias_ref, swing_det,
+                                  det_load and cml_latch so far; a cell not
                                   built yet holds only its README, with its requirements;
                                   cells/README.md says how to add a cell (no list to edit)
-    checks/                       the template check (KLayout Python); pairs in step 3,
-                                  detectors in step 5
-    benches/                      SPICE benches: cml_buf's sizing, the review run, detector,
+    checks/                       the template and pair checks (KLayout Python); detectors in
+                                  step 5
+    benches/                      SPICE benches: cml_buf's and cml_latch's sizing, the review run, detector,
                                   det_load and sharing (with the replica and row includes), the
                                   hand checks (hand/), the sharing and detection reports'
                                   writers; proof,

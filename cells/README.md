@@ -26,7 +26,7 @@ y = 0); every cell is 10 tracks high. Rails come from the template and are drawn
 | `[[resistor]]` | a straight rppd along x: `w`, `l` (um, as in the CDL), body centre line `y` (um), the near head's column `head` and net `net`, reached on Metal1 track `access`; the body runs `toward` east or west to the far head, which takes either `supply`, a Metal1 rail that its Metal1 riser joins, or `far`, a net in `route` that the router joins on Metal1 track `far_access` at the column nearest the head (below: Resistor heads) |
 | `[[tie]]` | a substrate (`kind = "substrate"`, P+ under pSD) or NWell (`kind = "nwell"`, N+) tie from x `from` to `to` at y `y` (um), joined to the rail of `net` |
 | `[[strap]]` | a strap through the whole height on `layer` at column `col`, joined by one via to the rail of `net` on track `at` |
-| `[[pair]]` | a differential pair for the router: legs `p` and `n`, `kind` fan or twist, pins at columns `pin` (P) and `pin + 1` (N), `pin_rows`, the Metal1 track `row`, the device columns `to` = [P, N], and `access`, the Metal3 tracks where both pins take a Via2 (below: Pin access) |
+| `[[pair]]` | a differential pair for the router: legs `p` and `n`, `kind` fan, twist or cross, pins at columns `pin` (P) and `pin + 1` (N), `pin_rows`, the Metal1 track `row`, the device columns `to` = [P, N], and `access`, the Metal3 tracks where both pins take a Via2 (below: Pin access); a cross also takes `drains` and `turn` (below: Pairs) |
 | `[[pin]]` | a signal pin of one net, not a pair (bias_ref's IREF): its `net`, a signal port; Metal2 on column `col` from track `rows[0]` to `rows[1]`, drawn before routing so that the router joins the net to it (the net must be in `route`; refused within Mn_b of another net's Metal2); and `access`, the Metal3 tracks where it takes a Via2, held to a pair's rules. Every signal port must be a leg of a pair or have a pin, and has one pin only |
 | `lef_class` | the LEF class: `CORE` (the default), `CORE WELLTAP` (cml_tap), `ENDCAP PRE` (cml_end); no other is taken |
 
@@ -59,8 +59,9 @@ signoff's lvs of a row cell joins the well that no tie reaches to VDD (below: He
 
 ## Pairs
 
-Both kinds keep the legs equal in length and in vias, within the router's stated limit
+Every kind keeps the legs equal in length and in vias, within the router's stated limit
 (`PAIR_LENGTH_MISMATCH_NM`, `PAIR_VIA_MISMATCH` in crates/router); a pair past it stops the build.
+The pair check measures the drawn cells again (checks/README.md, `pairs`).
 
 - fan: the pins run on Metal2 from `pin_rows[0]` to track `row`, where their Via1s sit side by side;
   each leg then runs outward on Metal1 to its device column. P stays left of N.
@@ -68,13 +69,25 @@ Both kinds keep the legs equal in length and in vias, within the router's stated
   `to[0]`) from track `pin_rows[0]` to track `row` and runs across to column `pin`; N climbs its
   strip (`to[1]`) to track `row + 1` and runs across to `pin + 1`, passing under P's Metal2. Each
   leg changes layer once, on a diagonal pair of Via1s, and both pins run up to `pin_rows[1]`.
+- cross: a cross-coupled pair (cml_latch's hold pair), each leg from its drains to the gate on the
+  other side. `drains` lists P's drain columns and N's, nearest first, in corresponding order;
+  `to` is the gate contacts' columns [P, N]; `turn` the Metal3 tracks [P, N]. Each leg climbs its
+  drains from track `pin_rows[0]` to Metal1 track `row` and runs on it, P from its farthest drain
+  left to column `pin`, N from its farthest drain right to `pin - 1`. There each goes up to Metal3
+  on its own `turn` track, runs on under the other leg and comes down on Metal2 to its gate: P left
+  to `to[0]`, N right to `to[1]`, which must be `pin + 1`. The Via2s of the two legs at columns
+  `pin` and `pin - 1` sit diagonally, the twist. Both `turn` tracks lie between the gate contacts'
+  track and `row` and differ, so the leg that climbs less at the twist climbs more at its gate and
+  the legs stay equal. The pins are P's twist column `pin` and N's gate column `pin + 1`. P's drains
+  lie at or right of `pin`, N's at or left of `pin - 1`; `cmlgen` refuses any other arrangement.
 
 ## Pin access
 
 Every signal pin can be reached from Metal3 at two or more on-grid points clear of the VBN, VTEST
 and VDET rails, and the two legs of a pair at the same tracks, so that a pair leaves a cell as one
 object (architecture, section 4a). A pair's `access` lists those Metal3 tracks, as a single pin's
-does for its one pin; `cmlgen` grows the pins' Metal2 along their columns to hold a Via2 landing
+does for its one pin; the router keeps every single net its spacing away from these landings,
+`cmlgen` grows the pins' Metal2 along their columns to hold a Via2 landing
 (Vn_a with Vn_c1 endcaps) at each, and
 refuses the cell when an access track is on the bottom or top edge, is a Metal3 rail's track, is
 listed twice, or there are fewer than two; when a grown pin comes within Metal2's spacing (Mn_b) of

@@ -11,6 +11,7 @@ never a skip.
 | `kit.py` | the kit's layer numbers by name (`$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp`) and rule values (`.../drc/rule_decks/sg13g2_tech_default.json`, `drc_rules`); shared by the checks |
 | `lef.py` | a small LEF reader: SITE and MACRO sections (SIZE, SITE, SYMMETRY, CLASS, ORIGIN, FOREIGN), a MACRO's PIN sections (name, DIRECTION, USE, SHAPE, ANTENNA statements, PORT with LAYER and RECT) and OBS (LAYER, RECT); any other statement in them is a problem |
 | `template.py` | the template check, below |
+| `pairs.py` | the pair check, below |
 
 ## template
 
@@ -141,7 +142,59 @@ rounded up to `grid`. With the kit as installed that is 0.19 + 2 x 0.05 = 0.29 u
 box's longer side is longer than the landing's longer side, or its shorter side longer than the
 landing's shorter side.
 
-Tests: `$PYTHON_EXE -m unittest discover -s tests/checks -t .` from the repository root. Each case
+## pairs
+
+    $PYTHON_EXE checks/pairs.py [--template tech/template.toml] [--router crates/router/src/lib.rs]
+                                [--sym FILE.sym.toml ...] GDS ...
+
+`make check-pairs` gives every built cell's GDS and symbolic cell. Reads: `PDK_ROOT` (layer
+numbers), the template's track pitches, the router's stated limit from the three constants
+`PAIR_LENGTH_MISMATCH_NM`, `PAIR_VIA_MISMATCH` and `PAIR_PIN_ESCAPE_NM` in crates/router/src/lib.rs
+(each must appear once as `pub const NAME: i64 = N;`), each GDS's one top cell, and from each
+symbolic cell only its `cell` and its `[[pair]]` tables (`kind`, `p`, `n`, `pin`, `to` and a cross's
+`drains`). Nothing of the router's code is run.
+
+Each leg's net is found by connectivity (KLayout's LayoutToNetlist over Metal1 to Metal5 and Via1 to
+Via4, named by the MetalN.text labels). Its metal becomes a graph of grid points, a point on a metal
+where the net's merged shape covers it, joined along a metal where the shape covers the segment, and
+between metals where a via cut of the net lies on the point. A device terminal is a Metal1 point on
+the listed column within half a pitch of a Cont of the net. For a fan or a twist each leg is the
+shortest path (length first, then vias) from its terminal on `to` to its pin on column `pin` (P) or
+`pin + 1` (N), to the pin node farthest from the device, plus the pin's Metal2 beyond that node. For a
+cross each leg runs from its gate on `to` to each of its `drains`, compared in the listed order. A
+twist on a leg is a place where the legs cross on two metals with a via of that leg within one
+pitch. Fails (tag) when:
+- `length`: two corresponding paths differ by more than `PAIR_LENGTH_MISMATCH_NM` (the message
+  names both lengths, P's first);
+- `vias`: they differ in via count by more than `PAIR_VIA_MISMATCH`;
+- `twists`: the legs count different numbers of twists;
+- `adjacent`: a point of one leg's path (a cross: its path to the first drain) has no point of the
+  other leg within one column and one track, and lies `PAIR_PIN_ESCAPE_NM` or farther from every pin
+  shape of the pair and every Cont of its device terminals, where the legs part to reach them;
+- `terminal`, `route`, `pin`, `net`: a leg with no contact on its column, a drain it does not reach,
+  no Metal2 pin on its column, or a leg name that is not exactly one net;
+- `input:missing`, `input:format`, `input:unreadable`, `input:top-cells`: as in the template check;
+  `sym:missing`, `sym:toml`, `sym:key`, `sym:twice`; `sym:none`: a GDS whose cell has no symbolic
+  cell, so no pair list; `sym:no-gds`: a symbolic cell whose cell has no GDS;
+- `limit:missing`, `limit:parse`: the router's file missing, or a constant not found once;
+  `template:missing`, `template:key`; `kit`.
+
+Lengths run along the centre lines between grid points, so the check's lengths include the pins'
+Metal2 that the router's own report leaves out: cml_buf's A is 2.16 um by `cmlgen` and 2.26 um here,
+the 0.10 um being the pin's half width past its last track.
+
+Tests: `$PYTHON_EXE -m unittest discover -s tests/checks -t .` from the repository root.
+tests/checks/test_pairs.py draws its cells with klayout.db: a twist as cml_buf's (each leg 3.220
+um by hand), passing with one twist on each leg; P's pin 0.24 um longer passes and 0.25 um longer
+fails, and so does N's; a via missing on one leg; three vias against one; legs parted 1.01 um from
+their devices fail and 0.99 um pass; a missing GDS, a GDS with no pair list, a garbled pair list, a
+file that is not GDS, a router file without the constant or missing; and the same pair passing once
+the router's stated limit is raised to 0.26 um, so the limit is read, not typed in. The planted
+fault pair_leg_long (tests/faults/pair_leg_long.patch, a [[fault]] of signoff/cml.toml) runs
+swing_det's P pin one track further after the router's own check; `make check-pairs` on the patched
+copy must fail on `length`.
+
+For the template check, each case
 in `tests/cases/template/` (TOML: what it is, the fault tags it must raise, the cell drawn from the
 template with what it changes, its LEF and symbolic cell files if any, and edits to a copy of the
 template) is drawn into a temporary folder and checked; the tags printed, one per fault, must be

@@ -54,6 +54,9 @@ issue numbers them (8 and 9 came later):
     PMOS run whose pSD comes 5 nm inside half pSD's spacing from the left side; a gate 5 nm too long
     beside a narrow finger's contact ear (and at the limit); a bare strip at a run's end, and one
     whose net the router is asked to join; a cell ending VBN, a net with no rail, or VDET twice.
+11. cross-coupled pairs (cml_latch's hold pair): a cross with no `turn`, both legs on one Metal3
+    track, a leg's track on the drains' Metal1 track, one of N's drains right of the twist, N's gate
+    off N's pin column; and `drains` given to cml_buf's twist.
 
 ## Written out in bad_input.rs
 
