@@ -432,7 +432,7 @@ def main(argv=None):
             if "lengths" in rec:
                 spans = ", ".join(f"{um(a)}/{um(b)}" for a, b in rec["lengths"])
                 vias = ", ".join(f"{a}/{b}" for a, b in rec["vias"])
-                print(f"pairs: {cell} {rec['pair']} {rec['kind']}: length {spans} um, "
+                print(f"pairs: {cell} {rec['pair']} {rec['kind']}: legs {spans} um, "
                       f"vias {vias}, twists {rec['twists'][0]}/{rec['twists'][1]}")
         for fault in found:
             print(fault.line())

@@ -113,7 +113,7 @@ class Pairs(unittest.TestCase):
         proc, tags = self.case([("P", TWIST_P, None), ("N", TWIST_N, None)])
         self.assertEqual(tags, [], proc.stdout)
         self.assertEqual(proc.returncode, 0)
-        self.assertIn("twist: length 3.220/3.220 um, vias 1/1, twists 1/1", proc.stdout)
+        self.assertIn("twist: legs 3.220/3.220 um, vias 1/1, twists 1/1", proc.stdout)
 
     def test_legs_at_the_limit_pass(self):
         proc, tags = self.case([("P", TWIST_P, None), ("N", TWIST_N, None)], pin_grow=(0, 240))

@@ -627,7 +627,7 @@ fn show(d: &crate::cdl::Device, k: &str) -> String {
     }
 }
 
-/// The gate contacts' track: the VBN rail's (architecture, section 2), 5 when it has none.
+/// The gate contacts' track: the VBN rail's, 5 when it has none.
 fn gate_row_of(t: &Template) -> i64 {
     t.rail.iter().find(|r| r.net == "VBN").map(|r| r.track).unwrap_or(5)
 }

@@ -110,12 +110,12 @@ impl Pair {
         Pair { name: name.into(), p: leg(nets.0, p_dev, row, pin), n: leg(nets.1, n_dev, row + 1, pin + 1), twists: 1 }
     }
 
-    /// Cross: P's drains at columns `drains.0` (all right of `pin`), N's at `drains.1` (all left of
-    /// `pin - 1`), each climbing from `start_row` to Metal1 track `row`; P's gate contact at `gates.0`
-    /// (left of `pin - 1`), N's at `gates.1`, which must be `pin + 1`, both on track `gate_row`.
-    /// P runs on Metal1 from its farthest drain to `pin`, rises on Metal2 down to Metal3 track
+    /// Cross: P's drains at columns `drains.0` (at or right of `pin`), N's at `drains.1` (at or left
+    /// of `pin - 1`), each climbing from `start_row` to Metal1 track `row`; P's gate contact at
+    /// `gates.0` (left of `pin - 1`), N's at `gates.1`, which must be `pin + 1`, both on track
+    /// `gate_row`. P runs on Metal1 from its farthest drain to `pin`, goes on Metal2 to Metal3 track
     /// `turn.0`, runs left to its gate and comes down on Metal2; N runs on Metal1 from its farthest
-    /// drain to `pin - 1`, down on Metal2 to Metal3 track `turn.1`, right to `pin + 1` and down.
+    /// drain to `pin - 1`, on Metal2 to Metal3 track `turn.1`, right to `pin + 1` and down.
     /// Each leg's path runs from its gate to its farthest drain; its nearer drains are branches.
     #[allow(clippy::too_many_arguments)]
     pub fn cross(name: &str, nets: (&str, &str), drains: (&[i64], &[i64]), gates: (i64, i64), pin: i64, start_row: i64, row: i64, turn: (i64, i64), gate_row: i64) -> Pair {
