@@ -173,6 +173,12 @@ vias on every path and one twist on each leg.
 
 ## Not done
 
+- The low level does not follow cml_buf's. At slow the latch's low is 719.2 mV against cml_buf's
+  661.8 mV (57.4 mV above), because its tail leaves saturation. In the review run of 2026-12-19
+  (ss, 1.08 V, 125 C) a detector shared with cml_buf met its excursion limit, with no margin left,
+  only for a low from 26 mV below to 46 mV above cml_buf's. At fast the latch's low is 879.1 mV
+  against 916.3 mV. signoff/pending holds it under review:low_level_band.
+
 - No extraction. The study is schematic only, with an assumed 3 fF of wiring on each output leg and
   no swing_det load on the outputs.
 - No mismatch and no Monte Carlo, no sf or fs corners, and one data pattern at a 1 GHz clock. Setup
