@@ -1,34 +1,17 @@
 #!/usr/bin/env python3
-"""Run benches/cml_buf_sizing.sp at typ, slow and fast; print a table of its figures.
-
-Each corner runs in its own folder, OUT/CORNER/ (default build/sizing/), beside a copy of the
-kit's .spiceinit, one ngspice thread each. The deck's size parameters are taken from
-cells/cml_buf/cml_buf.cdl, so the study simulates the committed sizes; --set overrides any deck
-.param for a sizing sweep. Exit status: 0 ran and inside the chain16 limits, 2 ran but outside
-them, 1 could not run or a figure is missing or not a number.
-"""
-import argparse
-import math
 import os
-import re
-import shutil
-import subprocess
 import sys
 
 import numpy as np
 
-REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+import sizing
+from sizing import CORNERS, REPO
+
 DECK_REL = os.path.join("benches", "cml_buf_sizing.sp")
 CDL_REL = os.path.join("cells", "cml_buf", "cml_buf.cdl")
 DECK = os.path.join(REPO, DECK_REL)
 CDL = os.path.join(REPO, CDL_REL)
 
-# name: (MOS corner, res corner, temperature in C, VDD in V); architecture section 3.
-CORNERS = {
-    "typ": ("mos_tt", "res_typ", 25, 1.20),
-    "slow": ("mos_ss", "res_wcs", 125, 1.08),
-    "fast": ("mos_ff", "res_bcs", -40, 1.32),
-}
 # figure: (scale, unit); the deck prints SI values.
 FIGURES = {
     "y3_hi": (1e3, "mV"), "y3_lo": (1e3, "mV"), "y3n_hi": (1e3, "mV"), "y3n_lo": (1e3, "mV"),
@@ -79,87 +62,15 @@ def sizes_from_cdl():
             "wt": tail["w"], "lt": tail["l"], "ngt": tail["ng"], "lr": load["l"]}
 
 
-def write_run(folder, corner, params):
-    mos, res, temp, vdd = CORNERS[corner]
-    os.makedirs(folder, exist_ok=True)
-    pdk = os.environ["PDK_ROOT"]
-    shutil.copy(os.path.join(pdk, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), folder)
-    with open(os.path.join(folder, "corner.inc"), "w") as f:
-        f.write(f"* corner {corner}\n.lib cornerMOSlv.lib {mos}\n.lib cornerRES.lib {res}\n"
-                f".temp {temp}\n.param vdd = {vdd}\n")
-    deck = open(DECK).read()
-    for name, value in params.items():
-        deck, n = re.subn(rf"^\.param {name} = .*$", f".param {name} = {value}", deck,
-                          flags=re.M)
-        if n != 1:
-            sys.exit(f"cml_buf_sizing: no single '.param {name} = ' line in {DECK_REL}")
-    with open(os.path.join(folder, "cml_buf_sizing.sp"), "w") as f:
-        f.write(deck)
-
-
-def read_figures(folder, rc):
-    """The figures of one run, or the reason it has none."""
-    log = open(os.path.join(folder, "ngspice.log")).read()
-    if rc != 0:
-        return None, f"ngspice exited {rc}"
-    found = dict(re.findall(r"^(\w+) = (\S+)$", log, flags=re.M))
-    fig = {}
-    for name in FIGURES:
-        if name not in found:
-            return None, f"figure {name} missing"
-        try:
-            fig[name] = float(found[name])
-        except ValueError:
-            return None, f"figure {name} is '{found[name]}'"
-        if not math.isfinite(fig[name]):
-            return None, f"figure {name} is {fig[name]}"
-    return fig, ""
-
-
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--out", default=os.path.join("build", "sizing"),
-                    help="run folders go to OUT/CORNER (relative to the repository)")
-    ap.add_argument("--corners", default="typ,slow,fast")
-    ap.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
-                    help="override a deck .param (sweeps); the CDL's sizes otherwise")
-    args = ap.parse_args()
-    if "PDK_ROOT" not in os.environ:
-        sys.exit("cml_buf_sizing: PDK_ROOT is not set")
-    params = sizes_from_cdl()
-    for s in args.set:
-        if "=" not in s:
-            sys.exit(f"cml_buf_sizing: --set wants NAME=VALUE, not '{s}'")
-        params[s.split("=", 1)[0]] = s.split("=", 1)[1]
-    corners = args.corners.split(",")
-    for c in corners:
-        if c not in CORNERS:
-            sys.exit(f"cml_buf_sizing: unknown corner {c}")
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    runs = {}
-    for c in corners:
-        folder = os.path.join(REPO, args.out, c)
-        write_run(folder, c, params)
-        log = open(os.path.join(folder, "ngspice.log"), "w")
-        proc = subprocess.Popen(["ngspice", "-b", "cml_buf_sizing.sp"], cwd=folder, env=env,
-                                stdout=log, stderr=subprocess.STDOUT)
-        runs[c] = (folder, proc, log)
-    figs, failed = {}, False
-    for c, (folder, proc, log) in runs.items():
-        rc = proc.wait()
-        log.close()
-        figs[c], why = read_figures(folder, rc)
-        if figs[c] is None:
-            print(f"{c}: FAIL, {why} (see {os.path.relpath(folder, REPO)}/ngspice.log)")
-            failed = True
-    if failed:
+    args = sizing.arguments("cml_buf_sizing", "cml_buf sizing study at typ, slow and fast",
+                            "sizing")
+    params = {**sizes_from_cdl(), **args.set}
+    corners = args.corners
+    figs = sizing.run(args, params, DECK_REL, FIGURES, "cml_buf_sizing")
+    if figs is None:
         return 1
-    print("params: " + " ".join(f"{k}={v}" for k, v in params.items()))
-    print(f"{'figure':<12}" + "".join(f"{c:>10}" for c in corners) + "  unit")
-    for name, (scale, unit) in FIGURES.items():
-        digits = 3 if unit == "kohm" else 1
-        row = "".join(f"{figs[c][name] * scale:>10.{digits}f}" for c in corners)
-        print(f"{name:<12}{row}  {unit}")
+    sizing.table(params, figs, FIGURES, corners, 12)
     inside = True
     for c in corners:
         f = figs[c]

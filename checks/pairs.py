@@ -134,7 +134,6 @@ class Net:
                 if a in self.nodes and b in self.nodes:
                     self.edges.setdefault(a, []).append((b, 0, 1))
                     self.edges.setdefault(b, []).append((a, 0, 1))
-        self.cuts = cuts
         self.conts = [p.bbox().center() for p in conts.each()]
         self.pins = list(pins.each())
 
@@ -276,40 +275,30 @@ class Checker:
         routes = [[], []]
         ends = [[], []]
         faults = []
-        if pair["kind"] == "cross":
-            for k in range(2):
-                sources = legs[k].terminals(pair["to"][k])
-                if not sources:
-                    return [Fault(path, "terminal", f"pair {name}: leg {pair['nets'][k]} has no "
-                                                    f"gate contact on column {pair['to'][k]}",
-                                  cell)], rec
-                best, back = legs[k].shortest(sources)
-                found = []
+        for k in range(2):
+            leg, col = pair["nets"][k], pair["to"][k]
+            sources = legs[k].terminals(col)
+            if not sources:
+                return [Fault(path, "terminal", f"pair {name}: leg {leg} has no "
+                                                f"{'gate' if pair['kind'] == 'cross' else 'device'} "
+                                                f"contact on column {col}", cell)], rec
+            best, back = legs[k].shortest(sources)
+            ends[k] = [col] + pair["drains"][k]
+            if pair["kind"] == "cross":
                 for d in pair["drains"][k]:
                     reached = [t for t in legs[k].terminals(d) if t in best]
                     if not reached:
-                        return [Fault(path, "route", f"pair {name}: leg {pair['nets'][k]} does not "
-                                                     f"reach its drain on column {d}", cell)], rec
+                        return [Fault(path, "route", f"pair {name}: leg {leg} does not reach its "
+                                                     f"drain on column {d}", cell)], rec
                     end = min(reached, key=lambda t: best[t])
-                    found.append((best[end], legs[k].path(back, end)))
-                routes[k] = found
-                ends[k] = [pair["to"][k]] + pair["drains"][k]
-        else:
-            for k in range(2):
-                sources = legs[k].terminals(pair["to"][k])
-                if not sources:
-                    return [Fault(path, "terminal", f"pair {name}: leg {pair['nets'][k]} has no "
-                                                    f"device contact on column {pair['to'][k]}",
-                                  cell)], rec
-                best, back = legs[k].shortest(sources)
-                far, beyond = legs[k].pin_end(pair["pin"] + k, best, back)
-                if far is None:
-                    return [Fault(path, "pin", f"pair {name}: leg {pair['nets'][k]} does not reach "
-                                               f"a {PIN_LAYER} pin on column {pair['pin'] + k}",
-                                  cell)], rec
-                length, vias = best[far]
-                routes[k] = [((length + beyond, vias), legs[k].path(back, far))]
-                ends[k] = [pair["to"][k]]
+                    routes[k].append((best[end], legs[k].path(back, end)))
+                continue
+            far, beyond = legs[k].pin_end(pair["pin"] + k, best, back)
+            if far is None:
+                return [Fault(path, "pin", f"pair {name}: leg {leg} does not reach a {PIN_LAYER} "
+                                           f"pin on column {pair['pin'] + k}", cell)], rec
+            length, vias = best[far]
+            routes[k] = [((length + beyond, vias), legs[k].path(back, far))]
         lengths, vias = [], []
         for (a, pa), (b, pb) in zip(routes[0], routes[1]):
             lengths.append((a[0], b[0]))

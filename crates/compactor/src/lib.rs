@@ -185,13 +185,13 @@ impl<'a> Ctx<'a> {
         }
     }
     fn gate_row(&self) -> i64 {
-        self.rail("VBN").map(|r| r.track).unwrap_or(5)
+        self.t.gate_row()
     }
     /// Whether `net` touches Metal1 only in via landings (the template's `landings_only`: VBN).
     fn landings_only(&self, net: &str) -> bool {
         self.rail(net).is_some_and(|r| r.landings_only)
     }
-    /// Why Metal1 `m1` of `net` breaks its net's landings-only rule (design review DR2), if it does.
+    /// Why Metal1 `m1` of `net` breaks its net's landings-only rule, if it does.
     fn past_landing(&self, tech: &Tech, net: &str, m1: &Rect) -> Option<String> {
         let (lw, lh) = self.landing(tech);
         if !self.landings_only(net) || fits_landing(m1, (lw, lh)) {
@@ -239,7 +239,7 @@ impl Band {
     }
 }
 
-/// Where the drawing may reach (the template's outline, design review DR11): inside the box,
+/// Where the drawing may reach (the template's outline): inside the box,
 /// except the edge rails with their landings, up to the rail's half width past the top and bottom
 /// edges, and NWell up to its line.
 struct Outline {
@@ -798,7 +798,7 @@ fn draw_pin_metal(c: &mut Ctx, tech: &Tech, net: &str, col: i64, rows: (i64, i64
 }
 
 /// Each pin is the leg's metal on its column, grown to hold a via landing at every access track
-/// (architecture, section 4a). A pin that would come too near another net's metal, or an access
+/// so that a block router reaches it. A pin that would come too near another net's metal, or an access
 /// landing on the layer above that would, is refused with its index in `pins`.
 fn draw_pins(c: &mut Ctx, tech: &Tech, pins: &[Pin]) -> Result<(), (usize, String)> {
     let layer = c.t.pins.layer.clone();

@@ -13,6 +13,13 @@ pub struct Template {
     pub well: Well,
 }
 
+impl Template {
+    /// The gate contacts' track: the VBN rail's, 5 when it has none.
+    pub fn gate_row(&self) -> i64 {
+        self.rail.iter().find(|r| r.net == "VBN").map(|r| r.track).unwrap_or(5)
+    }
+}
+
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Grid {
@@ -41,7 +48,7 @@ pub struct Rail {
     pub layer: String,
     pub track: i64,
     pub width_um: f64,
-    /// the net touches Metal1 only in via landings, never as a wire (design review DR2: VBN)
+    /// the net touches Metal1 only in via landings, never as a wire (VBN)
     #[serde(default)]
     pub landings_only: bool,
     /// a cell may end this rail (`ends` in the symbolic cell): drawn from its left edge, stopping
@@ -95,7 +102,7 @@ pub struct Sym {
     /// single nets for the router, in order
     #[serde(default)]
     pub route: Vec<String>,
-    /// the template's rails this cell ends (det_load ends its VDET group, design review DR4): each
+    /// the template's rails this cell ends (det_load ends its VDET group): each
     /// reaches the left edge only
     #[serde(default)]
     pub ends: Vec<String>,

@@ -362,8 +362,8 @@ pub fn symbolic(s: &Sym, lines: &Lines, file: &Path, t: &Template, k: &KitValues
             for r in turn {
                 track(r, &p("turn"), &item)?;
             }
-            if turn[0] == turn[1] || turn[0].max(turn[1]) >= pr.row || turn[0].min(turn[1]) <= gate_row_of(t) {
-                return Err(v.err(&p("turn"), &item, format!("two different tracks between the gate contacts' track {} and row {}", gate_row_of(t), pr.row)));
+            if turn[0] == turn[1] || turn[0].max(turn[1]) >= pr.row || turn[0].min(turn[1]) <= t.gate_row() {
+                return Err(v.err(&p("turn"), &item, format!("two different tracks between the gate contacts' track {} and row {}", t.gate_row(), pr.row)));
             }
         }
         col(pr.pin, &p("pin"), &item)?;
@@ -465,7 +465,7 @@ pub fn symbolic(s: &Sym, lines: &Lines, file: &Path, t: &Template, k: &KitValues
     Ok(f)
 }
 
-/// Pin access (architecture, section 4a): two or more tracks of the layer above the pins, inside
+/// Pin access: two or more tracks of the layer above the pins, inside
 /// the cell, off that layer's rails and none twice. `owner` is the pin's table and index.
 fn access(v: &V, t: &Template, f: &Frame, list: &[i64], owner: (&'static str, usize), item: &str, need: &str) -> Result<(), InputError> {
     let above = access_layer(t);
@@ -625,9 +625,4 @@ fn show(d: &crate::cdl::Device, k: &str) -> String {
         Some(v) => format!("{} um", (v * 1e9).round() / 1000.0),
         None => "not given".into(),
     }
-}
-
-/// The gate contacts' track: the VBN rail's, 5 when it has none.
-fn gate_row_of(t: &Template) -> i64 {
-    t.rail.iter().find(|r| r.net == "VBN").map(|r| r.track).unwrap_or(5)
 }

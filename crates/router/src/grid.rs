@@ -72,7 +72,7 @@ pub struct Router<'t> {
     pub top: usize,
     pub metal: Metal,
     pub cuts: Vec<(usize, Rect, String)>,
-    /// nets that touch Metal1 only in the landings drawn before routing (design review DR2: VBN)
+    /// nets that touch Metal1 only in the landings drawn before routing (VBN)
     pub landings_only: HashSet<String>,
     /// places other nets keep clear of but nothing is drawn on: the pins' access landings
     pub keepout: Vec<(usize, Rect, String)>,

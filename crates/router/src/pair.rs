@@ -121,14 +121,13 @@ impl Pair {
     pub fn cross(name: &str, nets: (&str, &str), drains: (&[i64], &[i64]), gates: (i64, i64), pin: i64, start_row: i64, row: i64, turn: (i64, i64), gate_row: i64) -> Pair {
         let leg = |net: &str, gate: i64, jog: i64, track: i64, drains: &[i64], far: i64| {
             let path = join(&[
+                vec![Node::new(0, gate, gate_row)],
                 run(Node::new(1, gate, gate_row), Node::new(1, gate, track)),
                 run(Node::new(2, gate, track), Node::new(2, jog, track)),
                 run(Node::new(1, jog, track), Node::new(1, jog, row)),
                 run(Node::new(0, jog, row), Node::new(0, far, row)),
                 run(Node::new(0, far, row), Node::new(0, far, start_row)),
             ]);
-            let mut path = path;
-            path.insert(0, Node::new(0, gate, gate_row));
             let branches = drains.iter().filter(|d| **d != far).map(|d| run(Node::new(0, *d, start_row), Node::new(0, *d, row))).collect();
             Leg { net: net.into(), path, branches }
         };
