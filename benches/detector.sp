@@ -4,7 +4,7 @@ detector: 16 cml_buf with a swing_det each on one det_load; a growing tail leak 
 * 0: the static inputs of the leak sweep; 1: the PRBS-7 stream, last
 .param data=0 pol=1
 * unflagged start: near the trip an operating point has a flagged and an unflagged solution;
-* with no guess ngspice found neither at a fine ramp's start (the planted fault, typ), and with
+* with no guess ngspice found neither at a leak near the trip (the planted fault, typ), and with
 * FLAG's alone at the stream's start (1 of 30 samples at ff, 1.32 V, -40 C)
 .nodeset v(flag)=0 v(vdet)={vdd} v(xload.g)=0
 
@@ -73,6 +73,8 @@ set gtop = 2.5m
 set coarse = 500
 set rate = 50
 set tsettle = 0.1u
+* each fine ramp's start held this long after its rise, as long as the coarse ramp's top
+set thold = 0.2u
 * the most time steps any one transient may take; a run that reaches it stops and says so
 set maxsteps = 20000
 
@@ -155,17 +157,22 @@ foreach p 1 0
     set gcoarse = "$&x"
 
     * fine ramp
-    * from an operating point at a fraction of the coarse leak, at the fine rate; FLAG must be
-    * low there and set no sooner than tsettle, once the comparator's lag has built up, else a
-    * lower fraction is tried
+    * from a fraction of the coarse leak, at the fine rate. The fraction is reached from the
+    * no-leak operating point at the coarse rate and held for thold, because an operating point
+    * solved at that leak failed to converge at some leaks (ff, 1.32 V, -40 C, bcs). FLAG must
+    * stay low until the fine ramp has run for tsettle, else a lower fraction is tried.
     set found = 0
     foreach f 0.8 0.6 0.4
       if $found = 0
         let x = $f * $gcoarse
         set gfrom = "$&x"
-        let x = ($gtop - $gfrom) / $rate
+        let x = $gfrom / $coarse
+        set tup = "$&x"
+        let x = $tup + $thold
+        set tfrom = "$&x"
+        let x = $tfrom + ($gtop - $gfrom) / $rate
         set tend = "$&x"
-        alter @vg[pwl] = [ 0 $gfrom $tend $gtop ]
+        alter @vg[pwl] = [ 0 0 $tup $gfrom $tfrom $gfrom $tend $gtop ]
         delete all
         stop when v(flag) > $thr
         stop after $maxsteps
@@ -177,7 +184,8 @@ foreach p 1 0
           quit 1
         end
         if n < 2
-          echo "detector: FLAG is set at the fine ramp's start (pol $p, from $f of the coarse leak)"
+          echo "detector: FLAG is set at the fine ramp's start, with no leak (pol $p): no excursion is printed"
+          quit 1
         else
           if on[n - 1] = 0
             if time[n - 1] < $tend * 0.99995
@@ -194,7 +202,7 @@ foreach p 1 0
             echo "detector: FLAG set before the run halted (pol $p): no excursion is printed"
             quit 1
           end
-          if time[k] < $tsettle
+          if time[k] < $tfrom + $tsettle
             echo "detector: FLAG set before the fine ramp settled (pol $p, from $f of the coarse leak)"
           else
             set found = 1
@@ -213,7 +221,7 @@ foreach p 1 0
       end
     end
     if $found = 0
-      echo "detector: FLAG set at the start or before the fine ramp settled from every fraction (pol $p): no excursion is printed"
+      echo "detector: FLAG set before the fine ramp settled from every fraction (pol $p): no excursion is printed"
       quit 1
     end
   end

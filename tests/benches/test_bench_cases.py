@@ -13,6 +13,7 @@ WORK = ROOT / "build" / "bench-cases"
 CONFIG = ROOT / "signoff" / "cml.toml"
 CORNER = "typ_1p20V_25C"
 FIGURE = {"detector": "excursion_mv", "det_load": "hysteresis_mv", "sharing": "n_max"}
+KEYS = {"bench", "config", "corner", "extracted", "replace", "says", "name", "figure", "at_least"}
 
 
 def deck_of(bench):
@@ -26,6 +27,11 @@ def deck_of(bench):
 def prepare(path):
     case = tomllib.loads(path.read_text())
     name = path.stem
+    unknown = sorted(set(case) - KEYS)
+    if unknown:
+        raise AssertionError(f"{path.name}: unknown key {', '.join(unknown)}")
+    if not isinstance(case.get("extracted", False), bool):
+        raise AssertionError(f"{path.name}: extracted must be true or false")
     deck = deck_of(case["bench"])
     text = (ROOT / deck).read_text()
     for old, new in case["replace"]:
@@ -45,19 +51,31 @@ def prepare(path):
     if cfg.count(f'deck = "{deck}"') != 1:
         raise AssertionError(f"signoff/cml.toml: the deck line of {case['bench']} is not unique")
     cfg = cfg.replace(f'deck = "{deck}"', f'deck = "{rel}"')
-    cfg = f'name = "case-{name}"\n' + cfg
     conf = folder / "cml.toml"
+    if "config" not in case:
+        conf.write_text(f'name = "case-{name}"\n' + cfg)
+        return case, name, conf
+    # a configuration that includes the cells' one (the detection dies') includes the case's copy
     conf.write_text(cfg)
+    outer = (ROOT / case["config"]).read_text()
+    include = 'include = "signoff/cml.toml"'
+    if outer.count(include) != 1:
+        raise AssertionError(f"{path.name}: {case['config']} does not include signoff/cml.toml once")
+    outer = outer.replace(include, f'include = "{conf.relative_to(ROOT).as_posix()}"')
+    conf = folder / Path(case["config"]).name
+    conf.write_text(f'name = "case-{name}"\n' + outer)
     return case, name, conf
 
 
 def run(path):
     case, name, conf = prepare(path)
+    corner = case.get("corner", CORNER)
+    netlist = [] if case.get("extracted") else ["--schematic"]
     env = dict(os.environ)
-    p = subprocess.run(["signoff", "sim", str(conf.relative_to(ROOT)), case["bench"], "--schematic",
-                        "--corner", CORNER, "--samples", "0"], cwd=ROOT, env=env,
+    p = subprocess.run(["signoff", "sim", str(conf.relative_to(ROOT)), case["bench"], *netlist,
+                        "--corner", corner, "--samples", "0"], cwd=ROOT, env=env,
                        capture_output=True, text=True, timeout=1200)
-    logs = list((ROOT / "build" / "signoff").glob(f"case-{name}.sim.{case['bench']}/spec/{case['bench']}/{CORNER}/run.log"))
+    logs = list((ROOT / "build" / "signoff").glob(f"case-{name}.sim.{case['bench']}/spec/{case['bench']}/{corner}/run.log"))
     log = logs[0].read_text(errors="replace") if logs else ""
     return case, name, p.stdout + p.stderr, log
 

@@ -9,6 +9,14 @@ SCRIPT = ROOT / "benches" / "detection_report.py"
 DIE = "ff_1p08V_125C"
 GOOD = {"detector": "excursion_mv = 98.4\nfalse_flags = 0\n",
         "det_load": "hysteresis_mv = 29\nresponse_ns = 31.5\n"}
+MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
+
+
+def deck(mos="mos_ff", res="res_bcs", cap="cap_bcs", mismatch=False):
+    tail = "_mismatch" if mismatch else ""
+    return (f"* run at ff, 1.08 V, 125 C\n.lib {MODELS}/cornerMOSlv.lib {mos}{tail}\n"
+            f".lib {MODELS}/cornerRES.lib {res}{tail}\n.lib {MODELS}/cornerCAP.lib {cap}{tail}\n"
+            f".lib {MODELS}/cornerDIO.lib dio_ff\n")
 
 
 def setup(samples=30, excursions=None, broken=None):
@@ -21,6 +29,7 @@ def setup(samples=30, excursions=None, broken=None):
             if bench == "detector" and excursions and k < len(excursions):
                 body = f"excursion_mv = {excursions[k]}\nfalse_flags = 0\n"
             (d / bench / name / "run.log").write_text(body)
+            (d / bench / name / "run.sp").write_text(deck(mismatch=k > 0))
     if broken:
         broken(d)
     return d
@@ -73,6 +82,41 @@ class DetectionReport(unittest.TestCase):
             with self.subTest(case=name):
                 rc, out, err = run(setup(broken=broken))
                 self.assertNotEqual(rc, 0, name)
+                self.assertEqual(out, "", name)
+
+    def test_sections_of_each_die(self):
+        rc, out, err = run(setup())
+        self.assertEqual(rc, 0, err)
+        self.assertEqual(row(out, DIE), [DIE, "mos_ff", "res_bcs", "cap_bcs"])
+
+    def test_runs_of_one_die_with_other_sections_fail(self):
+        def sample_typ(d):
+            (d / "detector" / f"{DIE}_sample_12" / "run.sp").write_text(deck(res="res_typ", mismatch=True))
+        def nominal_typ(d):
+            (d / "detector" / DIE / "run.sp").write_text(deck(cap="cap_typ"))
+        def other_bench(d):
+            for p in (d / "det_load").glob("*/run.sp"):
+                p.write_text(deck(res="res_wcs", cap="cap_wcs"))
+        for name, broken in (("a sample", sample_typ), ("the nominal run", nominal_typ), ("the other bench", other_bench)):
+            with self.subTest(case=name):
+                rc, out, err = run(setup(broken=broken))
+                self.assertNotEqual(rc, 0, name)
+                self.assertIn("another run of", err)
+                self.assertEqual(out, "", name)
+
+    def test_missing_or_garbled_deck_fails(self):
+        def missing(d):
+            (d / "det_load" / f"{DIE}_sample_3" / "run.sp").unlink()
+        def no_res(d):
+            (d / "detector" / DIE / "run.sp").write_text(deck().replace("cornerRES.lib", "cornerXYZ.lib"))
+        def twice(d):
+            (d / "detector" / DIE / "run.sp").write_text(deck() + f".lib {MODELS}/cornerRES.lib res_typ\n")
+        for name, broken, says in (("missing", missing, "no deck"), ("no resistors", no_res, "no .lib line of cornerRES.lib"),
+                                   ("twice", twice, "loaded twice")):
+            with self.subTest(case=name):
+                rc, out, err = run(setup(broken=broken))
+                self.assertNotEqual(rc, 0, name)
+                self.assertIn(says, err)
                 self.assertEqual(out, "", name)
 
     def test_missing_folder_a_corner_twice_and_a_bench_missing_fail(self):

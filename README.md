@@ -61,7 +61,8 @@ As it stands after the third step of the plan; what a later step brings is marke
                                   project's own design-review cases
     lef/                          committed LEF views (make lef-commit)
     signoff/                      cml.toml (the cells), detection.toml (the cells at two ff dies
-                                  more), chain16.toml (the macro), their locked limits, and pending
+                                  more, with bcs resistors and capacitors), chain16.toml (the
+                                  macro), their locked limits, and pending
     reports/                      review.md (the design-review findings and what covers each),
                                   ci-time.md (CI's measured step times), sharing.toml (the
                                   sharing bench's limit, which the tiler reads), detection.md

@@ -4,6 +4,34 @@ The SPICE benches are plain ngspice decks that signoff runs on the extracted cel
 (signoff/cml.toml, `[[bench]]`). The hand checks are described in `hand/README.md`, and the bad
 inputs of each bench in `tests/cases/benches/README.md`.
 
+## Detector bench
+
+`detector.sp` holds 16 cml_buf in a chain, each with its swing_det, on one det_load, with VTEST
+from the replica legs (`replica.inc`) and the tails on bias_ref. A conductance on stage 8's tail
+is ramped in transients, each leg alone, until FLAG crosses half of VTEST. A coarse ramp at
+500 uS a microsecond finds the leak that sets FLAG, and a fine ramp at 50 uS a microsecond crosses
+it again from 0.8 of that leak (0.6 or 0.4 if FLAG sets within the fine ramp's first 100 ns). The
+excursion is the watched leg's drop below its no-leak low where FLAG sets, the larger of the two
+legs. A PRBS-7 stream of 127 bits at 2 Gb/s with no leak then counts the false flags.
+
+Every transient starts from the no-leak operating point, which the nodesets hold unflagged. The
+fine ramp rises to its starting leak at the coarse rate and holds it for 200 ns before it ramps.
+The bench used to solve an operating point at that starting leak instead. At ff, 1.32 V, -40 C
+with the kit's bcs resistors and capacitors that operating point did not converge at 81.84 uS, 0.8
+of the coarse leak at the nominal sample: dynamic gmin, true gmin and source stepping all failed,
+with det_load's gain node G reported singular, and the transient's operating point then stopped
+at "timestep too small". The same operating point converged at 81.8 and 81.9 uS, so the solution
+exists and only ngspice's search from the nodesets failed. The rppd vmax warnings came from the
+cml_buf loads during that search, and come from bias_ref's resistor at every operating point of
+that die, converged or not.
+
+The excursion at that die's nominal sample is 90.85 mV with ngspice's default reltol (1e-3),
+89.90 mV with reltol 1e-4 and 90.67 mV with 1e-5 (`signoff sim` with `reltol=1e-4` or `1e-5`
+added to `[spice]` options in a scratch copy of the configuration, 2026-12-21). Against the
+earlier start, the nominal excursion moved from 93.24 to 93.31 mV at typ and from 91.77 to
+92.08 mV at slow (reports/detection.md of 2026-12-20 against `make detection` and the cells'
+signoff run of 2026-12-21).
+
 ## Sharing report
 
 `sharing_report.py` writes reports/sharing.toml, the largest group of detectors on one det_load,
@@ -25,7 +53,8 @@ copies the built report into reports/.
 `make detection` runs the detector bench at slow_1p08V_125C, ff_1p08V_125C and ff_1p32V_m40C and
 the det_load bench at the two ff dies, 30 mismatch samples each (`signoff sim
 signoff/detection.toml`, which adds the two ff dies to the cells' configuration), and fails when
-signoff finds a row missed or not measured. `detection_report.py` then writes
+signoff finds a row missed or not measured. The ff dies load the kit's bcs resistor and capacitor
+sections, and slow loads wcs, as the specification's fast and slow corners do. `detection_report.py` then writes
 build/reports/detection.md from those runs and from the cells' signoff run (the detector at typ,
 det_load at typ and slow), and the committed reports/detection.md must give the same figures;
 `make detection-report` copies the built report into reports/.
@@ -33,8 +62,10 @@ det_load at typ and slow), and the committed reports/detection.md must give the 
     $PYTHON_EXE benches/detection_report.py --runs BENCH:FOLDER=DIE,DIE ... --named "COMMAND" ... --date DATE > FILE
     $PYTHON_EXE benches/detection_report.py --check reports/detection.md FILE
 
-For each figure of the two benches and each die the report gives the nominal value and the least
-and greatest over the samples, beside the binding row's limit. A row with samples needs exactly 30
-at every die. A missing run, a figure printed other than once or not a number, a die named twice
-for one bench, a bench with no runs, an unknown bench or a missing folder fails, and nothing is
-written. The verdict is signoff's, and the report judges nothing.
+For each die the report names the kit's MOS, resistor and capacitor sections that its runs
+loaded, read from each run's deck, and every run of a die must name the same. For each figure of
+the two benches and each die it gives the nominal value and the least and greatest over the
+samples, beside the binding row's limit. A row with samples needs exactly 30
+at every die. A missing run or deck, a deck without one of the three sections or with one twice, a figure
+printed other than once or not a number, a die named twice for one bench, a bench with no runs,
+an unknown bench or a missing folder fails, and nothing is written. The verdict is signoff's, and the report judges nothing.

@@ -13,7 +13,7 @@ judges it now.
 | DR5 the sharing limit came after the tiler | a sharing bench in the cells configuration, to N = 64; reports/sharing.toml read by the tiler | the sharing bench (benches/sharing.sp, signoff's row sharing at both corners, N stepped 1 to 64; a run that reaches the top says so and prints it as a lower bound, the bench case sharing_top_reached); reports/sharing.toml written from it (benches/sharing_report.py) and held to a run made again in `make test` (`make check-sharing`); the hand check of n_max from det_load's trip current over one gate's detector current (`make test-hand`) | not covered yet: step 5 (the tiler stops when reports/sharing.toml is missing); the review's rule of three corners and 30 samples (signoff/pending, review:sharing_fast) |
 | DR6 the campaign could not fit in CI | one extracted harness a gate type, DC first, transients for DC misses; CI at most 60 minutes on 8 cores | `.ci/run` times each step, kept in reports/ci-time.md | not covered yet: the campaign itself: step 7 on cml_buf, step 8 over every gate |
 | DR7 the flip-flop comparison broke the locked rate | a separate bench, versus, at 1 Gb/s; proof stays at 2 Gb/s or more | the locked rows versus_rate, versus_chain_shifts and versus_stdcell, held unchanged by `signoff lock` | not covered yet: the versus bench on the extracted chain16: step 6 |
-| DR8 the detector rows ignored the subthreshold slope | E >= S log10(N m); detectors sized for matching; rows over 30 mismatch samples | swing_det's devices are 1 um x 0.5 um (W L = 0.5 um2); the detector bench (benches/detector.sp: 16 extracted cml_buf with their swing_det on one det_load, a tail leak on stage 8 ramped until FLAG sets, each leg alone) meets detector_excursion and detector_false_flags over 30 mismatch samples at typ in signoff's run, and at slow and the two ff dies of signoff/detection.toml in `make detection` (reports/detection.md, 2026-12-20: 93.2 mV at typ, 73.3 to 125.1 mV over the samples; 91.8, 99.2 and 85.5 mV at slow, ff 1.08 V 125 C and ff 1.32 V -40 C, at most 125.9 mV over their samples; no false flag). The stretch, 110 mV, is met at every nominal sample. The hand check (`make test-hand`, benches/hand/check.py): at slow a second simulation measures S over the 150 mV below a gate's normal low (89.6 mV a decade), one gate's detector current I0 at det_load's trip level and the trip current T, and E = S log10((T - 15 I0) / Is) is held to the bench's excursion, and floor(T / I0) to the sharing bench's n_max, within 25 %, with cases just inside and just past 25 % either side in its tests. The planted fault detector_pulldown_removed (no N-leg pull-down in swing_det) fails the row detector_excursion_nominal at each corner's nominal sample (511.7 mV at typ, 383.3 mV at slow, each a lower bound) | |
+| DR8 the detector rows ignored the subthreshold slope | E >= S log10(N m); detectors sized for matching; rows over 30 mismatch samples | swing_det's devices are 1 um x 0.5 um (W L = 0.5 um2); the detector bench (benches/detector.sp: 16 extracted cml_buf with their swing_det on one det_load, a tail leak on stage 8 ramped until FLAG sets, each leg alone) meets detector_excursion and detector_false_flags over 30 mismatch samples at typ in signoff's run, and at slow (wcs resistors and capacitors) and the two ff dies of signoff/detection.toml (bcs) in `make detection` (reports/detection.md, 2026-12-21: 93.3 mV at typ, 73.1 to 125.3 mV over the samples; 92.1, 119.6 and 90.8 mV at slow, ff 1.08 V 125 C and ff 1.32 V -40 C, at most 144.6 mV over their samples; no false flag). The stretch, 110 mV, is met at every nominal sample but ff 1.08 V 125 C (signoff/pending, review:detector_stretch_ff_hot). The hand check (`make test-hand`, benches/hand/check.py): at slow a second simulation measures S over the 150 mV below a gate's normal low (89.6 mV a decade), one gate's detector current I0 at det_load's trip level and the trip current T, and E = S log10((T - 15 I0) / Is) is held to the bench's excursion, and floor(T / I0) to the sharing bench's n_max, within 25 %, with cases just inside and just past 25 % either side in its tests. The planted fault detector_pulldown_removed (no N-leg pull-down in swing_det) fails the row detector_excursion_nominal at each corner's nominal sample (511.7 mV at typ, 383.3 mV at slow, each a lower bound) | |
 | DR9 stacked cells lose swing at slow | design swing high in the window, so stacked cells keep 300 mV at slow | cml_latch: its datasheet's hand check, which fails with every device saturated (353.6 + 304.1 + 339.3 + 296.1 = 1293.1 mV against 1080 mV), and the schematic run `python3 benches/cml_latch_sizing.py` of 2026-12-21, which keeps 353.6 mV on both legs at slow while transparent and 400.7 and 361.8 mV in hold, before and after D changes, with the clock pair in triode and the tail out of saturation (417.5 mV at typ, 434.0 mV at fast) | not covered yet: the latch's output levels in signoff's logic at slow, on the extracted cell (step 4); cml_and2, cml_xor2, cml_mux2 and cml_dff (step 8); signoff/pending, review:stacked_headroom_slow |
 | DR10 the supply stretch rows were met before any design | binding rows 5 % and 0.1, stretch rows 1 % and 0.01, on the extracted macro | the locked rows flat_supply and versus_stdcell with their stretch rows, held unchanged by `signoff lock` | not covered yet: proof and versus on the extracted chain16: step 6 |
 | DR11 an outline rule that fails every correct cell | nothing crosses the left and right edges; across top and bottom only the edge rail and its landings, within the rail's half width, and NWell up to its template line | the compactor's unit tests in `make test` (`cargo test -p compactor`): a shape ending on a side passes and one 5 nm past fails; a landing 0.13 um past the top and bottom edges passes and one at 0.135 um fails; a landing on another net, with no net or on a non-routing layer fails; NWell up to its line passes and 5 nm past fails. cmlgen's cases in tests/cases/cmlgen/edits.toml (a tie 5 nm and 3.56 um past the right side, pSD past the left side, cml_buf at 14.40 um, a run at column 30). The template check's cases in tests/cases/template: outside_left_5nm and outside_right_5nm fail, outside_left_on_edge and outside_right_on_edge pass, outside_bottom_pad_0135 and outside_top_pad_0135 fail, outside_bottom_pad_0130 and outside_top_pad_0130 pass, outside_bottom_psd, outside_top_activ, outside_bottom_other_net, outside_bottom_unnamed and outside_left_rail fail, nwell_past_line fails and nwell_to_line passes, and the macro cases macro_top_pad_0130/0135 and macro_nwell_top_(un)flipped. cml_end was redrawn to it (its strap pads had reached 0.145 um past the edges; they now reach 0.10 um) and passes `make check-template` and signoff's drc, lvs, pex, lef, abutment and original. The same rule on the LEFs (PIN and OBS rectangles), in the template check: lef_outline_left_5nm, lef_outline_right_5nm, lef_outline_top_5nm and lef_outline_bottom_5nm fail, lef_outline_on_edges passes, lef_outline_top_pad_0130 and lef_outline_bottom_pad_0130 pass and lef_outline_top_pad_0135 and lef_outline_bottom_pad_0135 fail (a VDD or VSS PIN rect), lef_outline_vss_top and lef_outline_vdd_bottom fail (the other edge's rail), lef_outline_obs_top and lef_outline_obs_top_0130 fail (an OBS rect never crosses), and lef_outline_top_farthest_first/last name the farthest rect in either order. In OpenROAD (`make test-interop`), an OBS past a cell's outline at the die's edge shows as GRT-0038 and fails the run | |

@@ -44,19 +44,21 @@ fault-free legs' low at the ff die, 1.08 V, 125 C (below: Study).
 
 The det_load bench (benches/det_load.sp) forces VDET below VDD and sweeps it down and back up, then
 steps it from 10 mV short of the rising trip to 10 mV past the falling one. The figures below are
-the nominal samples of the cells' signoff run (typ, slow) and of `make detection` (the ff dies),
-2026-12-20, on the extracted cells (VTEST by the replica rule, ITREF 20 nA, IREF 94 uA). The
-spread over 30 samples at the ff dies is in reports/detection.md.
+the nominal samples of the cells' signoff run (typ, slow; 2026-12-20) and of `make detection` (the
+ff dies, with the kit's bcs resistors and capacitors; 2026-12-21), on the extracted cells (VTEST by
+the replica rule, ITREF 20 nA, IREF 94 uA). The spread over 30 samples at the ff dies is in
+reports/detection.md.
 
 | die | VTEST | falling trip (FLAG sets) | rising trip (FLAG clears) | hysteresis | answer 10 mV past the trip |
 | --- | --- | --- | --- | --- | --- |
 | typ_1p20V_25C | 1048.5 mV | 1138.5 mV | 1158.5 mV | 20.0 mV | 23.8 ns |
 | slow_1p08V_125C | 864.5 mV | 999.5 mV | 1025.5 mV | 26.0 mV | 31.8 ns |
-| ff_1p08V_125C | 761.1 mV | 996.0 mV | 1025.0 mV | 29.0 mV | 22.2 ns |
-| ff_1p32V_m40C | 1158.8 mV | 1265.5 mV | 1284.0 mV | 18.5 mV | 18.3 ns |
+| ff_1p08V_125C | 803.2 mV | 995.0 mV | 1024.5 mV | 29.5 mV | 22.3 ns |
+| ff_1p32V_m40C | 1203.3 mV | 1265.0 mV | 1283.5 mV | 18.5 mV | 18.0 ns |
 
-At 5 mV past the trip the answer took 34.8, 46.2, 32.0 and 27.4 ns at the same dies (an earlier
-form of the bench, same cells, same date); the false-flag stream is sized for 10 mV.
+At 5 mV past the trip the answer took 34.8, 46.2, 32.0 and 27.4 ns at the same four dies, the ff
+dies then with the kit's typical resistors and capacitors (an earlier form of the bench, same
+cells, 2026-12-20); the false-flag stream is sized for 10 mV.
 
 The hand check at slow (`make test-hand` on the cells' signoff run of 2026-12-20) measures the trip
 current T = 666 nA against one fault-free detector's I0 = 25.6 nA, so 26 detectors trip it alone.
@@ -94,7 +96,8 @@ held FLAG.
 - VTEST comes from the replica rule in swing_det's description, never from a level chosen per die
   (the benches hold the replica: benches/replica.inc).
 - The detector and det_load rows hold at typ, slow and the two ff dies of signoff/detection.toml,
-  30 mismatch samples each (`make detection`, reports/detection.md).
+  each die with the kit's resistor and capacitor sections of its specification corner, 30
+  mismatch samples each (`make detection`, reports/detection.md).
 - The answer 10 mV past the falling trip stays within 40 ns (signoff's row det_load_response), so
   that the detector bench's false-flag stream of 63.5 ns outlasts it.
 - The comparator works from the lowest VTEST the replica rule gives over the four dies: 761 mV

@@ -33,17 +33,21 @@ The detector bench (benches/detector.sp): 16 cml_buf with their swing_det on one
 by the replica rule at ITREF 20 nA, IREF 94 uA, a tail leak on stage 8 ramped until FLAG sets,
 each leg alone, then 127 bits of PRBS-7 at 2 Gb/s (63.5 ns) with no leak. Typ is from `signoff run
 signoff/cml.toml`, the other dies from `make detection` (`signoff sim signoff/detection.toml
-detector --corner slow_1p08V_125C,ff_1p08V_125C,ff_1p32V_m40C --samples 30`), both 2026-12-20;
-reports/detection.md holds the whole table.
+detector --corner slow_1p08V_125C,ff_1p08V_125C,ff_1p32V_m40C --samples 30`), both 2026-12-21.
+Slow loads the kit's wcs resistor and capacitor sections and the ff dies bcs. reports/detection.md
+holds the whole table.
 
 | die | smallest flagged drop, nominal | over 30 mismatch samples | false flags | VTEST where FLAG sets, pol 1 | a gate's normal low |
 | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | 93.2 mV | 73.3 to 125.1 mV | 0 in every sample | 1049.3 mV | 786.3 mV |
-| slow_1p08V_125C | 91.8 mV | 73.3 to 118.3 mV | 0 in every sample | 865.1 mV | 664.2 mV |
-| ff_1p08V_125C | 99.2 mV | 80.2 to 125.9 mV | 0 in every sample | 761.6 mV | 663.2 mV |
-| ff_1p32V_m40C | 85.5 mV | 64.8 to 124.6 mV | 0 in every sample | 1160.2 mV | 876.8 mV |
+| typ_1p20V_25C | 93.3 mV | 73.1 to 125.3 mV | 0 in every sample | 1049.3 mV | 786.3 mV |
+| slow_1p08V_125C | 92.1 mV | 73.3 to 118.3 mV | 0 in every sample | 865.0 mV | 664.2 mV |
+| ff_1p08V_125C | 119.6 mV | 101.6 to 144.6 mV | 0 in every sample | 803.6 mV | 709.0 mV |
+| ff_1p32V_m40C | 90.8 mV | 70.3 to 125.6 mV | 0 in every sample | 1203.9 mV | 918.6 mV |
 
-The limit is 150 mV (stretch 110 mV) and no false flag.
+The limit is 150 mV (stretch 110 mV) and no false flag. At ff_1p08V_125C the nominal sample misses
+the stretch (signoff/pending), and the largest sample is 5.4 mV inside the limit. With the kit's
+typical resistors and capacitors the ff dies gave 99.2 and 85.5 mV (2026-12-20); the bcs loads
+are about 10 % lower in resistance, which lifts a gate's normal low by 46 mV at ff_1p08V_125C.
 
 The hand check's second simulation at slow (`make test-hand`, on the cells' signoff run, same
 date): one gate's detector draws I0 = 25.6 nA with its drain at det_load's trip level, a detector
@@ -75,7 +79,8 @@ times the flagged one drops the leg by some 120 to 130 mV at the hot dies, under
   apart, and no one VTEST parted the fault-free from the faulty groups on both (the design review,
   issue 6, case 1).
 - The detector rows (excursion, false flags, 30 mismatch samples) also hold at slow and at the two
-  ff dies of signoff/detection.toml with the same VTEST rule (`make detection`).
+  ff dies of signoff/detection.toml, with the same VTEST rule and the resistor and capacitor
+  sections of the specification's corners (`make detection`).
 
 
 ## Layout
