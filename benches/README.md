@@ -10,7 +10,7 @@ inputs of each bench in `tests/cases/benches/README.md`.
 from the replica legs (`replica.inc`) and the tails on bias_ref. A conductance on stage 8's tail
 is ramped in transients, each leg alone, until FLAG crosses half of VTEST. A coarse ramp at
 500 uS a microsecond finds the leak that sets FLAG, and a fine ramp at 50 uS a microsecond crosses
-it again from 0.8 of that leak (0.6 or 0.4 if FLAG sets within the fine ramp's first 100 ns). The
+it again from 0.8 of that leak (0.6 or 0.4 if FLAG sets before the fine ramp has run 100 ns). The
 excursion is the watched leg's drop below its no-leak low where FLAG sets, the larger of the two
 legs. A PRBS-7 stream of 127 bits at 2 Gb/s with no leak then counts the false flags.
 
@@ -53,11 +53,12 @@ copies the built report into reports/.
 `make detection` runs the detector bench at slow_1p08V_125C, ff_1p08V_125C and ff_1p32V_m40C and
 the det_load bench at the two ff dies, 30 mismatch samples each (`signoff sim
 signoff/detection.toml`, which adds the two ff dies to the cells' configuration), and fails when
-signoff finds a row missed or not measured. The ff dies load the kit's bcs resistor and capacitor
-sections, and slow loads wcs, as the specification's fast and slow corners do. `detection_report.py` then writes
-build/reports/detection.md from those runs and from the cells' signoff run (the detector at typ,
-det_load at typ and slow), and the committed reports/detection.md must give the same figures;
-`make detection-report` copies the built report into reports/.
+signoff finds a row missed or not measured. The ff dies load the kit's bcs resistor and
+capacitor sections, and slow loads wcs, as the specification's fast and slow corners do.
+`detection_report.py` then writes build/reports/detection.md from those runs and from the cells'
+signoff run (the detector at typ, det_load at typ and slow), and the committed
+reports/detection.md must give the same figures; `make detection-report` copies the built report
+into reports/.
 
     $PYTHON_EXE benches/detection_report.py --runs BENCH:FOLDER=DIE,DIE ... --named "COMMAND" ... --date DATE > FILE
     $PYTHON_EXE benches/detection_report.py --check reports/detection.md FILE
@@ -65,7 +66,8 @@ det_load at typ and slow), and the committed reports/detection.md must give the 
 For each die the report names the kit's MOS, resistor and capacitor sections that its runs
 loaded, read from each run's deck, and every run of a die must name the same. For each figure of
 the two benches and each die it gives the nominal value and the least and greatest over the
-samples, beside the binding row's limit. A row with samples needs exactly 30
-at every die. A missing run or deck, a deck without one of the three sections or with one twice, a figure
-printed other than once or not a number, a die named twice for one bench, a bench with no runs,
-an unknown bench or a missing folder fails, and nothing is written. The verdict is signoff's, and the report judges nothing.
+samples, beside the binding row's limit. A row with samples needs exactly 30 at every die. A
+missing run or deck, a deck without one of the three sections or with one twice, a figure printed
+other than once or not a number, a die named twice for one bench, a bench with no runs, an unknown
+bench or a missing folder fails, and nothing is written. The verdict is signoff's, and the report
+judges nothing.

@@ -46,8 +46,9 @@ holds the whole table.
 
 The limit is 150 mV (stretch 110 mV) and no false flag. At ff_1p08V_125C the nominal sample misses
 the stretch (signoff/pending), and the largest sample is 5.4 mV inside the limit. With the kit's
-typical resistors and capacitors the ff dies gave 99.2 and 85.5 mV (2026-12-20); the bcs loads
-are about 10 % lower in resistance, which lifts a gate's normal low by 46 mV at ff_1p08V_125C.
+typical resistors and capacitors the ff dies gave 99.2 and 85.5 mV (2026-12-20). The bcs section
+gives rppd 10 % less sheet resistance (234 against 260 ohm), and a gate's normal low sits 46 mV
+higher at ff_1p08V_125C.
 
 The hand check's second simulation at slow (`make test-hand`, on the cells' signoff run, same
 date): one gate's detector draws I0 = 25.6 nA with its drain at det_load's trip level, a detector
@@ -58,7 +59,8 @@ Under the data stream a group draws less than in a static state, because each le
 level at every edge. The bench cases detector_stream_leak_just_past and _just_short apply stage
 8's leak at 1.1 and 0.9 times the one that set FLAG on the ramp, 1 ns into the stream, on the
 schematic at typ: FLAG rises at 33.5 ns with the first and never with the second. Scratch runs of
-the same two decks on the extracted cells at the four dies (same date, not kept) gave FLAG within
+the same two decks on the extracted cells at the four dies (2026-12-20, the ff dies with the kit's
+typical resistors and capacitors, not kept) gave FLAG within
 the stream at 1.1 times the leak at ff, 1.32 V, -40 C only (35.6 ns), at 1.2 times at typ too
 (33.1 ns), and at 1.3 times at every die (typ 25.0, slow 53.2, ff 1.08 V 125 C 37.1, ff 1.32 V
 -40 C 17.3 ns), and never at 0.9 times. Scaled from the flagged drop, not measured, a leak 1.3
