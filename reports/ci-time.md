@@ -20,6 +20,8 @@ environment but PATH, PDK_ROOT and PYTHON_EXE (`.ci/run` sets HOME to a new empt
 | cml_latch and the pair check, 8 cores | 4de7ce8 | 8 | 17.0 | 95.8 | 2 | cml FAIL (faults), chain16 OPEN |
 | cml_latch and the pair check, 8 cores | e70c47d | 8 | 15.5 | 90.1 | 0 | cml OPEN, chain16 OPEN |
 | cml_latch and the pair check, 2 cores | e70c47d | 2 (cores 0 and 1) | 40.3 | 76.7 | 0 | cml OPEN, chain16 OPEN |
+| bcs at the ff dies, 8 cores | de2c8da | 8 | 18.2 | 104.3 | 0 | cml OPEN, chain16 OPEN |
+| bcs at the ff dies, 2 cores | 164ad3a | 2 (cores 0 and 1) | 43.3 | 82.0 | 0 | cml OPEN, chain16 OPEN |
 
 The first seven runs are of 2026-12-20, all on this project's machine. CPU minutes are user plus system time
 of every process the run waited for (`/usr/bin/time -v`; `.ci/run` of e21a5ab prints the same
@@ -32,43 +34,56 @@ had only the other 2-core run beside it. The 8-core run of e21a5ab had the machi
 Beside the run of 127c343 went one single-core `signoff sim` run of a bench case for some 20 s.
 The 8-core run of bf78bec had the machine to itself; beside its 2-core run went nothing but
 editing.
-The last three runs are of 2026-12-21. Beside the run of 4de7ce8 went the pair check's unit tests
-for some seconds; the runs of e70c47d had nothing beside them but editing. The run of 4de7ce8
+The last five runs are of 2026-12-21. Beside the run of 4de7ce8 went the pair check's unit tests
+for some seconds; the runs of e70c47d, de2c8da and 164ad3a had nothing beside them but editing
+(164ad3a changes only documents of de2c8da). The run of 4de7ce8
 failed in the faults check: the pair check printed the word of pair_leg_long's `says` in its
 report of each passing pair too, and signoff holds a fault caught only when the word is new.
 Lock is N/A in a clone, which has no ../shared beside it.
 
 ## Step minutes
 
-| step | before, 8 | before, 2 | after, 8 | after, 2 | detection, 8 | detection, 8 | detection, 2 | latch, 8 | latch, 8 | latch, 2 |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| apt packages, tools, python, rust | 0.1 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| make test | 39.9 | 66.0 | 9.6 | 16.1 | 12.1 | 11.4 | 41.5 | 17.0 | 15.5 | 40.3 |
-| make test-rust | 0.4 | 1.5 | 0.5 | 1.3 | 0.3 | 0.3 | 1.2 | 0.4 | 0.5 | 1.4 |
-| make test-checks | 2.1 | 2.1 | 1.3 | 1.3 | 1.0 | 0.9 | 1.4 | 1.3 | 1.3 | 1.7 |
-| make test-removal | 5.6 | 20.6 | 0.4 | 0.9 | 0.4 | 0.3 | 0.9 | 0.4 | 0.4 | 0.8 |
-| make cells | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 | 0.1 | 0.2 | 0.2 | 0.2 | 0.2 |
-| make check-template | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| make check-pairs | | | | | | | | 0.0 | 0.0 | 0.0 |
-| make test-interop | 0.2 | 0.1 | 0.2 | 0.2 | 0.2 | 0.1 | 0.1 | 0.3 | 0.3 | 0.3 |
-| make test-readers | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
-| make test-benches | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| make test-bench-cases | 0.4 | 0.3 | 0.3 | 0.5 | 0.5 | 0.4 | 1.0 | 0.6 | 0.6 | 1.1 |
-| make bench-sims | 4.0 | 3.2 | | | | | | | | |
-| make lock | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| make signoff-cml | 26.7 | 37.7 | 6.4 | 11.5 | 3.5 | 3.5 | 9.8 | 5.1 | 4.6 | 10.4 |
-| make signoff-chain16 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| make test-hand | 0.2 | 0.1 | 0.2 | 0.2 | 0.2 | 0.1 | 0.1 | 0.2 | 0.2 | 0.2 |
-| make check-sharing | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| make detection | | | | | 5.9 | 5.6 | 26.7 | 8.5 | 7.4 | 24.2 |
+| step | before, 8 | before, 2 | after, 8 | after, 2 | detection, 8 | detection, 8 | detection, 2 | latch, 8 | latch, 8 | latch, 2 | bcs, 8 | bcs, 2 |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| apt packages, tools, python, rust | 0.1 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| make test | 39.9 | 66.0 | 9.6 | 16.1 | 12.1 | 11.4 | 41.5 | 17.0 | 15.5 | 40.3 | 18.2 | 43.3 |
+| make test-rust | 0.4 | 1.5 | 0.5 | 1.3 | 0.3 | 0.3 | 1.2 | 0.4 | 0.5 | 1.4 | 0.4 | 1.3 |
+| make test-checks | 2.1 | 2.1 | 1.3 | 1.3 | 1.0 | 0.9 | 1.4 | 1.3 | 1.3 | 1.7 | 1.5 | 1.6 |
+| make test-removal | 5.6 | 20.6 | 0.4 | 0.9 | 0.4 | 0.3 | 0.9 | 0.4 | 0.4 | 0.8 | 0.4 | 0.9 |
+| make cells | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 | 0.1 | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 |
+| make check-template | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| make check-pairs | | | | | | | | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| make test-interop | 0.2 | 0.1 | 0.2 | 0.2 | 0.2 | 0.1 | 0.1 | 0.3 | 0.3 | 0.3 | 0.3 | 0.3 |
+| make test-readers | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
+| make test-benches | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.1 | 0.1 |
+| make test-bench-cases | 0.4 | 0.3 | 0.3 | 0.5 | 0.5 | 0.4 | 1.0 | 0.6 | 0.6 | 1.1 | 0.6 | 1.6 |
+| make bench-sims | 4.0 | 3.2 | | | | | | | | | | |
+| make lock | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| make signoff-cml | 26.7 | 37.7 | 6.4 | 11.5 | 3.5 | 3.5 | 9.8 | 5.1 | 4.6 | 10.4 | 5.0 | 10.7 |
+| make signoff-chain16 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| make test-hand | 0.2 | 0.1 | 0.2 | 0.2 | 0.2 | 0.1 | 0.1 | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 |
+| make check-sharing | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| make detection | | | | | 5.9 | 5.6 | 26.7 | 8.5 | 7.4 | 24.2 | 9.4 | 26.4 |
 
 Minutes are to one decimal; 0.0 is under 3 seconds. The detection columns are of 127c343 and
 bf78bec (8 cores), and of bf78bec (2 cores); the latch columns of 4de7ce8 and e70c47d (8 cores),
-and of e70c47d (2 cores). The steps of e21a5ab run in a new order: the
+and of e70c47d (2 cores); the bcs columns of de2c8da (8 cores) and 164ad3a (2 cores). The steps of e21a5ab run in a new order: the
 hand checks and the sharing report come after the signoff runs, whose folders they read, and
 bench-sims is gone.
 
 ## What changed
+
+The repair of detection at the fast corner (de2c8da) runs the two ff dies of `make detection`
+with the kit's bcs resistors and capacitors, and starts each fine ramp of the detector bench from
+the no-leak operating point, with a rise at the coarse rate and a hold of 200 ns. The runs are as
+many as before, 93 of the detector bench and 62 of det_load, and `make test-bench-cases` has one
+case more, on the extracted cells. `make detection` took 9.4 minutes on 8 cores, against 7.4 and
+8.5 in the runs of step 3, and 26.4 minutes on 2 cores, against 24.2. In a scratch run of the
+deck of the bench case detector_stream_bound_reached with its bound put back at 20000 time steps
+(schematic, typ, 2026-12-21), each leg's coarse ramp took 260 steps and its fine ramp 729, of which
+the rise and hold take at least 389 at the largest step of 1 ns, and the stream took 1785.
+`.ci/run` took 18.2 minutes on 8 cores and 43.3 on 2, within the 40 and 100 minutes the project
+holds itself to.
 
 Step 3 (4de7ce8, e70c47d) added cml_latch to the cells that signoff's drc, lvs, pex, lef, abutment
 and original judge, the pair check (`make check-pairs`, under 3 seconds) and the planted fault
