@@ -14,12 +14,13 @@ CELL_SYM := $(foreach c,$(BUILT_CELLS),cells/$(c)/$(c).sym.toml)
 
 # steps of make test, in order
 TEST_STEPS := test-rust test-checks test-removal cells check-template check-pairs test-interop test-readers \
-              test-benches test-bench-cases lock signoff-cml signoff-chain16 test-hand check-sharing \
-              detection
+              test-benches test-bench-cases extract lib verilog test-char datasheets lock signoff-cml \
+              signoff-chain16 test-hand check-sharing detection
 
 .PHONY: all cells check-template check-pairs check-klayout test test-rust test-checks test-removal \
         test-interop test-readers test-benches test-bench-cases test-hand check-sharing \
-        detection detection-report sharing-report lock signoff-cml signoff-chain16 pending lef-commit clean FORCE
+        detection detection-report sharing-report lock signoff-cml signoff-chain16 pending lef-commit clean FORCE \
+        extract lib verilog test-char datasheets lib-commit
 .DEFAULT_GOAL := all
 
 all: cells
@@ -60,6 +61,35 @@ check-klayout:
 	  echo "error: $(PYTHON) cannot import klayout.db, KLayout's Python module, which the own checks need."; \
 	  echo "       Install it (python -m pip install klayout) or run make PYTHON=/path/to/python with it."; \
 	  exit 1; } >&2
+
+# extracted netlists, as signoff simulates them
+extract: cells
+	$(SIGNOFF) extract signoff/cml.toml $(BUILT_CELLS) -j $$(nproc) --out build/signoff/extract
+
+# liberty measured again into build/lib; signoff's rebuilt holds lib/ to it
+CORNERS := typ_1p20V_25C slow_1p08V_125C
+lib:
+	for c in $(CORNERS); do \
+	  $(PYTHON) char/characterise.py --corner $$c --out build/lib -j $$(nproc) || exit 1; \
+	done
+
+# verilog from the committed liberty; signoff's rebuilt holds verilog/ to it
+verilog:
+	$(PYTHON) char/verilog.py --out build/verilog
+
+# characteriser, second simulation
+test-char:
+	$(PYTHON) -m unittest discover -s tests/char -t .
+
+# datasheets from the committed liberty
+datasheets:
+	$(PYTHON) char/datasheet.py --check
+
+# liberty, verilog, datasheets and pictures to commit
+lib-commit: lib cells
+	cp build/lib/*.lib lib/
+	$(PYTHON) char/verilog.py --out verilog
+	$(PYTHON) char/datasheet.py --pictures
 
 # committed views in OpenROAD (tests/interop/README.md)
 INTEROP_CELL_LEF := $(filter-out lef/cml_site.lef,$(wildcard lef/*.lef))

@@ -1,0 +1,3 @@
+does = "The load of Y (X3) is shortened from 4.395 um to 2.665 um. Y settles at 0.9378 V low, 2.2 mV outside the 20 mV margin below VDD - 0.24 V, and the table is written."
+replace = [["X3 Y VDD well_0_2_31 rppd l=4.395u w=0.5u\n", "X3 Y VDD well_0_2_31 rppd l=2.665u w=0.5u\n"]]
+exit = 0

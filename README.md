@@ -10,10 +10,12 @@ checked by the project's own KLayout checks, and signed off by `signoff`.
 
     make         # builds cmlgen, the site and every cell built so far, and prints where the views are
     make test    # the Rust and Python tests, the template check's removal run, the cells,
-                 # the own checks, the benches' tests and bad inputs, signoff lock, both signoff
-                 # runs (cells and chain16), the hand checks and the sharing report on the cells'
-                 # run, the detector and det_load benches at three more dies, and prints
-                 # signoff/pending
+                 # the own checks, the benches' tests and bad inputs, the extracted netlists,
+                 # the Liberty measured again, the Verilog from the committed Liberty, the
+                 # characteriser's tests and second simulation, the datasheets' check,
+                 # signoff lock, both signoff runs (cells and chain16), the hand checks and the
+                 # sharing report on the cells' run, the detector and det_load benches at three
+                 # more dies, and prints signoff/pending
 
 `make test` fails when any step fails or when a signoff run ends SIGNOFF FAIL or SIGNOFF ERROR.
 Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
@@ -22,7 +24,8 @@ is listed, with its reason, in signoff/pending. The signoff logs stay in build/
 
 Other targets: `make check-template` and `make check-pairs` (the template and pair checks over the built cells, both in `make test`), `make lef-commit`
 (copies the built LEF into lef/, the committed views that signoff's `rebuilt` holds equal to the
-built ones), `make sharing-report` (writes reports/sharing.toml from the last cells' signoff run,
+built ones), `make lib-commit` (copies the Liberty measured into build/lib to lib/ and writes
+verilog/, the datasheets and their pictures again, all to be committed; char/README.md), `make sharing-report` (writes reports/sharing.toml from the last cells' signoff run,
 to be committed), `make detection-report` (writes reports/detection.md from the last detection
 runs, to be committed) and `make clean`. `.ci/run` installs what the build uses, runs `make test` with
 an empty HOME, and prints each step's minutes and the CPU minutes of the whole run, the figures of
@@ -33,20 +36,23 @@ reports/ci-time.md.
 - `signoff`, the project's sign-off tool: it judges what the project built and builds nothing.
 - the IHP SG13G2 kit, found through `$PDK_ROOT/ihp-sg13g2`;
 - ngspice, KLayout (with its Python module, `klayout.db`), Magic and netgen, which signoff drives;
+- Yosys and Icarus Verilog (iverilog, vvp), which read the Verilog models in the characteriser's
+  tests;
 - Rust (cargo, through rustup) for cmlgen;
-- Python 3 with klayout and numpy for the own checks (`make PYTHON=...` picks the interpreter;
-  by default the one in `$PYTHON_EXE`, else `python3`);
+- Python 3 with klayout and numpy for the own checks and the characteriser (`make PYTHON=...`
+  picks the interpreter; by default the one in `$PYTHON_EXE`, else `python3`);
 - GNU make, a C compiler for cargo's linker, and patch, which signoff uses to plant faults.
 
 ## Repository
 
-As it stands after the third step of the plan; what a later step brings is marked so.
+As it stands after the fourth step of the plan; what a later step brings is marked so.
 
     README.md  Makefile  Cargo.toml  .ci/run
     tech/template.toml            the template in numbers: tracks, cell height, rails, well
     crates/                       rules, compactor, router, cmlgen (the tiler comes in step 5)
-    cells/CELL/                   CELL.sym.toml (symbolic cell), CELL.cdl (hand schematic) and
-                                  README.md: cml_buf, cml_tap, cml_end, bias_ref, swing_det,
+    cells/CELL/                   CELL.sym.toml (symbolic cell), CELL.cdl (hand schematic),
+                                  README.md (the datasheet, its top generated from lib/) and
+                                  CELL.png: cml_buf, cml_tap, cml_end, bias_ref, swing_det,
                                   det_load and cml_latch so far; a cell not
                                   built yet holds only its README, with its requirements;
                                   cells/README.md says how to add a cell (no list to edit)
@@ -55,11 +61,15 @@ As it stands after the third step of the plan; what a later step brings is marke
     benches/                      SPICE benches: cml_buf's and cml_latch's sizing, the review run, detector,
                                   det_load and sharing (with the replica and row includes), the
                                   hand checks (hand/), the sharing and detection reports'
-                                  writers; proof,
+                                  writers, the chain of four for the Liberty's second
+                                  simulation; proof,
                                   versus and detectors come in step 6
     doc/                          descriptions of parts not built yet (the tiler) and the
                                   project's own design-review cases
+    char/                         the characteriser, the Verilog and datasheet writers (Python)
     lef/                          committed LEF views (make lef-commit)
+    lib/                          committed Liberty at typ and slow (make lib-commit)
+    verilog/                      committed Verilog models, generated from lib/
     signoff/                      cml.toml (the cells), detection.toml (the cells at two ff dies
                                   more, with bcs resistors and capacitors), chain16.toml (the
                                   macro), their locked limits, and pending
@@ -69,8 +79,9 @@ As it stands after the third step of the plan; what a later step brings is marke
                                   (the detector and det_load figures at four dies)
     tests/checks/ tests/cases/    the own checks' tests and their cases
     tests/benches/                the benches' tests and their bad-input cases' runner
+    tests/char/                   the characteriser's tests, its cases' runner and the second
+                                  simulation
     tests/faults/                 planted faults, applied by signoff to a copy of the project
 
-Still to come: tiles/ (sampler, chain16, sreg8; step 5 and 8), char/ and lib/ and verilog/
-(characterisation, step 4), campaign/ (step 7), reports/sharing.toml (step 2) and
+Still to come: tiles/ (sampler, chain16, sreg8; step 5 and 8), campaign/ (step 7) and
 reports/campaign.md (step 7).

@@ -71,3 +71,14 @@ missing run or deck, a deck without one of the three sections or with one twice,
 other than once or not a number, a die named twice for one bench, a bench with no runs, an unknown
 bench or a missing folder fails, and nothing is written. The verdict is signoff's, and the report
 judges nothing.
+
+## Chain of four
+
+`chain4.sp` holds five extracted cml_buf in a chain on one bias fixture, the same lines as the
+library's fixture in signoff/cml.toml, with VTEST at 0 V. An ideal pair drives stage 1 between
+VDD - 0.42 V and VDD, and the fifth stage, its outputs open, loads stage 4. It is the second
+simulation of the Liberty: tests/char/test_second_sim.py measures stage 3's delays from the
+differential crossing of its inputs to each output's 50 % point and compares them, within 10 %,
+with lib/ interpolated at stage 3's measured input slew and load, and compares each stage's
+supply current with the Liberty's static power and with the stage's tail current. The test prints
+its figures.

@@ -209,9 +209,12 @@ cannot be written. The cases are in tests/cases/cmlgen/ (README.md there).
 ## Adding a cell
 
 1. Make the folder `cells/NAME/` with `NAME.sym.toml`, the hand CDL `NAME.cdl` (`.SUBCKT NAME`,
-   ports in the order of `ports`) and a `README.md` datasheet.
+   ports in the order of `ports`) and a `README.md` for its design notes.
 2. `make` finds it (every `cells/NAME/NAME.sym.toml`) and runs `cmlgen cell cells/NAME`; so does
    the bad-input test that builds every cell (`cargo test -p cmlgen`). No list needs editing.
 3. `make check-template`, then `make lef-commit` to commit its LEF under `lef/`.
-4. Take its rows out of signoff/pending as signoff's drc, lvs, pex, lef, abutment and original
-   pass for it (`signoff run signoff/cml.toml`).
+4. Give it a kind in char/cells.toml (gate, latch or bare), then `make lib-commit` to measure its
+   Liberty and write its Verilog, its datasheet and its picture (char/README.md). A built cell with
+   no kind stops the characteriser.
+5. Take its rows out of signoff/pending as signoff's drc, lvs, pex, lef, abutment, original,
+   logic, liberty and arcs pass for it (`signoff run signoff/cml.toml`).

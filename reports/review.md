@@ -14,10 +14,13 @@ judges it now.
 | DR6 the campaign could not fit in CI | one extracted harness a gate type, DC first, transients for DC misses; CI at most 60 minutes on 8 cores | `.ci/run` times each step, kept in reports/ci-time.md | not covered yet: the campaign itself: step 7 on cml_buf, step 8 over every gate |
 | DR7 the flip-flop comparison broke the locked rate | a separate bench, versus, at 1 Gb/s; proof stays at 2 Gb/s or more | the locked rows versus_rate, versus_chain_shifts and versus_stdcell, held unchanged by `signoff lock` | not covered yet: the versus bench on the extracted chain16: step 6 |
 | DR8 the detector rows ignored the subthreshold slope | E >= S log10(N m); detectors sized for matching; rows over 30 mismatch samples | swing_det's devices are 1 um x 0.5 um (W L = 0.5 um2); the detector bench (benches/detector.sp: 16 extracted cml_buf with their swing_det on one det_load, a tail leak on stage 8 ramped until FLAG sets, each leg alone) meets detector_excursion and detector_false_flags over 30 mismatch samples at typ in signoff's run, and at slow (wcs resistors and capacitors) and the two ff dies of signoff/detection.toml (bcs) in `make detection` (reports/detection.md, 2026-12-21: 93.3 mV at typ, 73.1 to 125.3 mV over the samples; 92.1, 119.6 and 90.8 mV at slow, ff 1.08 V 125 C and ff 1.32 V -40 C, at most 144.6 mV over their samples; no false flag). The stretch, 110 mV, is met at every nominal sample but ff 1.08 V 125 C (signoff/pending, review:detector_stretch_ff_hot). The hand check (`make test-hand`, benches/hand/check.py): at slow a second simulation measures S over the 150 mV below a gate's normal low (89.6 mV a decade), one gate's detector current I0 at det_load's trip level and the trip current T, and E = S log10((T - 15 I0) / Is) is held to the bench's excursion, and floor(T / I0) to the sharing bench's n_max, within 25 %, with cases just inside and just past 25 % either side in its tests. The planted fault detector_pulldown_removed (no N-leg pull-down in swing_det) fails the row detector_excursion_nominal at each corner's nominal sample (511.7 mV at typ, 383.3 mV at slow, each a lower bound) | |
-| DR9 stacked cells lose swing at slow | design swing high in the window, so stacked cells keep 300 mV at slow | cml_latch: its datasheet's hand check, which fails with every device saturated (353.6 + 304.1 + 339.3 + 296.1 = 1293.1 mV against 1080 mV), and the schematic run `python3 benches/cml_latch_sizing.py` of 2026-12-21, which keeps 353.6 mV on both legs at slow while transparent and 400.7 and 361.8 mV in hold, before and after D changes, with the clock pair in triode and the tail out of saturation (417.5 mV at typ, 434.0 mV at fast) | not covered yet: the latch's output levels in signoff's logic at slow, on the extracted cell (step 4); cml_and2, cml_xor2, cml_mux2 and cml_dff (step 8); signoff/pending, review:stacked_headroom_slow |
+| DR9 stacked cells lose swing at slow | design swing high in the window, so stacked cells keep 300 mV at slow | cml_latch: its datasheet's hand check, which fails with every device saturated (353.6 + 304.1 + 339.3 + 296.1 = 1293.1 mV against 1080 mV), and the schematic run `python3 benches/cml_latch_sizing.py` of 2026-12-21, which keeps 353.6 mV on both legs at slow while transparent and 400.7 and 361.8 mV in hold, before and after D changes, with the clock pair in triode and the tail out of saturation (417.5 mV at typ, 434.0 mV at fast) ; on the extracted cell the latch's outputs settle at 0.7139 and 1.0710 V at slow (357.1 mV, lib/cml_slow_1p08V_125C.lib of 2026-12-21) and signoff's logic passes it at typ and slow | not covered yet: cml_and2, cml_xor2, cml_mux2 and cml_dff (step 8); signoff/pending, review:stacked_headroom_slow |
 | DR10 the supply stretch rows were met before any design | binding rows 5 % and 0.1, stretch rows 1 % and 0.01, on the extracted macro | the locked rows flat_supply and versus_stdcell with their stretch rows, held unchanged by `signoff lock` | not covered yet: proof and versus on the extracted chain16: step 6 |
 | DR11 an outline rule that fails every correct cell | nothing crosses the left and right edges; across top and bottom only the edge rail and its landings, within the rail's half width, and NWell up to its template line | the compactor's unit tests in `make test` (`cargo test -p compactor`): a shape ending on a side passes and one 5 nm past fails; a landing 0.13 um past the top and bottom edges passes and one at 0.135 um fails; a landing on another net, with no net or on a non-routing layer fails; NWell up to its line passes and 5 nm past fails. cmlgen's cases in tests/cases/cmlgen/edits.toml (a tie 5 nm and 3.56 um past the right side, pSD past the left side, cml_buf at 14.40 um, a run at column 30). The template check's cases in tests/cases/template: outside_left_5nm and outside_right_5nm fail, outside_left_on_edge and outside_right_on_edge pass, outside_bottom_pad_0135 and outside_top_pad_0135 fail, outside_bottom_pad_0130 and outside_top_pad_0130 pass, outside_bottom_psd, outside_top_activ, outside_bottom_other_net, outside_bottom_unnamed and outside_left_rail fail, nwell_past_line fails and nwell_to_line passes, and the macro cases macro_top_pad_0130/0135 and macro_nwell_top_(un)flipped. cml_end was redrawn to it (its strap pads had reached 0.145 um past the edges; they now reach 0.10 um) and passes `make check-template` and signoff's drc, lvs, pex, lef, abutment and original. The same rule on the LEFs (PIN and OBS rectangles), in the template check: lef_outline_left_5nm, lef_outline_right_5nm, lef_outline_top_5nm and lef_outline_bottom_5nm fail, lef_outline_on_edges passes, lef_outline_top_pad_0130 and lef_outline_bottom_pad_0130 pass and lef_outline_top_pad_0135 and lef_outline_bottom_pad_0135 fail (a VDD or VSS PIN rect), lef_outline_vss_top and lef_outline_vdd_bottom fail (the other edge's rail), lef_outline_obs_top and lef_outline_obs_top_0130 fail (an OBS rect never crosses), and lef_outline_top_farthest_first/last name the farthest rect in either order. In OpenROAD (`make test-interop`), an OBS past a cell's outline at the die's edge shows as GRT-0038 and fails the run | |
-| DR12 to DR15 (characterisation) | thresholds inside the smallest swing, energy by signoff's definition, Liberty held by rebuilt, the second simulation at the differential crossing | | not covered yet: step 4 |
+| DR12 outputs that never cross the thresholds | thresholds inside the smallest legal swing; an output settling within 20 mV of the lower slew point is refused | The thresholds are shares of each pin's own swing (delay 50 %, slew 20 % to 80 %), which every output crosses whatever its swing and which signoff's arcs check takes on the output's settled levels; the VDD-based points of the finding gave negative delays from a 25 ps input slew, because signoff reads an input's thresholds as shares of its stated levels (char/README.md, Thresholds). The refusal stands as written: an output must settle 20 mV beyond VDD - 0.24 V and VDD - 0.06 V. Cases (tests/cases/char, `make test-char`): low_level_inside_margin (Y at 0.9422 V, 2.2 mV inside the limit of 0.94 V) is refused and low_level_outside_margin (0.9378 V) passes; the unit tests hold the high side 1 mV either side with synthetic waves | |
+| DR13 a CML gate's switching energy is a residual of either sign | measure it by signoff's definition; if signoff cannot judge it, a `tool:` row, and the static power held against a second simulation | The energy tables follow signoff's definition and its energy items pass for cml_buf and cml_latch at typ and slow; the loads' term decides them (cml_buf at typ, 1 fF: Liberty -1.515 fJ an output, ngspice -3.042 fJ for both outputs, of which -2.88 fJ is the loads' term), so the residual is not judged: signoff/pending, review:energy_residual. The static power is held by tests/char/test_second_sim.py against the chain of four (benches/chain4.sp): 210.23 uW a stage against the Liberty's 210.18 uW at typ and 172.33 against 172.48 uW at slow, within 5 %, and the stage's supply current against its tail devices' current (175.24 against 175.21 uA at typ), within 1 % | |
+| DR14 a committed Liberty that nothing compares, and a Verilog compared to the last digit | measure into build/lib, hold lib/ to it by rebuilt; Verilog from the committed lib/ | `make lib` measures both corners into build/lib and signoff/cml.toml's [[rebuilt]] holds lib/*.lib to it (1 % on figures); `make verilog` writes build/verilog from the committed lib/ and a second [[rebuilt]] holds verilog/*.v to it; `make datasheets` holds every README's generated part to lib/ | |
+| DR15 a second simulation that fails a correct library | stage 3's delay from its input pair's differential crossing, against the Liberty interpolated at its measured slew and load | tests/char/test_second_sim.py on benches/chain4.sp at typ and slow: the four delays of stage 3 within 10 % of the Liberty (typ: +3.6 to +4.3 %, slow: +3.0 to +5.9 %), the input slew the mean of both legs' 20 % to 80 % times; the Liberty with rise and fall swapped, doubled or halved fails at both corners; the specify delays of verilog/cml_buf.v equal the Liberty's entries at 25 ps and 10 fF | The output fall slews of the chain are 21 % (typ) to 27 % (slow) above the Liberty's, which drives straight ramps; the slews are printed, not judged |
 
 ## Repairs
 
