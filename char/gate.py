@@ -1,3 +1,4 @@
+import os
 from dataclasses import dataclass
 
 import numpy as np
@@ -39,7 +40,7 @@ def node(port):
 
 def source_lines(cell, corner):
     """Supplies, bias and fixture, with an ammeter on the cell's own VDD pin."""
-    lines, names = [f"vvdd vdd 0 {corner.vdd:g}", "vdut vdd_dut vdd 0", "vvss vss 0 0"], {}
+    lines = [f"vvdd vdd 0 {corner.vdd:g}", "vdut vdd_dut vdd 0", "vvss vss 0 0"]
     for port, value in cell.bias.items():
         if value == "open":
             continue
@@ -125,7 +126,6 @@ def deck(cell, corner, spec, point, th, netlist):
 
 
 def spice_root():
-    import os
     return os.environ["PDK_ROOT"]
 
 

@@ -235,4 +235,5 @@ def constraint(job):
             high = middle
         else:
             low = middle
-    return high
+    # to 0.01 ps, so that a gap of nothing reads 0
+    return round(high, 14) + 0.0

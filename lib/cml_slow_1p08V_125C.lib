@@ -345,16 +345,16 @@ library (cml_slow_1p08V_125C) {
         timing_type : setup_falling;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.0390625, 0.0390625, 0.0414063", \
-            "0.0351563, 0.0359375, 0.0421875", \
-            "0.0523438, 0.0546875, 0.0664062" \
+            "0.03906, 0.03906, 0.04141", \
+            "0.03516, 0.03594, 0.04219", \
+            "0.05234, 0.05469, 0.06641" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.0226563, 0.021875, 0.025", \
-            "0.0296875, 0.028125, 0.0257813", \
-            "0.0726563, 0.0703125, 0.0492188" \
+            "0.02266, 0.02188, 0.025", \
+            "0.02969, 0.02813, 0.02578", \
+            "0.07266, 0.07031, 0.04922" \
           );
         }
       }
@@ -363,16 +363,16 @@ library (cml_slow_1p08V_125C) {
         timing_type : hold_falling;
         rise_constraint (constraint_3x3) {
           values ( \
-            "6.46235e-18, 0.0015625, 0.0101563", \
-            "0.00078125, 0.003125, 0.0132813", \
-            "0.0101563, 0.0140625, 0.0132813" \
+            "0, 0.00156, 0.01016", \
+            "0.00078, 0.00313, 0.01328", \
+            "0.01016, 0.01406, 0.01328" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.01875, 0.0234375, 0.0359375", \
-            "0.0226563, 0.028125, 0.0398438", \
-            "0.0492188, 0.0585938, 0.06875" \
+            "0.01875, 0.02344, 0.03594", \
+            "0.02266, 0.02813, 0.03984", \
+            "0.04922, 0.05859, 0.06875" \
           );
         }
       }
@@ -386,16 +386,16 @@ library (cml_slow_1p08V_125C) {
         timing_type : setup_falling;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.0226563, 0.021875, 0.025", \
-            "0.0296875, 0.028125, 0.0257813", \
-            "0.0726563, 0.0703125, 0.0492188" \
+            "0.02266, 0.02188, 0.025", \
+            "0.02969, 0.02813, 0.02578", \
+            "0.07266, 0.07031, 0.04922" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.0390625, 0.0390625, 0.0414063", \
-            "0.0351563, 0.0359375, 0.0421875", \
-            "0.0523438, 0.0546875, 0.0664062" \
+            "0.03906, 0.03906, 0.04141", \
+            "0.03516, 0.03594, 0.04219", \
+            "0.05234, 0.05469, 0.06641" \
           );
         }
       }
@@ -404,16 +404,16 @@ library (cml_slow_1p08V_125C) {
         timing_type : hold_falling;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.01875, 0.0234375, 0.0359375", \
-            "0.0226563, 0.028125, 0.0398438", \
-            "0.0492188, 0.0585938, 0.06875" \
+            "0.01875, 0.02344, 0.03594", \
+            "0.02266, 0.02813, 0.03984", \
+            "0.04922, 0.05859, 0.06875" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "6.46235e-18, 0.0015625, 0.0101563", \
-            "0.00078125, 0.003125, 0.0132813", \
-            "0.0101563, 0.0140625, 0.0132813" \
+            "0, 0.00156, 0.01016", \
+            "0.00078, 0.00313, 0.01328", \
+            "0.01016, 0.01406, 0.01328" \
           );
         }
       }

@@ -345,16 +345,16 @@ library (cml_typ_1p20V_25C) {
         timing_type : setup_falling;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.0335938, 0.034375, 0.0398438", \
-            "0.0296875, 0.03125, 0.0414063", \
-            "0.05, 0.053125, 0.0679687" \
+            "0.03359, 0.03438, 0.03984", \
+            "0.02969, 0.03125, 0.04141", \
+            "0.05, 0.05313, 0.06797" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.0242188, 0.0234375, 0.0296875", \
-            "0.03125, 0.0304688, 0.03125", \
-            "0.0742187, 0.071875, 0.0632812" \
+            "0.02422, 0.02344, 0.02969", \
+            "0.03125, 0.03047, 0.03125", \
+            "0.07422, 0.07187, 0.06328" \
           );
         }
       }
@@ -363,16 +363,16 @@ library (cml_typ_1p20V_25C) {
         timing_type : hold_falling;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.00390625, 0.00625, 0.021875", \
-            "0.00546875, 0.0078125, 0.0242188", \
-            "0.0195313, 0.0210938, 0.01875" \
+            "0.00391, 0.00625, 0.02188", \
+            "0.00547, 0.00781, 0.02422", \
+            "0.01953, 0.02109, 0.01875" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.0109375, 0.0148438, 0.0226563", \
-            "0.015625, 0.01875, 0.0234375", \
-            "0.0351563, 0.04375, 0.05" \
+            "0.01094, 0.01484, 0.02266", \
+            "0.01563, 0.01875, 0.02344", \
+            "0.03516, 0.04375, 0.05" \
           );
         }
       }
@@ -386,16 +386,16 @@ library (cml_typ_1p20V_25C) {
         timing_type : setup_falling;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.0242188, 0.0234375, 0.0296875", \
-            "0.03125, 0.0304688, 0.03125", \
-            "0.0742187, 0.071875, 0.0632812" \
+            "0.02422, 0.02344, 0.02969", \
+            "0.03125, 0.03047, 0.03125", \
+            "0.07422, 0.07187, 0.06328" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.0335938, 0.034375, 0.0398438", \
-            "0.0296875, 0.03125, 0.0414063", \
-            "0.05, 0.053125, 0.0679687" \
+            "0.03359, 0.03438, 0.03984", \
+            "0.02969, 0.03125, 0.04141", \
+            "0.05, 0.05313, 0.06797" \
           );
         }
       }
@@ -404,16 +404,16 @@ library (cml_typ_1p20V_25C) {
         timing_type : hold_falling;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.0109375, 0.0148438, 0.0226563", \
-            "0.015625, 0.01875, 0.0234375", \
-            "0.0351563, 0.04375, 0.05" \
+            "0.01094, 0.01484, 0.02266", \
+            "0.01563, 0.01875, 0.02344", \
+            "0.03516, 0.04375, 0.05" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.00390625, 0.00625, 0.021875", \
-            "0.00546875, 0.0078125, 0.0242188", \
-            "0.0195313, 0.0210938, 0.01875" \
+            "0.00391, 0.00625, 0.02188", \
+            "0.00547, 0.00781, 0.02422", \
+            "0.01953, 0.02109, 0.01875" \
           );
         }
       }

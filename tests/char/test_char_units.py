@@ -556,8 +556,8 @@ class Verilog(unittest.TestCase):
         rc, err = self.write(self.typical, self.slow)
         self.assertEqual(rc, 0, err)
         text = (self.out / "cml_buf.v").read_text()
-        self.assertIn("    (A +=> Y) = (11.3:11.3:22.6, 11.3:11.3:22.6);", text)
-        self.assertIn("    (A_N -=> Y) = (11.3:11.3:22.6, 11.3:11.3:22.6);", text)
+        self.assertIn("    (A => Y) = (11.3:11.3:22.6, 11.3:11.3:22.6);", text)
+        self.assertIn("    (A_N => Y) = (11.3:11.3:22.6, 11.3:11.3:22.6);", text)
         self.assertIn("module cml_buf (A, A_N, Y, Y_N, VBN, VTEST, VDET);", text)
 
     def test_slew_not_a_grid_point(self):
@@ -617,8 +617,8 @@ class Config(unittest.TestCase):
         self.assertEqual(sorted(corners), ["slow_1p08V_125C", "typ_1p20V_25C"])
         slow = corners["slow_1p08V_125C"]
         self.assertEqual((slow.process, slow.vdd, slow.temp, slow.res, slow.cap), ("ss", 1.08, 125, "wcs", "wcs"))
-        self.assertIn(".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_wcs",
-                      slow.header("/opt/pdk"))
+        self.assertIn(".lib KIT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_wcs",
+                      slow.header("KIT"))
 
     def test_missing_configuration(self):
         with self.assertRaisesRegex(CharError, "no such configuration"):
