@@ -49,8 +49,11 @@ arcs 62 s in its log). The run of 302dd0c before it was stopped by hand during m
 characteriser unit tests still expected the specify polarity that 302dd0c had taken out.
 The 2-core run of 1a3ac24 (reports only on top of ad0cfe2) had nothing beside it but editing.
 Against the 2-core run of 164ad3a, its unchanged steps also took longer: test-rust 2.0 against 1.3
-minutes, test-bench-cases 2.5 against 1.6, make detection 46.0 against 26.4. Its make lib took
-14.7 minutes, cml_latch 381 s at typ and 421 s at slow.
+minutes, test-bench-cases 2.5 against 1.6, make detection 46.0 against 26.4. The benches did not
+change: the detector bench at ff, 1.08 V, 125 C, nominal sample, one thread each, took 58.8 s on
+14dd016 and 57.6 s on 79d597c, run side by side on cores 2 and 4 (`signoff sim
+signoff/detection.toml detector --corner ff_1p08V_125C --samples 0 -j 1`), both 119.58 mV. Its
+make lib took 14.7 minutes, cml_latch 381 s at typ and 421 s at slow.
 
 ## Step minutes
 
