@@ -129,6 +129,35 @@ def spice_root():
     return os.environ["PDK_ROOT"]
 
 
+def output_edge(where, corner, t, wave, name, start, stop, t_event, rising, cause):
+    """Delay and slew of one output edge between two settled instants, and its two levels.
+
+    Each level must settle 20 mV beyond VDD - 0.24 V and VDD - 0.06 V."""
+    th = Thresholds()
+    low_most, high_least = corner.vdd - LOW_BELOW - MARGIN_V, corner.vdd - HIGH_BELOW + MARGIN_V
+    levels = []
+    for at, when in ((start, "before"), (stop, "after")):
+        level = float(wave[min(np.searchsorted(t, at), len(t) - 1)])
+        if low_most < level < high_least:
+            raise CharError(f"{where}: {name} settles at {level:.4f} V {when} {cause}, less than "
+                            f"{MARGIN_V * 1e3:.0f} mV beyond VDD - {LOW_BELOW} V and VDD - {HIGH_BELOW} V")
+        levels.append(level)
+    before, after = levels
+    edge_name = "rise" if rising else "fall"
+    if (after > before) != rising:
+        raise CharError(f"{where}: {name} moves from {before:.4f} to {after:.4f} V on its {edge_name}")
+    low, high = sorted(levels)
+    points = [low + (high - low) * share / 100 for share in (th.delay, th.lower, th.upper)]
+    times = [spice.crossing(t, wave, level, rising, start) for level in points]
+    if None in times:
+        raise CharError(f"{where}: {name} does not cross the delay and slew points on its {edge_name}")
+    delay, slew = times[0] - t_event, abs(times[2] - times[1])
+    for kind, value in (("delay", delay), ("slew", slew)):
+        if not np.isfinite(value) or value <= 0:
+            raise CharError(f"{where}: {kind} of {name} {edge_name} is {value * 1e12:.4g} ps, not positive")
+    return delay, slew, levels
+
+
 def measure(cell, corner, spec, point, th, data, lay):
     """Delay, slew and energy of every output at both events; capacitance and static power."""
     t = data[:, 0]
@@ -139,40 +168,20 @@ def measure(cell, corner, spec, point, th, data, lay):
     base = 1 + len(columns)
     i_dut, i_vdd, i_p, i_n = (data[:, base + k] for k in range(4))
     vdd = corner.vdd
-    low_most, high_least = vdd - LOW_BELOW - MARGIN_V, vdd - HIGH_BELOW + MARGIN_V
     load = point.load_ff * 1e-15
     found = {"delay": {}, "slew": {}, "energy": {}, "level": {}, "cap": {}}
-
-    def settled(out, at, what):
-        level = v[out][np.searchsorted(t, at)]
-        if low_most < level < high_least:
-            raise CharError(f"{point}: {out} settles at {level:.4f} V {what}, less than {MARGIN_V * 1e3:.0f} mV "
-                            f"beyond VDD - {LOW_BELOW} V and VDD - {HIGH_BELOW} V")
-        return level
 
     events = (("rise", lay.t_rise, lay.t_fall), ("fall", lay.t_fall, lay.stop))
     for sense, t_event, t_next in events:
         start, stop = t_event - lay.ramp, t_next - lay.ramp
         for out in outs:
             rising = (sense == "rise") == (spec["outputs"][out] == pin)
+            delay, slew, levels = output_edge(point, corner, t, v[out], out, start, stop, t_event, rising,
+                                              f"the {sense} of {pin}")
             edge_name = "rise" if rising else "fall"
-            before = settled(out, start, f"before the {sense} of {pin}")
-            after = settled(out, stop, f"after the {sense} of {pin}")
-            if (after > before) != rising:
-                raise CharError(f"{point}: {out} moves from {before:.4f} to {after:.4f} V on its {edge_name}")
-            low, high = sorted((before, after))
-            levels = [low + (high - low) * share / 100 for share in (th.delay, th.lower, th.upper)]
-            times = [spice.crossing(t, v[out], level, rising, start) for level in levels]
-            if None in times:
-                raise CharError(f"{point}: {out} does not cross the delay and slew points on its {edge_name}")
-            delay = times[0] - t_event
-            slew = abs(times[2] - times[1])
-            for kind, value in (("delay", delay), ("slew", slew)):
-                if not np.isfinite(value) or value <= 0:
-                    raise CharError(f"{point}: {kind} of {out} {edge_name} is {value * 1e12:.4g} ps, not positive")
             found["delay"][out, edge_name] = delay
             found["slew"][out, edge_name] = slew
-            found["level"].setdefault(out, []).extend([before, after])
+            found["level"].setdefault(out, []).extend(levels)
         drawn = -vdd * spice.charge(t, i_vdd, start, stop)
         if not np.isfinite(drawn):
             raise CharError(f"{point}: the supply's charge on the {sense} of {pin} is not a number")

@@ -113,20 +113,6 @@ def level(t, v, at):
     return float(v[min(np.searchsorted(t, at), len(t) - 1)])
 
 
-def edge_of(where, t, v, start, stop, rising, name):
-    """Delay point and slew of one output edge between two settled instants."""
-    before, after = level(t, v, start), level(t, v, stop)
-    if (after > before) != rising:
-        raise CharError(f"{where}: {name} moves from {before:.4f} to {after:.4f} V, not {'up' if rising else 'down'}")
-    low, high = sorted((before, after))
-    th = gate.Thresholds()
-    times = [spice.crossing(t, v, low + (high - low) * share / 100, rising, start)
-             for share in (th.delay, th.lower, th.upper)]
-    if None in times:
-        raise CharError(f"{where}: {name} does not cross its delay and slew points")
-    return times[0], abs(times[2] - times[1]), (before, after)
-
-
 def clock_point(job):
     """CK to Q at one CK slew and load: D set while the latch holds, then CK opens it, both data values."""
     cell, corner, point, folder, netlist = job
@@ -154,11 +140,8 @@ def clock_point(job):
         start, end = t_open - ramp, t_next - q
         for out, rising in (("Q", q_rises), ("Q_N", not q_rises)):
             name = "rise" if rising else "fall"
-            cross, slew, levels = edge_of(where, t, w[out], start, end, rising, out)
-            delay = cross - t_open
-            for kind, value in (("delay", delay), ("slew", slew)):
-                if not np.isfinite(value) or value <= 0:
-                    raise CharError(f"{where}: {kind} of {out} {name} is {value * 1e12:.4g} ps, not positive")
+            delay, slew, levels = gate.output_edge(where, corner, t, w[out], out, start, end, t_open, rising,
+                                                   "the rise of CK")
             found["delay"][out, name] = delay
             found["slew"][out, name] = slew
             found["level"].setdefault(out, []).extend(levels)

@@ -114,12 +114,29 @@ def bare(cell, caps=None, pairs=()):
     return lines + ["  }"]
 
 
+def arc_tables(grid, out):
+    """Delay and slew tables of one output, the grid by (slew index, load index)."""
+    lines = []
+    for kind, form in (("delay", "cell_{}"), ("slew", "{}_transition")):
+        for edge in ("rise", "fall"):
+            values = [[grid[r, c][kind][out, edge] for c in range(len(LOADS_FF))] for r in range(len(SLEWS_PS))]
+            lines += table(form.format(edge), "delay_5x5", values, 1e9, 8)
+    return lines
+
+
+def energy_tables(grid, related, follows):
+    """Each input edge switches both outputs of the pair, so each output carries half its energy."""
+    lines = ["      internal_power () {", f'        related_pin : "{related}";']
+    for edge, event in (("rise", "rise" if follows else "fall"), ("fall", "fall" if follows else "rise")):
+        values = [[grid[r, c]["energy"][event] / 2 for c in range(len(LOADS_FF))] for r in range(len(SLEWS_PS))]
+        lines += table(f"{edge}_power", "energy_5x5", values, 1e12, 8)
+    return lines + ["      }"]
+
+
 def gate(cell, spec, grid, static, caps, settled):
     """A gate's cell group: the grid holds, by (slew index, load index), each point's figures."""
     pin, pin_n = spec["inputs"]
     func = {pin: f"({pin} & !{pin_n})", pin_n: f"(!{pin} & {pin_n})"}
-    rows = range(len(SLEWS_PS))
-    cols = range(len(LOADS_FF))
     lines = [f"  cell ({cell.name}) {{",
              f'    comment : "outputs settle at {settled[0]:.4f} V low and {settled[1]:.4f} V high";',
              f"    area : {area(cell.name):g};"]
@@ -142,17 +159,8 @@ def gate(cell, spec, grid, static, caps, settled):
             sense = "positive_unate" if related == follows else "negative_unate"
             lines += ["      timing () {", f'        related_pin : "{related}";', f"        timing_sense : {sense};",
                       "        timing_type : combinational;"]
-            for kind, form in (("delay", "cell_{}"), ("slew", "{}_transition")):
-                for edge in ("rise", "fall"):
-                    values = [[grid[r, c][kind][out, edge] for c in cols] for r in rows]
-                    lines += table(form.format(edge), "delay_5x5", values, 1e9, 8)
-            lines.append("      }")
-        # the event switches both outputs: each carries half of its energy
-        lines += ["      internal_power () {", f'        related_pin : "{pin}";']
-        for edge, event in (("rise", "rise" if follows == pin else "fall"), ("fall", "fall" if follows == pin else "rise")):
-            values = [[grid[r, c]["energy"][event] / len(outs) for c in cols] for r in rows]
-            lines += table(f"{edge}_power", "energy_5x5", values, 1e12, 8)
-        lines += ["      }", "    }"]
+            lines += arc_tables(grid, out) + ["      }"]
+        lines += energy_tables(grid, pin, follows == pin) + ["    }"]
     for name in cell.ports:
         if name in SUPPLIES or name in (pin, pin_n) or name in outs:
             continue
@@ -162,7 +170,6 @@ def gate(cell, spec, grid, static, caps, settled):
 
 def latch(cell, data_grid, clock_grid, constraints, static, caps, settled):
     """The latch's cell group: D to Q while CK is high, CK to Q, setup and hold of D at CK's fall."""
-    rows, cols = range(len(SLEWS_PS)), range(len(LOADS_FF))
     lines = [f"  cell ({cell.name}) {{",
              f'    comment : "outputs settle at {settled[0]:.4f} V low and {settled[1]:.4f} V high";',
              f"    area : {area(cell.name):g};",
@@ -195,16 +202,8 @@ def latch(cell, data_grid, clock_grid, constraints, static, caps, settled):
             lines += ["      timing () {", f'        related_pin : "{related}";', f"        timing_type : {kind};"]
             if extra:
                 lines.append(extra)
-            for what, form in (("delay", "cell_{}"), ("slew", "{}_transition")):
-                for edge in ("rise", "fall"):
-                    values = [[grid[r, c][what][out, edge] for c in cols] for r in rows]
-                    lines += table(form.format(edge), "delay_5x5", values, 1e9, 8)
-            lines.append("      }")
-        lines += ["      internal_power () {", '        related_pin : "D";']
-        for edge, event in (("rise", "rise" if out == "Q" else "fall"), ("fall", "fall" if out == "Q" else "rise")):
-            values = [[data_grid[r, c]["energy"][event] / 2 for c in cols] for r in rows]
-            lines += table(f"{edge}_power", "energy_5x5", values, 1e12, 8)
-        lines += ["      }", "    }"]
+            lines += arc_tables(grid, out) + ["      }"]
+        lines += energy_tables(data_grid, "D", out == "Q") + ["    }"]
     for name in cell.ports:
         if name in SUPPLIES or name in ("D", "D_N", "CK", "CK_N", "Q", "Q_N"):
             continue
