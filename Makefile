@@ -16,11 +16,11 @@ CELL_SYM := $(foreach c,$(BUILT_CELLS),cells/$(c)/$(c).sym.toml)
 TEST_STEPS := test-rust test-checks test-removal cells check-template check-pairs test-interop test-readers \
               test-benches test-bench-cases extract lib verilog test-char datasheets block test-block \
               check-routed lock signoff-cml \
-              signoff-chain16 test-hand check-sharing detection
+              signoff-chain16 test-hand check-sharing detection latch-hold
 
 .PHONY: all cells check-template check-pairs check-klayout test test-rust test-checks test-removal \
         test-interop test-readers test-benches test-bench-cases test-hand check-sharing \
-        detection detection-report sharing-report lock signoff-cml signoff-chain16 pending lef-commit clean FORCE \
+        detection detection-report latch-hold sharing-report lock signoff-cml signoff-chain16 pending lef-commit clean FORCE \
         extract lib verilog test-char datasheets lib-commit sampler block test-block check-routed routed-report
 .DEFAULT_GOAL := all
 
@@ -164,6 +164,12 @@ build/reports/detection.md: FORCE
 
 detection: build/reports/detection.md
 	$(PYTHON) benches/detection_report.py --check reports/detection.md $<
+
+# cml_latch's hold at the two ff dies, 10 samples each; typ and slow in the cells' run
+LATCH_HOLD_DIES := ff_1p08V_125C,ff_1p32V_m40C
+latch-hold:
+	$(SIGNOFF) sim signoff/detection.toml latch_hold --corner $(LATCH_HOLD_DIES) --samples 10 -j $$(nproc) \
+	  --out build/detection/latch_hold
 
 # detection report to commit
 detection-report: build/reports/detection.md

@@ -12,7 +12,7 @@ CASES = ROOT / "tests" / "cases" / "benches"
 WORK = ROOT / "build" / "bench-cases"
 CONFIG = ROOT / "signoff" / "cml.toml"
 CORNER = "typ_1p20V_25C"
-FIGURE = {"detector": "excursion_mv", "det_load": "hysteresis_mv", "sharing": "n_max"}
+FIGURE = {"detector": "excursion_mv", "det_load": "hysteresis_mv", "sharing": "n_max", "latch_hold": "steps_lost"}
 KEYS = {"bench", "config", "corner", "extracted", "replace", "says", "name", "figure", "at_least"}
 
 

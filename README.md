@@ -15,7 +15,7 @@ checked by the project's own KLayout checks, and signed off by `signoff`.
                  # characteriser's tests and second simulation, the datasheets' check,
                  # the routed block and its tests, signoff lock, both signoff runs (cells and chain16), the hand checks and the
                  # sharing report on the cells' run, the detector and det_load benches at three
-                 # more dies, and prints signoff/pending
+                 # more dies, cml_latch's hold bench at the two ff dies, and prints signoff/pending
 
 `make test` fails when any step fails or when a signoff run ends SIGNOFF FAIL or SIGNOFF ERROR.
 Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
@@ -63,7 +63,8 @@ As it stands after step 5b of the plan; what a later step brings is marked so.
     checks/                       the template and pair checks (KLayout Python); detectors in
                                   step 5
     benches/                      SPICE benches: cml_buf's and cml_latch's sizing, the review run, detector,
-                                  det_load and sharing (with the replica and row includes), the
+                                  det_load, sharing (with the replica and row includes) and
+                                  cml_latch's hold, the
                                   hand checks (hand/), the sharing and detection reports'
                                   writers, the chain of four for the Liberty's second
                                   simulation; proof,

@@ -32,6 +32,22 @@ earlier start, the nominal excursion moved from 93.24 to 93.31 mV at typ and fro
 92.08 mV at slow (reports/detection.md of 2026-12-20 against `make detection` and the cells'
 signoff run of 2026-12-21).
 
+## Latch hold bench
+
+`latch_hold.sp` holds one cml_latch in normal mode (VTEST at 0 V) with bias_ref at IREF 94 uA.
+D and CK each come from a cml_buf whose inputs are ideal pairs between VDD - 0.42 V and VDD with
+50 ps edges, and each driver's output carries its swing_det. A cml_buf and a swing_det load Q and
+Q_N. The bench runs in steps of 1 ns. The latch takes Q = 1 while CK is high, CK falls, and D
+toggles four times. The latch then takes Q = 0, and the same follows.
+
+In each held step, from 100 ps after its start, the bench takes the least difference between the
+held leg and the other, and counts the steps where it is at or below zero as lost (steps_lost).
+It also prints the least held difference over all ten steps (least_mv) and the swing of the clock
+driver's CK leg while the latch holds (ck_swing_mv). The row latch_hold allows no lost step in
+any of 10 mismatch samples. signoff's run judges it at typ and slow, and `make latch-hold` at
+ff, 1.08 V, 125 C and ff, 1.32 V, -40 C with the kit's bcs resistors and capacitors (`signoff sim
+signoff/detection.toml latch_hold`). A transient that ends before its 12 ns prints no figure.
+
 ## Sharing report
 
 `sharing_report.py` writes reports/sharing.toml, the largest group of detectors on one det_load,
