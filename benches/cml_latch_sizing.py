@@ -23,6 +23,7 @@ FIGURES = {
     "swing_track_q": (1e3, "mV"), "swing_track_q_n": (1e3, "mV"),
     "swing_hold_q": (1e3, "mV"), "swing_hold_q_n": (1e3, "mV"),
     "swing_changed_q": (1e3, "mV"), "swing_changed_q_n": (1e3, "mV"),
+    "leak_changed": (1e2, "%"), "v_s2_changed": (1e3, "mV"), "v_tail_changed": (1e3, "mV"),
     "tckq_rise": (1e12, "ps"), "tckq_fall": (1e12, "ps"),
     "tdq_rise": (1e12, "ps"), "tdq_fall": (1e12, "ps"),
     "isupply": (1e6, "uA"), "isupply_pp": (1e6, "uA"), "itail": (1e6, "uA"),
@@ -99,8 +100,8 @@ def sizes_from_cdl():
 
 
 def main():
-    args = sizing.arguments("cml_latch_sizing", "cml_latch sizing study at typ, slow and fast",
-                            "sizing_latch")
+    args = sizing.arguments("cml_latch_sizing", "cml_latch sizing study at typ, slow, fast and ff_hot",
+                            "sizing_latch", "typ,slow,fast,ff_hot")
     params = {**sizes_from_cdl(), **args.set}
     corners = args.corners
     figs = sizing.run(args, params, DECK_REL, FIGURES, "cml_latch_sizing")

@@ -4,9 +4,9 @@ cml_latch sizing: one cml_latch clocked at 1 GHz into one cml_buf
 .param wd = 1.55u
 .param ld = 0.13u
 .param ngd = 1
-.param wh = 3.1u
+.param wh = 6.2u
 .param lh = 0.13u
-.param ngh = 2
+.param ngh = 4
 .param wc = 3.1u
 .param lc = 0.13u
 .param ngc = 2
@@ -98,6 +98,7 @@ print steering ioff_data ioff_clock rload
 
 * levels in the third and fourth periods
 * the latch opens at 2 ns on d high and at 3 ns on d low, and d changes at 2.75 ns and 3.75 ns
+save all @n.xl.xmn_ck.nsg13_lv_nmos[ids] @n.xl.xmn_ck_n.nsg13_lv_nmos[ids]
 tran 1p 4n 0 1p
 meas tran q_track_hi avg v(q) from=2.3n to=2.5n
 meas tran q_n_track_lo avg v(q_n) from=2.3n to=2.5n
@@ -118,6 +119,14 @@ let swing_hold_q_n = q_n_hold_hi - q_n_hold_lo
 let swing_changed_q = q_changed_hi - q_changed_lo
 let swing_changed_q_n = q_n_changed_hi - q_n_changed_lo
 
+* in hold with d against the state: the share of the tail that the off clock device leaves in
+* the data pair, and the nodes that set it
+meas tran ick_changed avg @n.xl.xmn_ck.nsg13_lv_nmos[ids] from=2.9n to=3n
+meas tran ick_n_changed avg @n.xl.xmn_ck_n.nsg13_lv_nmos[ids] from=2.9n to=3n
+let leak_changed = ick_changed / (ick_changed + ick_n_changed)
+meas tran v_s2_changed avg v(xl.s2) from=2.9n to=3n
+meas tran v_tail_changed avg v(xl.tail) from=2.9n to=3n
+
 * delays, crossing to crossing
 let ck_diff = v(ck) - v(ck_n)
 let d_diff = v(d) - v(d_n)
@@ -136,6 +145,7 @@ let isupply = -isupply
 let isupply_pp = isupply_max - isupply_min
 print q_track_hi q_track_lo q_n_track_hi q_n_track_lo
 print swing_track_q swing_track_q_n swing_hold_q swing_hold_q_n swing_changed_q swing_changed_q_n
+print leak_changed v_s2_changed v_tail_changed
 print tckq_rise tckq_fall tdq_rise tdq_fall isupply isupply_pp
 .endc
 .end

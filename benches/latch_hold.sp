@@ -1,8 +1,10 @@
-latch_hold: cml_latch holding while D toggles, D and CK from cml_buf, normal mode
+latch_hold: cml_latch holding while D toggles, D from cml_buf, CK from cml_buf or at the least swing
 
 .param iref=94u
 * the drivers' input pairs: high at VDD, low 0.42 V below it
 .param vlo=0.42
+* the second latch's clock pair: the swing window's least
+.param vlo_window=0.3
 
 .include row.inc
 VDD vdd 0 {vdd}
@@ -22,16 +24,23 @@ BCKIN cki_n 0 V = {vdd} - {vlo} * v(cks)
 BDI di 0 V = {vdd} - {vlo} * (1 - v(ds))
 BDIN di_n 0 V = {vdd} - {vlo} * v(ds)
 
-* drivers, each output with its swing_det
+* first latch: D and CK from cml_buf, each output with its swing_det
 XCKB cki cki_n ck ck_n vdd 0 vbn vtest vdet cml_buf_row
 XDB di di_n d d_n vdd 0 vbn vtest vdet cml_buf_row
 XCKD ck ck_n vdd 0 vbn vtest vdet swing_det_row
 XDD d d_n vdd 0 vbn vtest vdet swing_det_row
-
-* latch, loaded by a cml_buf and a swing_det
 XL d d_n ck ck_n q q_n vdd 0 vbn vtest vdet cml_latch_row
 XQD q q_n vdd 0 vbn vtest vdet swing_det_row
 XQB q q_n y y_n vdd 0 vbn vtest vdet cml_buf_row
+
+* second latch: D from its own cml_buf, CK from an ideal pair at the least swing
+BCKW ckw 0 V = {vdd} - {vlo_window} * (1 - v(cks))
+BCKWN ckw_n 0 V = {vdd} - {vlo_window} * v(cks)
+XDBW di di_n dw dw_n vdd 0 vbn vtest vdet cml_buf_row
+XDDW dw dw_n vdd 0 vbn vtest vdet swing_det_row
+XLW dw dw_n ckw ckw_n qw qw_n vdd 0 vbn vtest vdet cml_latch_row
+XQDW qw qw_n vdd 0 vbn vtest vdet swing_det_row
+XQBW qw qw_n yw yw_n vdd 0 vbn vtest vdet cml_buf_row
 
 .control
 set num_threads=1
@@ -48,33 +57,43 @@ if tend < $tstop * 0.99995
 end
 
 * the held state, signed: Q = 1 in steps 1 to 5, Q = 0 in steps 7 to 11
-let q1 = v(q) - v(q_n)
-let q0 = v(q_n) - v(q)
-let steps_lost = 0
-let least = 1
-foreach k 1 2 3 4 5 7 8 9 10 11
-  if $k < 6
-    set held = q1
+let up = v(q) - v(q_n)
+let down = v(q_n) - v(q)
+let up_w = v(qw) - v(qw_n)
+let down_w = v(qw_n) - v(qw)
+foreach latch 1 2
+  if $latch = 1
+    set suffix = ""
   else
-    set held = q0
+    set suffix = "_w"
   end
-  * each step from 100 ps after its start, past CK's fall in steps 1 and 7
-  let t0 = $k * 1n + 0.1n
-  let t1 = $k * 1n + 1n
-  meas tran held_$k min $held from=$&t0 to=$&t1
-  if held_$k <= 0
-    let steps_lost = steps_lost + 1
+  let lost = 0
+  let least = 1
+  foreach k 1 2 3 4 5 7 8 9 10 11
+    if $k < 6
+      set held = up$suffix
+    else
+      set held = down$suffix
+    end
+    * each step from 100 ps after its start, past CK's fall in steps 1 and 7
+    let t0 = $k * 1n + 0.1n
+    let t1 = $k * 1n + 1n
+    meas tran held$suffix$k min $held from=$&t0 to=$&t1
+    if held$suffix$k <= 0
+      let lost = lost + 1
+    end
+    if held$suffix$k < least
+      let least = held$suffix$k
+    end
   end
-  if held_$k < least
-    let least = held_$k
-  end
+  let steps_lost$suffix = lost
+  let least_mv$suffix = least * 1000
 end
-let least_mv = least * 1000
 
-* the clock driver's swing while the latch holds
+* the clock driver's swing while the first latch holds
 meas tran ck_high max v(ck) from=0.5n to=1n
 meas tran ck_low min v(ck) from=3n to=6n
 let ck_swing_mv = (ck_high - ck_low) * 1000
-print steps_lost least_mv ck_swing_mv
+print steps_lost least_mv ck_swing_mv steps_lost_w least_mv_w
 .endc
 .end

@@ -13,15 +13,16 @@ CORNERS = {
     "typ": ("mos_tt", "res_typ", 25, 1.20),
     "slow": ("mos_ss", "res_wcs", 125, 1.08),
     "fast": ("mos_ff", "res_bcs", -40, 1.32),
+    "ff_hot": ("mos_ff", "res_bcs", 125, 1.08),
 }
 
 
-def arguments(tool, description, out):
+def arguments(tool, description, out, corners="typ,slow,fast"):
     """The runners' command line: --out, --corners and --set NAME=VALUE."""
     ap = argparse.ArgumentParser(description=description)
     ap.add_argument("--out", default=os.path.join("build", out),
                     help="run folders go to OUT/CORNER (relative to the repository)")
-    ap.add_argument("--corners", default="typ,slow,fast")
+    ap.add_argument("--corners", default=corners)
     ap.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
                     help="override a deck .param (sweeps); the CDL's sizes otherwise")
     args = ap.parse_args()

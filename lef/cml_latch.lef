@@ -7,7 +7,7 @@ MACRO cml_latch
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN cml_latch 0 0 ;
-  SIZE 20.64 BY 4.2 ;
+  SIZE 22.56 BY 4.2 ;
   SYMMETRY X Y ;
   SITE CmlSite ;
   PIN D
@@ -37,7 +37,7 @@ MACRO cml_latch
     ANTENNAGATEAREA 0.403 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
-        RECT 15.26 0.32 15.46 2.245 ;
+        RECT 17.18 0.32 17.38 2.245 ;
     END
   END CK
   PIN CK_N
@@ -47,15 +47,15 @@ MACRO cml_latch
     ANTENNAGATEAREA 0.403 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
-        RECT 15.74 0.32 15.94 2.245 ;
+        RECT 17.66 0.32 17.86 2.245 ;
     END
   END CK_N
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 2.16225 LAYER Metal2 ;
+    ANTENNADIFFAREA 3.44875 LAYER Metal2 ;
     ANTENNAMODEL OXIDE1 ;
-    ANTENNAGATEAREA 0.403 LAYER Metal2 ;
+    ANTENNAGATEAREA 0.806 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
         RECT 8.54 1.115 8.74 3.925 ;
@@ -64,9 +64,9 @@ MACRO cml_latch
   PIN Q_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 2.16225 LAYER Metal2 ;
+    ANTENNADIFFAREA 3.44875 LAYER Metal2 ;
     ANTENNAMODEL OXIDE1 ;
-    ANTENNAGATEAREA 0.403 LAYER Metal2 ;
+    ANTENNAGATEAREA 0.806 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
         RECT 9.02 1.115 9.22 3.925 ;
@@ -78,7 +78,7 @@ MACRO cml_latch
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 4.07 20.64 4.33 ;
+        RECT 0 4.07 22.56 4.33 ;
         RECT 0.6 3.02 0.86 4.2 ;
         RECT 14.02 3.02 14.28 4.2 ;
     END
@@ -89,11 +89,11 @@ MACRO cml_latch
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.13 20.64 0.13 ;
-        RECT 12.4 -0.08 12.56 0.5 ;
-        RECT 12.4 0.395 12.56 1.675 ;
-        RECT 18.64 -0.08 18.8 0.5 ;
-        RECT 18.64 0.395 18.8 1.675 ;
+        RECT 0 -0.13 22.56 0.13 ;
+        RECT 14.32 -0.08 14.48 0.5 ;
+        RECT 14.32 0.395 14.48 1.675 ;
+        RECT 20.56 -0.08 20.72 0.5 ;
+        RECT 20.56 0.395 20.72 1.675 ;
     END
   END VSS
   PIN VBN
@@ -102,7 +102,7 @@ MACRO cml_latch
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal3 ;
-        RECT 0 2 20.64 2.2 ;
+        RECT 0 2 22.56 2.2 ;
     END
   END VBN
   PIN VTEST
@@ -111,7 +111,7 @@ MACRO cml_latch
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal3 ;
-        RECT 0 0.74 20.64 0.94 ;
+        RECT 0 0.74 22.56 0.94 ;
     END
   END VTEST
   PIN VDET
@@ -120,11 +120,23 @@ MACRO cml_latch
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal3 ;
-        RECT 0 3.26 20.64 3.46 ;
+        RECT 0 3.26 22.56 3.46 ;
     END
   END VDET
   OBS
     LAYER Metal1 ;
+      RECT 2.32 0.395 2.48 1.675 ;
+      RECT 2.32 1.6 2.48 2.18 ;
+      RECT 2.32 2.02 2.48 2.6 ;
+      RECT 2.32 2.44 2.48 3.02 ;
+      RECT 2.32 2.86 2.48 3.44 ;
+      RECT 2.32 3.28 2.96 3.44 ;
+      RECT 2.8 3.28 3.44 3.44 ;
+      RECT 3.28 0.34 3.92 0.5 ;
+      RECT 3.28 0.395 3.44 1.675 ;
+      RECT 3.28 3.28 3.92 3.44 ;
+      RECT 3.695 0.315 3.985 0.525 ;
+      RECT 3.76 3.28 4.4 3.44 ;
       RECT 4.24 0.395 4.4 1.675 ;
       RECT 4.24 1.6 4.4 2.18 ;
       RECT 4.24 2.02 4.4 2.6 ;
@@ -132,10 +144,9 @@ MACRO cml_latch
       RECT 4.24 2.86 4.4 3.44 ;
       RECT 4.24 3.28 4.88 3.44 ;
       RECT 4.72 3.28 5.36 3.44 ;
-      RECT 5.2 0.34 5.84 0.5 ;
+      RECT 5.135 0.315 5.425 0.525 ;
       RECT 5.2 0.395 5.36 1.675 ;
       RECT 5.2 3.28 5.84 3.44 ;
-      RECT 5.615 0.315 5.905 0.525 ;
       RECT 5.615 1.94 5.905 2.255 ;
       RECT 5.68 3.28 6.32 3.44 ;
       RECT 6.095 3.12 6.385 3.465 ;
@@ -172,9 +183,7 @@ MACRO cml_latch
       RECT 9.455 0.735 9.745 0.945 ;
       RECT 9.52 0.34 10.16 0.5 ;
       RECT 9.52 0.76 9.68 1.7 ;
-      RECT 9.52 1.6 10.16 1.76 ;
       RECT 9.52 3.28 10.16 3.44 ;
-      RECT 9.935 1.575 10.225 1.785 ;
       RECT 10 0.34 10.64 0.5 ;
       RECT 10 3.28 10.64 3.44 ;
       RECT 10.48 0.34 11.12 0.5 ;
@@ -183,40 +192,56 @@ MACRO cml_latch
       RECT 10.48 2.02 10.64 2.6 ;
       RECT 10.48 2.44 10.64 3.02 ;
       RECT 10.48 2.86 10.64 3.44 ;
-      RECT 10.895 0.315 11.185 0.525 ;
+      RECT 10.48 3.28 11.12 3.44 ;
+      RECT 10.96 0.34 11.6 0.5 ;
+      RECT 10.96 3.28 11.6 3.44 ;
+      RECT 11.375 0.735 11.665 0.945 ;
       RECT 11.44 0.34 12.08 0.5 ;
-      RECT 11.44 0.395 11.6 1.675 ;
-      RECT 11.855 0.315 12.145 0.525 ;
-      RECT 11.855 1.94 12.145 2.255 ;
-      RECT 13.295 0.315 13.585 0.525 ;
+      RECT 11.44 0.76 11.6 1.7 ;
+      RECT 11.44 3.28 12.08 3.44 ;
+      RECT 11.92 0.34 12.56 0.5 ;
+      RECT 11.92 3.28 12.56 3.44 ;
+      RECT 12.4 0.34 13.04 0.5 ;
+      RECT 12.4 0.76 12.56 1.7 ;
+      RECT 12.4 1.6 12.56 2.18 ;
+      RECT 12.4 2.02 12.56 2.6 ;
+      RECT 12.4 2.44 12.56 3.02 ;
+      RECT 12.4 2.86 12.56 3.44 ;
+      RECT 12.815 0.315 13.105 0.525 ;
       RECT 13.36 0.34 14 0.5 ;
       RECT 13.36 0.395 13.52 1.675 ;
-      RECT 13.84 0.34 14.48 0.5 ;
-      RECT 14.255 1.155 14.545 1.365 ;
-      RECT 14.32 0.34 14.96 0.5 ;
-      RECT 14.32 0.76 14.48 1.7 ;
-      RECT 14.735 1.94 15.025 2.255 ;
-      RECT 14.8 0.34 15.44 0.5 ;
-      RECT 14.8 2.02 15.44 2.18 ;
-      RECT 15.215 1.995 15.505 2.205 ;
-      RECT 15.28 0.395 15.92 1.675 ;
-      RECT 15.695 1.995 15.985 2.205 ;
+      RECT 13.775 0.315 14.065 0.525 ;
+      RECT 13.775 1.94 14.065 2.255 ;
+      RECT 15.215 0.315 15.505 0.525 ;
+      RECT 15.28 0.34 15.92 0.5 ;
+      RECT 15.28 0.395 15.44 1.675 ;
       RECT 15.76 0.34 16.4 0.5 ;
-      RECT 15.76 2.02 16.4 2.18 ;
-      RECT 16.175 1.94 16.465 2.255 ;
+      RECT 16.175 1.155 16.465 1.365 ;
       RECT 16.24 0.34 16.88 0.5 ;
-      RECT 16.655 1.575 16.945 1.785 ;
+      RECT 16.24 0.76 16.4 1.7 ;
+      RECT 16.655 1.94 16.945 2.255 ;
       RECT 16.72 0.34 17.36 0.5 ;
-      RECT 16.72 0.76 16.88 1.7 ;
-      RECT 17.2 0.34 17.84 0.5 ;
+      RECT 16.72 2.02 17.36 2.18 ;
+      RECT 17.135 1.995 17.425 2.205 ;
+      RECT 17.2 0.395 17.84 1.675 ;
+      RECT 17.615 1.995 17.905 2.205 ;
       RECT 17.68 0.34 18.32 0.5 ;
-      RECT 17.68 0.395 17.84 1.675 ;
-      RECT 18.095 0.315 18.385 0.525 ;
-      RECT 19.055 1.94 19.345 2.255 ;
-      RECT 19.535 0.315 19.825 0.525 ;
+      RECT 17.68 2.02 18.32 2.18 ;
+      RECT 18.095 1.94 18.385 2.255 ;
+      RECT 18.16 0.34 18.8 0.5 ;
+      RECT 18.575 1.575 18.865 1.785 ;
+      RECT 18.64 0.34 19.28 0.5 ;
+      RECT 18.64 0.76 18.8 1.7 ;
+      RECT 19.12 0.34 19.76 0.5 ;
+      RECT 19.6 0.34 20.24 0.5 ;
       RECT 19.6 0.395 19.76 1.675 ;
+      RECT 20.015 0.315 20.305 0.525 ;
+      RECT 20.975 1.94 21.265 2.255 ;
+      RECT 21.455 0.315 21.745 0.525 ;
+      RECT 21.52 0.395 21.68 1.675 ;
     LAYER Metal2 ;
-      RECT 5.66 0.275 5.86 0.995 ;
+      RECT 3.74 0.275 3.94 0.995 ;
+      RECT 5.18 0.275 5.38 0.995 ;
       RECT 5.66 1.955 5.86 2.245 ;
       RECT 5.66 2 5.86 2.62 ;
       RECT 5.66 2.42 5.86 3.04 ;
@@ -226,27 +251,36 @@ MACRO cml_latch
       RECT 8.06 2.84 8.26 3.46 ;
       RECT 8.06 3.215 8.26 3.505 ;
       RECT 9.5 0.27 9.7 0.99 ;
-      RECT 9.98 1.535 10.18 1.825 ;
-      RECT 9.98 1.58 10.18 2.2 ;
-      RECT 9.98 2 10.18 2.62 ;
-      RECT 9.98 2.375 10.18 2.665 ;
-      RECT 10.94 0.275 11.14 0.565 ;
-      RECT 10.94 0.32 11.14 0.94 ;
-      RECT 10.94 0.74 11.14 1.36 ;
-      RECT 10.94 1.115 11.14 1.405 ;
-      RECT 11.9 0.275 12.1 0.995 ;
-      RECT 11.9 1.74 12.1 2.46 ;
-      RECT 13.34 0.275 13.54 0.995 ;
-      RECT 14.3 0.9 14.5 1.62 ;
-      RECT 16.7 1.535 16.9 1.825 ;
-      RECT 16.7 1.58 16.9 2.2 ;
-      RECT 16.7 2 16.9 2.62 ;
-      RECT 16.7 2.375 16.9 2.665 ;
-      RECT 18.14 0.275 18.34 0.995 ;
-      RECT 19.1 1.74 19.3 2.46 ;
-      RECT 19.58 0.275 19.78 0.995 ;
+      RECT 11.42 0.275 11.62 0.565 ;
+      RECT 11.42 0.32 11.62 0.94 ;
+      RECT 11.42 0.695 11.62 0.985 ;
+      RECT 11.42 0.74 11.62 1.36 ;
+      RECT 11.42 1.16 11.62 1.78 ;
+      RECT 11.42 1.58 11.62 2.2 ;
+      RECT 11.42 2 11.62 2.62 ;
+      RECT 11.42 2.375 11.62 2.665 ;
+      RECT 12.86 0.275 13.06 0.565 ;
+      RECT 12.86 0.32 13.06 0.94 ;
+      RECT 12.86 0.74 13.06 1.36 ;
+      RECT 12.86 1.115 13.06 1.405 ;
+      RECT 13.82 0.275 14.02 0.995 ;
+      RECT 13.82 1.74 14.02 2.46 ;
+      RECT 15.26 0.275 15.46 0.995 ;
+      RECT 16.22 0.9 16.42 1.62 ;
+      RECT 18.62 1.535 18.82 1.825 ;
+      RECT 18.62 1.58 18.82 2.2 ;
+      RECT 18.62 2 18.82 2.62 ;
+      RECT 18.62 2.375 18.82 2.665 ;
+      RECT 20.06 0.275 20.26 0.995 ;
+      RECT 21.02 1.74 21.22 2.46 ;
+      RECT 21.5 0.275 21.7 0.995 ;
     LAYER Metal3 ;
-      RECT 5.615 0.32 5.905 0.52 ;
+      RECT 3.695 0.32 3.985 0.52 ;
+      RECT 3.74 0.32 4.42 0.52 ;
+      RECT 4.22 0.32 4.9 0.52 ;
+      RECT 4.7 0.32 5.38 0.52 ;
+      RECT 5.135 0.32 5.425 0.52 ;
+      RECT 5.18 0.32 5.86 0.52 ;
       RECT 5.615 2.84 5.905 3.04 ;
       RECT 5.66 0.32 6.34 0.52 ;
       RECT 5.66 2.84 6.34 3.04 ;
@@ -268,41 +302,47 @@ MACRO cml_latch
       RECT 8.975 2.42 9.265 2.62 ;
       RECT 9.02 0.32 9.7 0.52 ;
       RECT 9.455 0.32 9.745 0.52 ;
-      RECT 9.935 2.42 10.225 2.62 ;
-      RECT 9.98 2.42 10.66 2.62 ;
-      RECT 10.46 2.42 11.14 2.62 ;
-      RECT 10.895 1.16 11.185 1.36 ;
-      RECT 10.94 1.16 11.62 1.36 ;
-      RECT 10.94 2.42 11.62 2.62 ;
-      RECT 11.42 1.16 12.1 1.36 ;
+      RECT 9.5 0.32 10.18 0.52 ;
+      RECT 9.98 0.32 10.66 0.52 ;
+      RECT 10.46 0.32 11.14 0.52 ;
+      RECT 10.94 0.32 11.62 0.52 ;
+      RECT 11.375 0.32 11.665 0.52 ;
+      RECT 11.375 2.42 11.665 2.62 ;
       RECT 11.42 2.42 12.1 2.62 ;
-      RECT 11.855 0.32 12.145 0.52 ;
-      RECT 11.9 0.32 12.58 0.52 ;
-      RECT 11.9 1.16 12.58 1.36 ;
       RECT 11.9 2.42 12.58 2.62 ;
-      RECT 12.38 0.32 13.06 0.52 ;
-      RECT 12.38 1.16 13.06 1.36 ;
       RECT 12.38 2.42 13.06 2.62 ;
-      RECT 12.86 0.32 13.54 0.52 ;
+      RECT 12.815 1.16 13.105 1.36 ;
       RECT 12.86 1.16 13.54 1.36 ;
       RECT 12.86 2.42 13.54 2.62 ;
-      RECT 13.295 0.32 13.585 0.52 ;
       RECT 13.34 1.16 14.02 1.36 ;
       RECT 13.34 2.42 14.02 2.62 ;
+      RECT 13.775 0.32 14.065 0.52 ;
+      RECT 13.82 0.32 14.5 0.52 ;
       RECT 13.82 1.16 14.5 1.36 ;
       RECT 13.82 2.42 14.5 2.62 ;
-      RECT 14.255 1.16 14.545 1.36 ;
+      RECT 14.3 0.32 14.98 0.52 ;
+      RECT 14.3 1.16 14.98 1.36 ;
       RECT 14.3 2.42 14.98 2.62 ;
+      RECT 14.78 0.32 15.46 0.52 ;
+      RECT 14.78 1.16 15.46 1.36 ;
       RECT 14.78 2.42 15.46 2.62 ;
+      RECT 15.215 0.32 15.505 0.52 ;
+      RECT 15.26 1.16 15.94 1.36 ;
       RECT 15.26 2.42 15.94 2.62 ;
+      RECT 15.74 1.16 16.42 1.36 ;
       RECT 15.74 2.42 16.42 2.62 ;
+      RECT 16.175 1.16 16.465 1.36 ;
       RECT 16.22 2.42 16.9 2.62 ;
-      RECT 16.655 2.42 16.945 2.62 ;
-      RECT 18.095 0.32 18.385 0.52 ;
-      RECT 18.14 0.32 18.82 0.52 ;
-      RECT 18.62 0.32 19.3 0.52 ;
-      RECT 19.1 0.32 19.78 0.52 ;
-      RECT 19.535 0.32 19.825 0.52 ;
+      RECT 16.7 2.42 17.38 2.62 ;
+      RECT 17.18 2.42 17.86 2.62 ;
+      RECT 17.66 2.42 18.34 2.62 ;
+      RECT 18.14 2.42 18.82 2.62 ;
+      RECT 18.575 2.42 18.865 2.62 ;
+      RECT 20.015 0.32 20.305 0.52 ;
+      RECT 20.06 0.32 20.74 0.52 ;
+      RECT 20.54 0.32 21.22 0.52 ;
+      RECT 21.02 0.32 21.7 0.52 ;
+      RECT 21.455 0.32 21.745 0.52 ;
   END
 END cml_latch
 

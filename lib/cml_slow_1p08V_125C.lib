@@ -305,24 +305,24 @@ library (cml_slow_1p08V_125C) {
     }
   }
   cell (cml_latch) {
-    comment : "outputs settle at 0.7139 V low and 1.0710 V high";
-    area : 86.688;
-    cell_leakage_power : 140332;
+    comment : "outputs settle at 0.7053 V low and 1.0735 V high";
+    area : 94.752;
+    cell_leakage_power : 144621;
     leakage_power () {
       when : "D & !D_N & CK & !CK_N";
-      value : 134377;
+      value : 134504;
     }
     leakage_power () {
       when : "!D & D_N & CK & !CK_N";
-      value : 134377;
+      value : 134504;
     }
     leakage_power () {
       when : "D & !D_N & !CK & CK_N";
-      value : 146301;
+      value : 154759;
     }
     leakage_power () {
       when : "!D & D_N & !CK & CK_N";
-      value : 146274;
+      value : 154719;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -339,22 +339,22 @@ library (cml_slow_1p08V_125C) {
     pin (D) {
       direction : input;
       complementary_pin : "D_N";
-      capacitance : 0.00317791;
+      capacitance : 0.00316267;
       timing () {
         related_pin : "CK";
         timing_type : setup_falling;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.03906, 0.03906, 0.04141", \
-            "0.03516, 0.03594, 0.04219", \
-            "0.05234, 0.05469, 0.06641" \
+            "0.06094, 0.06094, 0.06328", \
+            "0.05547, 0.05547, 0.0625", \
+            "0.0625, 0.06406, 0.07734" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.02266, 0.02188, 0.025", \
-            "0.02969, 0.02813, 0.02578", \
-            "0.07266, 0.07031, 0.04922" \
+            "0.03828, 0.0375, 0.03984", \
+            "0.04297, 0.04219, 0.04063", \
+            "0.08906, 0.0875, 0.07422" \
           );
         }
       }
@@ -363,16 +363,16 @@ library (cml_slow_1p08V_125C) {
         timing_type : hold_falling;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0, 0.00156, 0.01016", \
-            "0.00078, 0.00313, 0.01328", \
-            "0.01016, 0.01406, 0.01328" \
+            "-0.01797, -0.01797, -0.01641", \
+            "-0.01797, -0.01719, -0.01328", \
+            "-0.01484, -0.01484, -0.01641" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.01875, 0.02344, 0.03594", \
-            "0.02266, 0.02813, 0.03984", \
-            "0.04922, 0.05859, 0.06875" \
+            "0.01406, 0.01875, 0.02422", \
+            "0.01719, 0.02188, 0.02734", \
+            "0.04141, 0.04688, 0.05234" \
           );
         }
       }
@@ -380,22 +380,22 @@ library (cml_slow_1p08V_125C) {
     pin (D_N) {
       direction : input;
       complementary_pin : "D";
-      capacitance : 0.00320155;
+      capacitance : 0.00318759;
       timing () {
         related_pin : "CK";
         timing_type : setup_falling;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.02266, 0.02188, 0.025", \
-            "0.02969, 0.02813, 0.02578", \
-            "0.07266, 0.07031, 0.04922" \
+            "0.03828, 0.0375, 0.03984", \
+            "0.04297, 0.04219, 0.04063", \
+            "0.08906, 0.0875, 0.07422" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.03906, 0.03906, 0.04141", \
-            "0.03516, 0.03594, 0.04219", \
-            "0.05234, 0.05469, 0.06641" \
+            "0.06094, 0.06094, 0.06328", \
+            "0.05547, 0.05547, 0.0625", \
+            "0.0625, 0.06406, 0.07734" \
           );
         }
       }
@@ -404,16 +404,16 @@ library (cml_slow_1p08V_125C) {
         timing_type : hold_falling;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.01875, 0.02344, 0.03594", \
-            "0.02266, 0.02813, 0.03984", \
-            "0.04922, 0.05859, 0.06875" \
+            "0.01406, 0.01875, 0.02422", \
+            "0.01719, 0.02188, 0.02734", \
+            "0.04141, 0.04688, 0.05234" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0, 0.00156, 0.01016", \
-            "0.00078, 0.00313, 0.01328", \
-            "0.01016, 0.01406, 0.01328" \
+            "-0.01797, -0.01797, -0.01641", \
+            "-0.01797, -0.01719, -0.01328", \
+            "-0.01484, -0.01484, -0.01641" \
           );
         }
       }
@@ -421,12 +421,12 @@ library (cml_slow_1p08V_125C) {
     pin (CK) {
       direction : input;
       complementary_pin : "CK_N";
-      capacitance : 0.00668219;
+      capacitance : 0.00692478;
     }
     pin (CK_N) {
       direction : input;
       complementary_pin : "CK";
-      capacitance : 0.00587535;
+      capacitance : 0.00544394;
     }
     pin (Q) {
       direction : output;
@@ -438,38 +438,38 @@ library (cml_slow_1p08V_125C) {
         timing_sense : positive_unate;
         cell_rise (delay_5x5) {
           values ( \
-            "0.0362634, 0.0392448, 0.0443031, 0.0546005, 0.075491", \
-            "0.0364478, 0.0391062, 0.0437894, 0.0536467, 0.0741361", \
-            "0.0359968, 0.0391197, 0.0441524, 0.0537112, 0.0735475", \
-            "0.0331974, 0.0367023, 0.0424598, 0.0536614, 0.0750626", \
-            "0.0306314, 0.0344908, 0.040803, 0.0530141, 0.0760375" \
+            "0.0562416, 0.0593004, 0.0644339, 0.0747957, 0.0957205", \
+            "0.0562612, 0.0590594, 0.0638589, 0.0737929, 0.0943054", \
+            "0.0574922, 0.0599546, 0.0643068, 0.0736125, 0.0934158", \
+            "0.0554556, 0.0585659, 0.0637695, 0.0741946, 0.0944464", \
+            "0.0535, 0.0569291, 0.0625976, 0.0737596, 0.0954179" \
           );
         }
         cell_fall (delay_5x5) {
           values ( \
-            "0.0355772, 0.0388358, 0.0442244, 0.0549495, 0.0763854", \
-            "0.0360595, 0.0392471, 0.0445246, 0.0550836, 0.0763706", \
-            "0.0419728, 0.0444513, 0.0488586, 0.0583036, 0.0785153", \
-            "0.0537433, 0.0570044, 0.062171, 0.0717039, 0.0887735", \
-            "0.0612881, 0.0650162, 0.0709865, 0.0821443, 0.102153" \
+            "0.0560004, 0.0592923, 0.0647502, 0.0755978, 0.0971708", \
+            "0.0550999, 0.0585158, 0.064122, 0.0751462, 0.0968798", \
+            "0.0573358, 0.0605951, 0.0660059, 0.0767841, 0.0982769", \
+            "0.0712711, 0.074097, 0.0786224, 0.0871543, 0.105813", \
+            "0.0823963, 0.0856679, 0.0909423, 0.100917, 0.11916" \
           );
         }
         rise_transition (delay_5x5) {
           values ( \
-            "0.066807, 0.072938, 0.0831739, 0.103718, 0.144943", \
-            "0.0736997, 0.0789369, 0.0879664, 0.106816, 0.146367", \
-            "0.0868338, 0.0910886, 0.0986879, 0.115349, 0.152025", \
-            "0.121452, 0.123812, 0.128569, 0.140564, 0.170796", \
-            "0.157772, 0.160119, 0.164303, 0.172883, 0.196839" \
+            "0.106003, 0.112291, 0.122721, 0.143496, 0.184921", \
+            "0.111621, 0.117174, 0.126577, 0.145988, 0.186464", \
+            "0.121897, 0.126969, 0.135625, 0.153605, 0.191408", \
+            "0.149065, 0.152895, 0.159643, 0.174357, 0.207296", \
+            "0.183268, 0.18582, 0.190614, 0.201969, 0.229809" \
           );
         }
         fall_transition (delay_5x5) {
           values ( \
-            "0.0675103, 0.0740713, 0.0849526, 0.106431, 0.14845", \
-            "0.0618206, 0.0684583, 0.0795525, 0.101674, 0.144585", \
-            "0.0605945, 0.0666315, 0.076876, 0.0975722, 0.139076", \
-            "0.0784946, 0.0819625, 0.0888974, 0.105196, 0.141477", \
-            "0.110343, 0.112472, 0.116144, 0.125633, 0.154728" \
+            "0.111558, 0.11799, 0.128684, 0.149912, 0.19171", \
+            "0.106392, 0.112945, 0.123852, 0.145487, 0.187944", \
+            "0.100813, 0.107076, 0.117619, 0.138843, 0.18129", \
+            "0.105397, 0.110849, 0.120132, 0.139152, 0.178104", \
+            "0.123262, 0.127292, 0.134625, 0.150697, 0.185564" \
           );
         }
       }
@@ -478,38 +478,38 @@ library (cml_slow_1p08V_125C) {
         timing_type : rising_edge;
         cell_rise (delay_5x5) {
           values ( \
-            "0.051237, 0.0546169, 0.060249, 0.0714238, 0.0933703", \
-            "0.051072, 0.0543464, 0.0598401, 0.0708231, 0.0925457", \
-            "0.0507965, 0.0541025, 0.0595983, 0.070515, 0.0920659", \
-            "0.0475368, 0.0513641, 0.0575834, 0.0695362, 0.0920551", \
-            "0.0411079, 0.0455327, 0.0526369, 0.0660408, 0.090681" \
+            "0.0711867, 0.0744146, 0.0798492, 0.0907709, 0.112358", \
+            "0.0703956, 0.0735259, 0.0788248, 0.0895545, 0.110959", \
+            "0.0699236, 0.0729772, 0.0781568, 0.0886908, 0.109882", \
+            "0.0682886, 0.071586, 0.0770735, 0.0879306, 0.109338", \
+            "0.0653337, 0.0689593, 0.0749259, 0.0866122, 0.10921" \
           );
         }
         cell_fall (delay_5x5) {
           values ( \
-            "0.0671788, 0.0707365, 0.0764991, 0.0876653, 0.10945", \
-            "0.0668501, 0.0704543, 0.0762849, 0.0875447, 0.109399", \
-            "0.0668473, 0.0705111, 0.07643, 0.0878111, 0.109746", \
-            "0.0658738, 0.0699391, 0.0764176, 0.0885605, 0.110994", \
-            "0.0601433, 0.0648602, 0.0723497, 0.0862586, 0.11129" \
+            "0.0986524, 0.102273, 0.108175, 0.119655, 0.141897", \
+            "0.097663, 0.101318, 0.107278, 0.118856, 0.141262", \
+            "0.0972373, 0.100928, 0.106945, 0.118624, 0.141198", \
+            "0.0983627, 0.102066, 0.108108, 0.119834, 0.142483", \
+            "0.0984748, 0.102544, 0.10911, 0.12159, 0.144814" \
           );
         }
         rise_transition (delay_5x5) {
           values ( \
-            "0.0750309, 0.080485, 0.0898427, 0.109196, 0.148996", \
-            "0.0775021, 0.0827737, 0.0918402, 0.110767, 0.150144", \
-            "0.0837022, 0.0886576, 0.0972238, 0.115242, 0.153311", \
-            "0.0979615, 0.102701, 0.110851, 0.12793, 0.164148", \
-            "0.112786, 0.117636, 0.125852, 0.142663, 0.178163" \
+            "0.117328, 0.122555, 0.131536, 0.150192, 0.18842", \
+            "0.119705, 0.124783, 0.133543, 0.151874, 0.189858", \
+            "0.125427, 0.130284, 0.138647, 0.156199, 0.193137", \
+            "0.139766, 0.144293, 0.152097, 0.168545, 0.203683", \
+            "0.156412, 0.160852, 0.16845, 0.184322, 0.218086" \
           );
         }
         fall_transition (delay_5x5) {
           values ( \
-            "0.0685578, 0.0749086, 0.0854947, 0.106592, 0.148548", \
-            "0.0673816, 0.0736332, 0.0841117, 0.105121, 0.147086", \
-            "0.0660934, 0.0722241, 0.0825017, 0.10333, 0.145223", \
-            "0.0708123, 0.076455, 0.0860638, 0.105751, 0.146048", \
-            "0.0812255, 0.0867604, 0.0959317, 0.114234, 0.152557" \
+            "0.1099, 0.116572, 0.127738, 0.149999, 0.193447", \
+            "0.108847, 0.115403, 0.126408, 0.148468, 0.191877", \
+            "0.106681, 0.113146, 0.124015, 0.145884, 0.189274", \
+            "0.104995, 0.111261, 0.121804, 0.143095, 0.185817", \
+            "0.10979, 0.115701, 0.125711, 0.146109, 0.187528" \
           );
         }
       }
@@ -517,20 +517,20 @@ library (cml_slow_1p08V_125C) {
         related_pin : "D";
         rise_power (energy_5x5) {
           values ( \
-            "-0.000561978, -0.00143055, -0.00287817, -0.00577345, -0.0115641", \
-            "-0.00068131, -0.00155003, -0.00299785, -0.00589338, -0.0116843", \
-            "-0.000878017, -0.00174713, -0.00319548, -0.0060918, -0.0118836", \
-            "-0.0012651, -0.00213512, -0.00358481, -0.00648325, -0.0122779", \
-            "-0.00164835, -0.00251915, -0.00397007, -0.00687063, -0.0126684" \
+            "-0.000523627, -0.00139222, -0.00283988, -0.00573518, -0.0115261", \
+            "-0.00064258, -0.00151127, -0.00295905, -0.00585452, -0.0116455", \
+            "-0.000839851, -0.00170875, -0.00315684, -0.00605282, -0.0118444", \
+            "-0.00122948, -0.00209893, -0.00354786, -0.00644523, -0.0122387", \
+            "-0.00161487, -0.00248488, -0.00393468, -0.00683359, -0.0126295" \
           );
         }
         fall_power (energy_5x5) {
           values ( \
-            "-0.000617278, -0.00148585, -0.00293347, -0.00582875, -0.0116194", \
-            "-0.0007366, -0.00160532, -0.00305314, -0.00594866, -0.0117395", \
-            "-0.000933295, -0.00180241, -0.00325076, -0.00614706, -0.0119389", \
-            "-0.00132035, -0.00219037, -0.00364005, -0.00653849, -0.0123331", \
-            "-0.00170359, -0.00257439, -0.0040253, -0.00692585, -0.0127236" \
+            "-0.000572584, -0.00144118, -0.00288884, -0.00578414, -0.011575", \
+            "-0.000691571, -0.00156026, -0.00300804, -0.0059035, -0.0116945", \
+            "-0.000888898, -0.00175779, -0.00320588, -0.00610185, -0.0118934", \
+            "-0.0012786, -0.00214805, -0.00359696, -0.00649432, -0.0122878", \
+            "-0.00166403, -0.00253404, -0.00398384, -0.00688273, -0.0126786" \
           );
         }
       }
@@ -545,38 +545,38 @@ library (cml_slow_1p08V_125C) {
         timing_sense : negative_unate;
         cell_rise (delay_5x5) {
           values ( \
-            "0.0359788, 0.0389487, 0.0439987, 0.0542927, 0.0751881", \
-            "0.0361379, 0.0387906, 0.0434727, 0.0533334, 0.0738313", \
-            "0.0355541, 0.0386779, 0.0437758, 0.0533889, 0.0732529", \
-            "0.0329042, 0.0364071, 0.0421629, 0.0533635, 0.0747643", \
-            "0.0303958, 0.0342523, 0.0405606, 0.0527672, 0.0757874" \
+            "0.0560157, 0.0590585, 0.0641735, 0.0745151, 0.0954245", \
+            "0.0560376, 0.0588191, 0.0636007, 0.0735148, 0.0940117", \
+            "0.0572466, 0.0597019, 0.0640469, 0.0733442, 0.0931384", \
+            "0.055157, 0.0582644, 0.0634651, 0.0738877, 0.0941841", \
+            "0.0532685, 0.056694, 0.0623576, 0.0735133, 0.0951662" \
           );
         }
         cell_fall (delay_5x5) {
           values ( \
-            "0.0352882, 0.038547, 0.0439382, 0.0546761, 0.076135", \
-            "0.0357818, 0.0389684, 0.0442458, 0.0548122, 0.0761217", \
-            "0.0417585, 0.0442237, 0.0486144, 0.0580449, 0.0782617", \
-            "0.0535625, 0.0568199, 0.0619803, 0.0715014, 0.0885472", \
-            "0.061136, 0.0648609, 0.0708258, 0.081973, 0.101962" \
+            "0.0559136, 0.0591993, 0.0646522, 0.0754994, 0.0970816", \
+            "0.0549701, 0.058386, 0.0639949, 0.0750276, 0.0967792", \
+            "0.0571579, 0.0604182, 0.0658341, 0.0766259, 0.0981453", \
+            "0.0711207, 0.0739417, 0.078459, 0.0869789, 0.105633", \
+            "0.0822738, 0.085542, 0.0908108, 0.100774, 0.118995" \
           );
         }
         rise_transition (delay_5x5) {
           values ( \
-            "0.0670137, 0.0730662, 0.0832144, 0.103658, 0.144795", \
-            "0.0739044, 0.0790944, 0.0880627, 0.106837, 0.146271", \
-            "0.0870444, 0.0912522, 0.0987892, 0.115366, 0.151956", \
-            "0.121652, 0.123992, 0.128714, 0.140646, 0.170791", \
-            "0.15784, 0.160174, 0.164372, 0.172979, 0.196885" \
+            "0.106173, 0.112419, 0.122791, 0.143483, 0.184813", \
+            "0.111974, 0.117488, 0.126837, 0.146089, 0.186406", \
+            "0.122173, 0.127208, 0.13581, 0.153706, 0.191408", \
+            "0.149397, 0.153194, 0.159891, 0.174522, 0.207349", \
+            "0.183599, 0.186132, 0.190892, 0.202184, 0.22992" \
           );
         }
         fall_transition (delay_5x5) {
           values ( \
-            "0.0681192, 0.0746725, 0.0855417, 0.107007, 0.14902", \
-            "0.0623025, 0.0689399, 0.0800329, 0.102151, 0.145088", \
-            "0.0609012, 0.0669613, 0.0772349, 0.0979655, 0.139499", \
-            "0.0785958, 0.0820793, 0.0890507, 0.105418, 0.141775", \
-            "0.110459, 0.112581, 0.116242, 0.125747, 0.15492" \
+            "0.112458, 0.118877, 0.129549, 0.150739, 0.192486", \
+            "0.107158, 0.113707, 0.124606, 0.146226, 0.188661", \
+            "0.101441, 0.107703, 0.118243, 0.139463, 0.181907", \
+            "0.105733, 0.111203, 0.120513, 0.139571, 0.178569", \
+            "0.12336, 0.127418, 0.134796, 0.150939, 0.185895" \
           );
         }
       }
@@ -585,38 +585,38 @@ library (cml_slow_1p08V_125C) {
         timing_type : rising_edge;
         cell_rise (delay_5x5) {
           values ( \
-            "0.0508941, 0.0542787, 0.0599184, 0.0711035, 0.0930639", \
-            "0.050726, 0.0540058, 0.0595067, 0.0705004, 0.0922348", \
-            "0.0504463, 0.0537592, 0.0592642, 0.0701924, 0.0917553", \
-            "0.0471838, 0.0510178, 0.0572464, 0.0692123, 0.091747", \
-            "0.0407316, 0.0451644, 0.0522797, 0.0656998, 0.0903603" \
+            "0.0705416, 0.0737773, 0.0792242, 0.0901658, 0.111779", \
+            "0.0697407, 0.0728784, 0.0781897, 0.0889389, 0.11037", \
+            "0.0692584, 0.0723201, 0.0775125, 0.0880669, 0.109283", \
+            "0.0676325, 0.0709367, 0.0764345, 0.0873117, 0.108737", \
+            "0.0646894, 0.0683214, 0.0742977, 0.0859997, 0.108617" \
           );
         }
         cell_fall (delay_5x5) {
           values ( \
-            "0.067414, 0.0709743, 0.0767407, 0.0879143, 0.10971", \
-            "0.0670823, 0.0706895, 0.0765257, 0.0877946, 0.109665", \
-            "0.0670852, 0.0707518, 0.0766764, 0.0880676, 0.110019", \
-            "0.0661878, 0.0702489, 0.0767216, 0.0888566, 0.111293", \
-            "0.0605405, 0.0652507, 0.0727307, 0.0866254, 0.11164" \
+            "0.0993111, 0.102935, 0.108843, 0.120333, 0.142587", \
+            "0.0983177, 0.101977, 0.107943, 0.119534, 0.141956", \
+            "0.0978836, 0.101579, 0.107604, 0.119298, 0.141897", \
+            "0.0990123, 0.102718, 0.108767, 0.120508, 0.143186", \
+            "0.0992112, 0.103276, 0.109835, 0.122306, 0.145532" \
           );
         }
         rise_transition (delay_5x5) {
           values ( \
-            "0.0748475, 0.0802838, 0.0896227, 0.108957, 0.148746", \
-            "0.0773382, 0.0825985, 0.0916473, 0.110549, 0.149907", \
-            "0.0835577, 0.0885017, 0.0970541, 0.115056, 0.153104", \
-            "0.0978219, 0.10256, 0.110707, 0.127783, 0.163991", \
-            "0.112642, 0.117493, 0.125711, 0.142525, 0.178036" \
+            "0.1171, 0.122309, 0.131269, 0.149905, 0.188134", \
+            "0.119512, 0.124576, 0.133314, 0.151616, 0.189587", \
+            "0.125211, 0.130064, 0.138422, 0.155968, 0.192899", \
+            "0.139592, 0.144114, 0.151911, 0.168351, 0.203482", \
+            "0.156227, 0.16067, 0.168273, 0.184152, 0.217922" \
           );
         }
         fall_transition (delay_5x5) {
           values ( \
-            "0.0690113, 0.0753589, 0.0859415, 0.107035, 0.148985", \
-            "0.0678249, 0.0740739, 0.0845497, 0.105557, 0.147518", \
-            "0.0664854, 0.0726147, 0.0828971, 0.103735, 0.145634", \
-            "0.0710808, 0.0767319, 0.086352, 0.106057, 0.146376", \
-            "0.0814744, 0.0870043, 0.0961673, 0.11447, 0.152814" \
+            "0.110638, 0.117303, 0.128455, 0.150694, 0.194094", \
+            "0.109594, 0.11614, 0.127132, 0.14917, 0.192533", \
+            "0.10742, 0.113877, 0.124735, 0.146584, 0.189936", \
+            "0.105602, 0.111869, 0.122413, 0.143704, 0.18642", \
+            "0.110257, 0.116177, 0.126198, 0.146609, 0.188038" \
           );
         }
       }
@@ -624,20 +624,20 @@ library (cml_slow_1p08V_125C) {
         related_pin : "D";
         rise_power (energy_5x5) {
           values ( \
-            "-0.000617278, -0.00148585, -0.00293347, -0.00582875, -0.0116194", \
-            "-0.0007366, -0.00160532, -0.00305314, -0.00594866, -0.0117395", \
-            "-0.000933295, -0.00180241, -0.00325076, -0.00614706, -0.0119389", \
-            "-0.00132035, -0.00219037, -0.00364005, -0.00653849, -0.0123331", \
-            "-0.00170359, -0.00257439, -0.0040253, -0.00692585, -0.0127236" \
+            "-0.000572584, -0.00144118, -0.00288884, -0.00578414, -0.011575", \
+            "-0.000691571, -0.00156026, -0.00300804, -0.0059035, -0.0116945", \
+            "-0.000888898, -0.00175779, -0.00320588, -0.00610185, -0.0118934", \
+            "-0.0012786, -0.00214805, -0.00359696, -0.00649432, -0.0122878", \
+            "-0.00166403, -0.00253404, -0.00398384, -0.00688273, -0.0126786" \
           );
         }
         fall_power (energy_5x5) {
           values ( \
-            "-0.000561978, -0.00143055, -0.00287817, -0.00577345, -0.0115641", \
-            "-0.00068131, -0.00155003, -0.00299785, -0.00589338, -0.0116843", \
-            "-0.000878017, -0.00174713, -0.00319548, -0.0060918, -0.0118836", \
-            "-0.0012651, -0.00213512, -0.00358481, -0.00648325, -0.0122779", \
-            "-0.00164835, -0.00251915, -0.00397007, -0.00687063, -0.0126684" \
+            "-0.000523627, -0.00139222, -0.00283988, -0.00573518, -0.0115261", \
+            "-0.00064258, -0.00151127, -0.00295905, -0.00585452, -0.0116455", \
+            "-0.000839851, -0.00170875, -0.00315684, -0.00605282, -0.0118444", \
+            "-0.00122948, -0.00209893, -0.00354786, -0.00644523, -0.0122387", \
+            "-0.00161487, -0.00248488, -0.00393468, -0.00683359, -0.0126295" \
           );
         }
       }

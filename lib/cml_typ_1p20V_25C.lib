@@ -305,24 +305,24 @@ library (cml_typ_1p20V_25C) {
     }
   }
   cell (cml_latch) {
-    comment : "outputs settle at 0.7723 V low and 1.1926 V high";
-    area : 86.688;
-    cell_leakage_power : 198305;
+    comment : "outputs settle at 0.7681 V low and 1.1942 V high";
+    area : 94.752;
+    cell_leakage_power : 200693;
     leakage_power () {
       when : "D & !D_N & CK & !CK_N";
-      value : 195192;
+      value : 195245;
     }
     leakage_power () {
       when : "!D & D_N & CK & !CK_N";
-      value : 195192;
+      value : 195245;
     }
     leakage_power () {
       when : "D & !D_N & !CK & CK_N";
-      value : 201441;
+      value : 206166;
     }
     leakage_power () {
       when : "!D & D_N & !CK & CK_N";
-      value : 201394;
+      value : 206114;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -339,22 +339,22 @@ library (cml_typ_1p20V_25C) {
     pin (D) {
       direction : input;
       complementary_pin : "D_N";
-      capacitance : 0.00330421;
+      capacitance : 0.00329161;
       timing () {
         related_pin : "CK";
         timing_type : setup_falling;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.03359, 0.03438, 0.03984", \
-            "0.02969, 0.03125, 0.04141", \
-            "0.05, 0.05313, 0.06797" \
+            "0.05391, 0.05391, 0.05938", \
+            "0.04688, 0.04766, 0.05781", \
+            "0.05703, 0.05938, 0.075" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.02422, 0.02344, 0.02969", \
-            "0.03125, 0.03047, 0.03125", \
-            "0.07422, 0.07187, 0.06328" \
+            "0.03984, 0.03828, 0.04453", \
+            "0.04609, 0.04453, 0.04609", \
+            "0.08828, 0.08672, 0.08203" \
           );
         }
       }
@@ -363,16 +363,16 @@ library (cml_typ_1p20V_25C) {
         timing_type : hold_falling;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.00391, 0.00625, 0.02188", \
-            "0.00547, 0.00781, 0.02422", \
-            "0.01953, 0.02109, 0.01875" \
+            "-0.00547, -0.00547, 0.00391", \
+            "-0.00469, -0.00469, 0.00703", \
+            "0.00078, 0.00078, 0.00078" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.01094, 0.01484, 0.02266", \
-            "0.01563, 0.01875, 0.02344", \
-            "0.03516, 0.04375, 0.05" \
+            "0.00781, 0.01094, 0.01641", \
+            "0.01094, 0.01406, 0.01797", \
+            "0.03359, 0.03906, 0.03984" \
           );
         }
       }
@@ -380,22 +380,22 @@ library (cml_typ_1p20V_25C) {
     pin (D_N) {
       direction : input;
       complementary_pin : "D";
-      capacitance : 0.00332869;
+      capacitance : 0.0033173;
       timing () {
         related_pin : "CK";
         timing_type : setup_falling;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.02422, 0.02344, 0.02969", \
-            "0.03125, 0.03047, 0.03125", \
-            "0.07422, 0.07187, 0.06328" \
+            "0.03984, 0.03828, 0.04453", \
+            "0.04609, 0.04453, 0.04609", \
+            "0.08828, 0.08672, 0.08203" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.03359, 0.03438, 0.03984", \
-            "0.02969, 0.03125, 0.04141", \
-            "0.05, 0.05313, 0.06797" \
+            "0.05391, 0.05391, 0.05938", \
+            "0.04688, 0.04766, 0.05781", \
+            "0.05703, 0.05938, 0.075" \
           );
         }
       }
@@ -404,16 +404,16 @@ library (cml_typ_1p20V_25C) {
         timing_type : hold_falling;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.01094, 0.01484, 0.02266", \
-            "0.01563, 0.01875, 0.02344", \
-            "0.03516, 0.04375, 0.05" \
+            "0.00781, 0.01094, 0.01641", \
+            "0.01094, 0.01406, 0.01797", \
+            "0.03359, 0.03906, 0.03984" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.00391, 0.00625, 0.02188", \
-            "0.00547, 0.00781, 0.02422", \
-            "0.01953, 0.02109, 0.01875" \
+            "-0.00547, -0.00547, 0.00391", \
+            "-0.00469, -0.00469, 0.00703", \
+            "0.00078, 0.00078, 0.00078" \
           );
         }
       }
@@ -421,12 +421,12 @@ library (cml_typ_1p20V_25C) {
     pin (CK) {
       direction : input;
       complementary_pin : "CK_N";
-      capacitance : 0.00707991;
+      capacitance : 0.00735608;
     }
     pin (CK_N) {
       direction : input;
       complementary_pin : "CK";
-      capacitance : 0.00600238;
+      capacitance : 0.00551666;
     }
     pin (Q) {
       direction : output;
@@ -438,38 +438,38 @@ library (cml_typ_1p20V_25C) {
         timing_sense : positive_unate;
         cell_rise (delay_5x5) {
           values ( \
-            "0.0321481, 0.0347461, 0.0391812, 0.0482624, 0.0667678", \
-            "0.0328898, 0.0351452, 0.039174, 0.0477672, 0.0658206", \
-            "0.0328222, 0.0355378, 0.0401213, 0.0487683, 0.0662053", \
-            "0.0319347, 0.035101, 0.0402852, 0.0503505, 0.0695465", \
-            "0.031374, 0.0348927, 0.0406345, 0.0517102, 0.0725457" \
+            "0.0499428, 0.052636, 0.0571621, 0.06632, 0.0848625", \
+            "0.0505211, 0.0529352, 0.0570969, 0.0657769, 0.0838503", \
+            "0.0527308, 0.0548301, 0.0585561, 0.0665917, 0.0838996", \
+            "0.0521238, 0.0549026, 0.0595322, 0.0687665, 0.0869823", \
+            "0.0519911, 0.0551137, 0.060255, 0.0703313, 0.0898044" \
           );
         }
         cell_fall (delay_5x5) {
           values ( \
-            "0.0305624, 0.0335045, 0.0383676, 0.0480575, 0.0674631", \
-            "0.0307613, 0.0335252, 0.0381494, 0.0475326, 0.0667091", \
-            "0.0370321, 0.0393471, 0.0429531, 0.0506356, 0.0681644", \
-            "0.0463554, 0.0493297, 0.0540722, 0.0629024, 0.0787989", \
-            "0.0519213, 0.0552847, 0.0606943, 0.0708827, 0.0893645" \
+            "0.0489647, 0.0519593, 0.0569192, 0.0667618, 0.0863063", \
+            "0.0471601, 0.050284, 0.0553998, 0.0654363, 0.0851756", \
+            "0.0494059, 0.0521462, 0.0567964, 0.0662861, 0.0855829", \
+            "0.0625326, 0.0651413, 0.0693437, 0.0772995, 0.0925909", \
+            "0.0712211, 0.0741914, 0.0790036, 0.0881774, 0.105156" \
           );
         }
         rise_transition (delay_5x5) {
           values ( \
-            "0.059605, 0.0650334, 0.0741254, 0.0924028, 0.129074", \
-            "0.0665341, 0.0711193, 0.0790409, 0.0956457, 0.130446", \
-            "0.0798766, 0.0834538, 0.089899, 0.104214, 0.136189", \
-            "0.114496, 0.116308, 0.120024, 0.129747, 0.155311", \
-            "0.148887, 0.150808, 0.154315, 0.161886, 0.181547" \
+            "0.0943967, 0.100058, 0.10942, 0.128018, 0.165", \
+            "0.100005, 0.104968, 0.113368, 0.130522, 0.16627", \
+            "0.10974, 0.114224, 0.12186, 0.1377, 0.171042", \
+            "0.136682, 0.139906, 0.145617, 0.158189, 0.186686", \
+            "0.170552, 0.17254, 0.176336, 0.185582, 0.209044" \
           );
         }
         fall_transition (delay_5x5) {
           values ( \
-            "0.0608688, 0.0669085, 0.0769239, 0.0966597, 0.135108", \
-            "0.0547254, 0.0607536, 0.0708326, 0.0908586, 0.130219", \
-            "0.0538537, 0.0592049, 0.0683566, 0.0869218, 0.124203", \
-            "0.0755855, 0.0776166, 0.0822271, 0.0951388, 0.126693", \
-            "0.105665, 0.107718, 0.111248, 0.118597, 0.140565" \
+            "0.101958, 0.107838, 0.117614, 0.137009, 0.175083", \
+            "0.0959822, 0.101969, 0.111955, 0.131748, 0.170487", \
+            "0.0910001, 0.0965376, 0.105892, 0.124803, 0.162766", \
+            "0.0959946, 0.10069, 0.108739, 0.125351, 0.159699", \
+            "0.117216, 0.119594, 0.124688, 0.13746, 0.167369" \
           );
         }
       }
@@ -478,38 +478,38 @@ library (cml_typ_1p20V_25C) {
         timing_type : rising_edge;
         cell_rise (delay_5x5) {
           values ( \
-            "0.0435447, 0.0465184, 0.0514956, 0.061408, 0.0809344", \
-            "0.0435766, 0.046448, 0.0512933, 0.0610358, 0.0803839", \
-            "0.0434518, 0.0463912, 0.051307, 0.0610768, 0.0803661", \
-            "0.040728, 0.0442053, 0.0498697, 0.0607799, 0.0813582", \
-            "0.0349954, 0.0390542, 0.0455939, 0.0579809, 0.0807397" \
+            "0.0622334, 0.0650432, 0.0698117, 0.079467, 0.0987095", \
+            "0.0618138, 0.0645223, 0.0691479, 0.0785994, 0.0976305", \
+            "0.0617643, 0.064438, 0.0689929, 0.0783043, 0.0971496", \
+            "0.0608507, 0.063832, 0.0687859, 0.0786188, 0.0978457", \
+            "0.0588001, 0.0621423, 0.067631, 0.0783396, 0.0988961" \
           );
         }
         cell_fall (delay_5x5) {
           values ( \
-            "0.0588856, 0.0620782, 0.0672391, 0.0772246, 0.0967177", \
-            "0.0581864, 0.0614103, 0.0666229, 0.0766839, 0.0962289", \
-            "0.0582329, 0.0615001, 0.0667808, 0.0769368, 0.0965141", \
-            "0.0572528, 0.0610079, 0.066995, 0.0781949, 0.0986565", \
-            "0.0517518, 0.0561329, 0.063099, 0.0760439, 0.099264" \
+            "0.0860399, 0.0893403, 0.0947065, 0.105107, 0.125252", \
+            "0.084699, 0.088016, 0.0934143, 0.103875, 0.124109", \
+            "0.0843082, 0.0876246, 0.0930295, 0.10351, 0.123774", \
+            "0.0863396, 0.0896908, 0.0951142, 0.105594, 0.125767", \
+            "0.0863197, 0.0900748, 0.0961317, 0.10763, 0.128928" \
           );
         }
         rise_transition (delay_5x5) {
           values ( \
-            "0.0672324, 0.0720079, 0.080245, 0.0973715, 0.132773", \
-            "0.0697316, 0.074252, 0.0821137, 0.0987867, 0.133726", \
-            "0.0754396, 0.0797535, 0.0872397, 0.103068, 0.136745", \
-            "0.089126, 0.0932726, 0.100459, 0.11555, 0.147545", \
-            "0.103186, 0.107515, 0.114823, 0.129799, 0.16123" \
+            "0.107108, 0.111694, 0.119592, 0.136082, 0.170318", \
+            "0.109224, 0.113675, 0.121348, 0.137498, 0.171416", \
+            "0.114279, 0.118531, 0.125858, 0.141302, 0.174179", \
+            "0.127173, 0.131149, 0.13801, 0.152507, 0.183687", \
+            "0.141808, 0.145775, 0.152594, 0.166844, 0.197095" \
           );
         }
         fall_transition (delay_5x5) {
           values ( \
-            "0.0623161, 0.0680442, 0.0775976, 0.0966097, 0.134314", \
-            "0.0611238, 0.066754, 0.0761919, 0.095091, 0.132754", \
-            "0.0602082, 0.0657103, 0.074955, 0.0935588, 0.130899", \
-            "0.0660961, 0.071172, 0.0797793, 0.0972985, 0.132939", \
-            "0.0758097, 0.081051, 0.0896697, 0.106531, 0.140426" \
+            "0.100341, 0.10621, 0.116063, 0.13578, 0.174581", \
+            "0.0992146, 0.104978, 0.114682, 0.134196, 0.172874", \
+            "0.0967545, 0.102464, 0.11207, 0.131421, 0.169991", \
+            "0.0957866, 0.101298, 0.110565, 0.129268, 0.166866", \
+            "0.101738, 0.106898, 0.115633, 0.133445, 0.169677" \
           );
         }
       }
@@ -517,20 +517,20 @@ library (cml_typ_1p20V_25C) {
         related_pin : "D";
         rise_power (energy_5x5) {
           values ( \
-            "-0.000691702, -0.00176829, -0.0035626, -0.00715127, -0.0143287", \
-            "-0.0007547, -0.00183137, -0.0036258, -0.0072146, -0.0143921", \
-            "-0.00085815, -0.00193506, -0.0037298, -0.00731903, -0.014497", \
-            "-0.00106122, -0.00213863, -0.0039341, -0.00752448, -0.014704", \
-            "-0.00126272, -0.00234054, -0.00413664, -0.00772811, -0.0149092" \
+            "-0.000674267, -0.00175087, -0.00354521, -0.00713389, -0.0143113", \
+            "-0.000737089, -0.00181375, -0.00360816, -0.00719694, -0.0143744", \
+            "-0.00084105, -0.00191783, -0.00371242, -0.00730147, -0.0144793", \
+            "-0.00104574, -0.00212284, -0.00391791, -0.00750775, -0.0146867", \
+            "-0.00124822, -0.00232561, -0.00412113, -0.00771178, -0.014892" \
           );
         }
         fall_power (energy_5x5) {
           values ( \
-            "-0.000753093, -0.00182968, -0.003624, -0.00721266, -0.0143901", \
-            "-0.000816058, -0.00189274, -0.00368716, -0.00727596, -0.0144535", \
-            "-0.000919477, -0.00199639, -0.00379113, -0.00738036, -0.0145583", \
-            "-0.00112251, -0.00219991, -0.00399538, -0.00758576, -0.0147652", \
-            "-0.00132399, -0.00240181, -0.00419792, -0.00778938, -0.0149704" \
+            "-0.000724723, -0.00180133, -0.00359567, -0.00718436, -0.0143618", \
+            "-0.000787543, -0.0018642, -0.00365861, -0.0072474, -0.0144249", \
+            "-0.000891509, -0.00196829, -0.00376288, -0.00735194, -0.0145298", \
+            "-0.0010962, -0.00217331, -0.00396837, -0.00755822, -0.0147372", \
+            "-0.00129869, -0.00237608, -0.0041716, -0.00776225, -0.0149424" \
           );
         }
       }
@@ -545,38 +545,38 @@ library (cml_typ_1p20V_25C) {
         timing_sense : negative_unate;
         cell_rise (delay_5x5) {
           values ( \
-            "0.03192, 0.0345069, 0.0389328, 0.0480098, 0.0665165", \
-            "0.0326473, 0.0348965, 0.0389226, 0.0475171, 0.0655745", \
-            "0.0325135, 0.0352286, 0.0398119, 0.0485192, 0.0659793", \
-            "0.0317454, 0.0349087, 0.0400893, 0.0501503, 0.069343", \
-            "0.0312386, 0.0347542, 0.0404912, 0.0515596, 0.0723867" \
+            "0.0497821, 0.0524589, 0.0569662, 0.0661031, 0.0846279", \
+            "0.0503723, 0.05277, 0.0569122, 0.0655701, 0.0836237", \
+            "0.0525725, 0.0546649, 0.0583822, 0.0664063, 0.083699", \
+            "0.051956, 0.0547304, 0.0593537, 0.0685805, 0.0868061", \
+            "0.0518798, 0.0549979, 0.0601326, 0.0701985, 0.0896594" \
           );
         }
         cell_fall (delay_5x5) {
           values ( \
-            "0.0303515, 0.0332955, 0.0381641, 0.0478679, 0.0672967", \
-            "0.030558, 0.0333182, 0.0379442, 0.0473356, 0.0665361", \
-            "0.0368747, 0.0391859, 0.0427897, 0.05045, 0.0679784", \
-            "0.0462407, 0.0492121, 0.0539497, 0.0627699, 0.0786469", \
-            "0.0518331, 0.0551935, 0.0605986, 0.0707784, 0.0892437" \
+            "0.0489798, 0.051969, 0.0569243, 0.0667663, 0.0863184", \
+            "0.0471058, 0.0502333, 0.0553555, 0.0654053, 0.0851662", \
+            "0.0492932, 0.0520351, 0.0566911, 0.0661964, 0.0855258", \
+            "0.0624604, 0.065065, 0.0692607, 0.0772032, 0.0924786", \
+            "0.0711727, 0.0741404, 0.0789482, 0.0881126, 0.105073" \
           );
         }
         rise_transition (delay_5x5) {
           values ( \
-            "0.0598063, 0.0651481, 0.0741507, 0.092331, 0.128916", \
-            "0.0667005, 0.0712413, 0.0791033, 0.0956331, 0.130363", \
-            "0.0800754, 0.0836103, 0.0899969, 0.10423, 0.136118", \
-            "0.114666, 0.11647, 0.120164, 0.129837, 0.155322", \
-            "0.148979, 0.150893, 0.154388, 0.161979, 0.181609" \
+            "0.0945292, 0.100153, 0.109464, 0.127988, 0.164887", \
+            "0.10027, 0.105198, 0.113548, 0.130626, 0.166208", \
+            "0.109985, 0.114435, 0.122021, 0.137784, 0.17103", \
+            "0.136976, 0.140173, 0.145843, 0.158343, 0.186739", \
+            "0.170818, 0.172797, 0.176574, 0.185774, 0.209153" \
           );
         }
         fall_transition (delay_5x5) {
           values ( \
-            "0.06149, 0.067524, 0.0775308, 0.0972617, 0.135715", \
-            "0.0552224, 0.061253, 0.0713336, 0.0913672, 0.130751", \
-            "0.0541297, 0.0595158, 0.0687087, 0.0873225, 0.124647", \
-            "0.075687, 0.0777184, 0.0823497, 0.0953291, 0.126981", \
-            "0.105802, 0.107848, 0.111368, 0.118698, 0.140726" \
+            "0.102869, 0.10874, 0.118501, 0.137868, 0.175903", \
+            "0.0967676, 0.102742, 0.112727, 0.132514, 0.171243", \
+            "0.091635, 0.0971742, 0.106531, 0.125445, 0.163417", \
+            "0.096291, 0.101015, 0.109102, 0.125766, 0.160178", \
+            "0.117287, 0.119682, 0.124814, 0.137669, 0.167693" \
           );
         }
       }
@@ -585,38 +585,38 @@ library (cml_typ_1p20V_25C) {
         timing_type : rising_edge;
         cell_rise (delay_5x5) {
           values ( \
-            "0.0432517, 0.0462305, 0.0512147, 0.0611366, 0.0806745", \
-            "0.0432873, 0.0461636, 0.0510157, 0.060767, 0.0801258", \
-            "0.0431792, 0.0461195, 0.0510419, 0.0608205, 0.0801185", \
-            "0.0404616, 0.0439445, 0.0496171, 0.0605392, 0.0811296", \
-            "0.0347079, 0.0387746, 0.0453257, 0.0577297, 0.0805079" \
+            "0.0616716, 0.064489, 0.0692697, 0.0789438, 0.0982109", \
+            "0.0612521, 0.0639666, 0.0686028, 0.0780721, 0.0971266", \
+            "0.0612069, 0.0638865, 0.0684513, 0.0777793, 0.096646", \
+            "0.0603288, 0.063314, 0.0682745, 0.0781185, 0.0973597", \
+            "0.0582934, 0.0616399, 0.0671355, 0.0778559, 0.0984279" \
           );
         }
         cell_fall (delay_5x5) {
           values ( \
-            "0.0591134, 0.0623084, 0.0674727, 0.0774652, 0.0969683", \
-            "0.058408, 0.0616354, 0.0668526, 0.0769231, 0.0964817", \
-            "0.0584572, 0.061727, 0.0670123, 0.0771767, 0.0967688", \
-            "0.0575474, 0.0612983, 0.0672791, 0.0784695, 0.0989256", \
-            "0.0521123, 0.0564871, 0.0634438, 0.0763739, 0.0995762" \
+            "0.0866405, 0.0899429, 0.0953138, 0.105723, 0.125879", \
+            "0.0852945, 0.0886141, 0.0940174, 0.104488, 0.124737", \
+            "0.0848902, 0.0882095, 0.0936206, 0.104114, 0.124399", \
+            "0.0869266, 0.0902727, 0.0956963, 0.106184, 0.126379", \
+            "0.0869753, 0.090725, 0.0967742, 0.108262, 0.129548" \
           );
         }
         rise_transition (delay_5x5) {
           values ( \
-            "0.0670727, 0.071828, 0.0800438, 0.0971477, 0.132533", \
-            "0.0696086, 0.0741114, 0.0819417, 0.0985883, 0.133502", \
-            "0.0753354, 0.0796357, 0.0871024, 0.102906, 0.136554", \
-            "0.0890252, 0.0931627, 0.100341, 0.115424, 0.147405", \
-            "0.103061, 0.107388, 0.114695, 0.129676, 0.161102" \
+            "0.106931, 0.111498, 0.119371, 0.135836, 0.170061", \
+            "0.10908, 0.113525, 0.121177, 0.137289, 0.171178", \
+            "0.114154, 0.118397, 0.125711, 0.141131, 0.173977", \
+            "0.127108, 0.131074, 0.137921, 0.152394, 0.183539", \
+            "0.141734, 0.145693, 0.152504, 0.166746, 0.196981" \
           );
         }
         fall_transition (delay_5x5) {
           values ( \
-            "0.0628171, 0.0685433, 0.0780969, 0.0971119, 0.134821", \
-            "0.0616119, 0.0672422, 0.0766805, 0.0955839, 0.133255", \
-            "0.0606271, 0.0661348, 0.0753884, 0.0940078, 0.131369", \
-            "0.0663825, 0.0714689, 0.0800913, 0.0976343, 0.13331", \
-            "0.0760873, 0.0813277, 0.0899444, 0.106801, 0.140724" \
+            "0.101116, 0.106978, 0.11682, 0.136521, 0.175291", \
+            "0.0999988, 0.105755, 0.115448, 0.134945, 0.173594", \
+            "0.0975206, 0.103225, 0.112824, 0.132163, 0.170713", \
+            "0.0963879, 0.101905, 0.111179, 0.129894, 0.167505", \
+            "0.102189, 0.107361, 0.116115, 0.133953, 0.170213" \
           );
         }
       }
@@ -624,20 +624,20 @@ library (cml_typ_1p20V_25C) {
         related_pin : "D";
         rise_power (energy_5x5) {
           values ( \
-            "-0.000753093, -0.00182968, -0.003624, -0.00721266, -0.0143901", \
-            "-0.000816058, -0.00189274, -0.00368716, -0.00727596, -0.0144535", \
-            "-0.000919477, -0.00199639, -0.00379113, -0.00738036, -0.0145583", \
-            "-0.00112251, -0.00219991, -0.00399538, -0.00758576, -0.0147652", \
-            "-0.00132399, -0.00240181, -0.00419792, -0.00778938, -0.0149704" \
+            "-0.000724723, -0.00180133, -0.00359567, -0.00718436, -0.0143618", \
+            "-0.000787543, -0.0018642, -0.00365861, -0.0072474, -0.0144249", \
+            "-0.000891509, -0.00196829, -0.00376288, -0.00735194, -0.0145298", \
+            "-0.0010962, -0.00217331, -0.00396837, -0.00755822, -0.0147372", \
+            "-0.00129869, -0.00237608, -0.0041716, -0.00776225, -0.0149424" \
           );
         }
         fall_power (energy_5x5) {
           values ( \
-            "-0.000691702, -0.00176829, -0.0035626, -0.00715127, -0.0143287", \
-            "-0.0007547, -0.00183137, -0.0036258, -0.0072146, -0.0143921", \
-            "-0.00085815, -0.00193506, -0.0037298, -0.00731903, -0.014497", \
-            "-0.00106122, -0.00213863, -0.0039341, -0.00752448, -0.014704", \
-            "-0.00126272, -0.00234054, -0.00413664, -0.00772811, -0.0149092" \
+            "-0.000674267, -0.00175087, -0.00354521, -0.00713389, -0.0143113", \
+            "-0.000737089, -0.00181375, -0.00360816, -0.00719694, -0.0143744", \
+            "-0.00084105, -0.00191783, -0.00371242, -0.00730147, -0.0144793", \
+            "-0.00104574, -0.00212284, -0.00391791, -0.00750775, -0.0146867", \
+            "-0.00124822, -0.00232561, -0.00412113, -0.00771178, -0.014892" \
           );
         }
       }

@@ -14,13 +14,13 @@ module cml_latch (D, D_N, CK, CK_N, Q, Q_N, VBN, VTEST, VDET);
   assign Q = IQ;
   assign Q_N = ~IQ;
   specify
-    (D => Q) = (47.8:47.8:53.6, 47.5:47.5:55.1);
-    (posedge CK => (Q : IQ)) = (61.0:61.0:70.8, 76.7:76.7:87.5);
-    (D => Q_N) = (47.5:47.5:53.3, 47.3:47.3:54.8);
-    (posedge CK => (Q_N : IQ)) = (60.8:60.8:70.5, 76.9:76.9:87.8);
-    $setuphold(negedge CK, posedge D, 31.2:31.2:35.9, 7.8:7.8:3.1);
-    $setuphold(negedge CK, negedge D, 30.5:30.5:28.1, 18.8:18.8:28.1);
-    $setuphold(negedge CK, posedge D_N, 30.5:30.5:28.1, 18.8:18.8:28.1);
-    $setuphold(negedge CK, negedge D_N, 31.2:31.2:35.9, 7.8:7.8:3.1);
+    (D => Q) = (65.8:65.8:73.8, 65.4:65.4:75.1);
+    (posedge CK => (Q : IQ)) = (78.6:78.6:89.6, 103.9:103.9:118.9);
+    (D => Q_N) = (65.6:65.6:73.5, 65.4:65.4:75.0);
+    (posedge CK => (Q_N : IQ)) = (78.1:78.1:88.9, 104.5:104.5:119.5);
+    $setuphold(negedge CK, posedge D, 47.7:47.7:55.5, -4.7:-4.7:-17.2);
+    $setuphold(negedge CK, negedge D, 44.5:44.5:42.2, 14.1:14.1:21.9);
+    $setuphold(negedge CK, posedge D_N, 44.5:44.5:42.2, 14.1:14.1:21.9);
+    $setuphold(negedge CK, negedge D_N, 47.7:47.7:55.5, -4.7:-4.7:-17.2);
   endspecify
 endmodule

@@ -8,8 +8,8 @@
 *.PININFO D:I D_N:I CK:I CK_N:I Q:O Q_N:O VDD:B VSS:B VBN:I VTEST:B VDET:B
 MN_D Q_N D S1 VSS sg13_lv_nmos m=1 w=1.55u l=130n ng=1
 MN_D_N Q D_N S1 VSS sg13_lv_nmos m=1 w=1.55u l=130n ng=1
-MN_H Q_N Q S2 VSS sg13_lv_nmos m=1 w=3.1u l=130n ng=2
-MN_H_N Q Q_N S2 VSS sg13_lv_nmos m=1 w=3.1u l=130n ng=2
+MN_H Q_N Q S2 VSS sg13_lv_nmos m=1 w=6.2u l=130n ng=4
+MN_H_N Q Q_N S2 VSS sg13_lv_nmos m=1 w=6.2u l=130n ng=4
 MN_CK S1 CK TAIL VSS sg13_lv_nmos m=1 w=3.1u l=130n ng=2
 MN_CK_N S2 CK_N TAIL VSS sg13_lv_nmos m=1 w=3.1u l=130n ng=2
 MN_T TAIL VBN VSS VSS sg13_lv_nmos m=1 w=6.2u l=360n ng=4

@@ -791,7 +791,7 @@ says = ["pair Q/Q_N", "between the gate contacts' track 5 and row 8"]
 name = "latch_cross_drain_wrong_side"
 cell = "cml_latch"
 what = "a drain of N right of the twist, where N's Metal1 would meet P's"
-edit = [{ file = "sym", find = "drains = [[18, 22], [13, 9]]", replace = "drains = [[18, 22], [13, 20]]" }]
+edit = [{ file = "sym", find = "drains = [[18, 22, 26], [13, 9, 5]]", replace = "drains = [[18, 22, 26], [13, 9, 20]]" }]
 says = ["pair Q/Q_N", "N's at or left of 17"]
 
 [[case]]

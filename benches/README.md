@@ -34,17 +34,20 @@ signoff run of 2026-12-21).
 
 ## Latch hold bench
 
-`latch_hold.sp` holds one cml_latch in normal mode (VTEST at 0 V) with bias_ref at IREF 94 uA.
-D and CK each come from a cml_buf whose inputs are ideal pairs between VDD - 0.42 V and VDD with
-50 ps edges, and each driver's output carries its swing_det. A cml_buf and a swing_det load Q and
-Q_N. The bench runs in steps of 1 ns. The latch takes Q = 1 while CK is high, CK falls, and D
-toggles four times. The latch then takes Q = 0, and the same follows.
+`latch_hold.sp` holds two cml_latch in normal mode (VTEST at 0 V) with bias_ref at IREF 94 uA.
+The first latch takes D and CK each from a cml_buf whose inputs are ideal pairs between VDD - 0.42 V
+and VDD with 50 ps edges, and each driver's output carries its swing_det. The second takes D from
+a cml_buf of its own and CK from an ideal pair at the least swing of the window, 300 mV below VDD,
+as the library's smallest legal gate output gives it. A cml_buf and a swing_det load each latch's
+Q and Q_N. The bench runs in steps of 1 ns. The latches take Q = 1 while CK is high, CK falls, and D
+toggles four times. They then take Q = 0, and the same follows.
 
 In each held step, from 100 ps after its start, the bench takes the least difference between the
-held leg and the other, and counts the steps where it is at or below zero as lost (steps_lost).
-It also prints the least held difference over all ten steps (least_mv) and the swing of the clock
-driver's CK leg while the latch holds (ck_swing_mv). The row latch_hold allows no lost step in
-any of 10 mismatch samples. signoff's run judges it at typ and slow, and `make latch-hold` at
+held leg and the other, and counts the steps where it is at or below zero as lost (steps_lost for
+the first latch, steps_lost_w for the second). It also prints each latch's least held difference
+over its ten held steps (least_mv, least_mv_w) and the swing of the clock driver's CK leg while
+the first latch holds (ck_swing_mv). The rows latch_hold and latch_hold_window allow no lost step
+in any of 10 mismatch samples. signoff's run judges them at typ and slow, and `make latch-hold` at
 ff, 1.08 V, 125 C and ff, 1.32 V, -40 C with the kit's bcs resistors and capacitors (`signoff sim
 signoff/detection.toml latch_hold`). A transient that ends before its 12 ns prints no figure.
 

@@ -19,12 +19,12 @@ The table lists every pair of the run `make block, 2026-12-21`, P leg first, in 
 
 | pair (P / N) | length P | length N | vias P | vias N | mismatch | within |
 | --- | --- | --- | --- | --- | --- | --- |
-| IN / IN_N | 39.000 | 40.920 | 2 | 2 | 1.920 um, 0 vias | no |
-| cml_buf_0_y / cml_buf_0_y_n | 23.220 | 22.800 | 4 | 4 | 0.420 um, 0 vias | no |
-| cml_buf_1_y / cml_buf_1_y_n | 18.420 | 16.740 | 4 | 3 | 1.680 um, 1 via | no |
-| CK / CK_N | 33.180 | 33.840 | 3 | 3 | 0.660 um, 0 vias | no |
-| cml_latch_0_q / cml_latch_0_q_n | 8.880 | 9.300 | 2 | 2 | 0.420 um, 0 vias | no |
-| OUT / OUT_N | 22.500 | 22.500 | 3 | 3 | 0.000 um, 0 vias | yes |
+| IN / IN_N | 16.680 | 15.240 | 2 | 2 | 1.440 um, 0 vias | no |
+| cml_buf_0_y / cml_buf_0_y_n | 21.480 | 23.280 | 2 | 2 | 1.800 um, 0 vias | no |
+| cml_buf_1_y / cml_buf_1_y_n | 9.900 | 9.480 | 2 | 2 | 0.420 um, 0 vias | no |
+| CK / CK_N | 27.840 | 27.300 | 3 | 3 | 0.540 um, 0 vias | no |
+| cml_latch_0_q / cml_latch_0_q_n | 23.340 | 27.120 | 3 | 3 | 3.780 um, 0 vias | no |
+| OUT / OUT_N | 16.320 | 18.840 | 3 | 3 | 2.520 um, 0 vias | no |
 
 Note that cml_latch_1 takes CK_N on its pin CK and CK on CK_N.
 
@@ -32,6 +32,6 @@ Note that cml_latch_1 takes CK_N on its pin CK and CK on CK_N.
 
 | figure | value | run |
 | --- | --- | --- |
-| pairs within the limit | 1 of 6 | `make block, 2026-12-21` |
-| worst length mismatch | 1.920 um, on IN / IN_N | `make block, 2026-12-21` |
-| median length mismatch | 0.540 um | `make block, 2026-12-21` |
+| pairs within the limit | 0 of 6 | `make block, 2026-12-21` |
+| worst length mismatch | 3.780 um, on cml_latch_0_q / cml_latch_0_q_n | `make block, 2026-12-21` |
+| median length mismatch | 1.620 um | `make block, 2026-12-21` |

@@ -4,7 +4,7 @@
 ![The layout of cml_latch](cml_latch.png)
 
 The picture shows the layout as `make cells` draws it (build/gds/cml_latch.gds), rendered by
-`char/datasheet.py --pictures` in the kit's layer colours. The cell's area is 86.688 um2.
+`char/datasheet.py --pictures` in the kit's layer colours. The cell's area is 94.752 um2.
 
 ## Function
 
@@ -35,10 +35,10 @@ Every typ and slow figure below comes from the run of that name.
 
 | pin | direction | complement | capacitance typ (fF) | capacitance slow (fF) |
 | --- | --- | --- | --- | --- |
-| D | input | D_N | 3.30 | 3.18 |
-| D_N | input | D | 3.33 | 3.20 |
-| CK | input | CK_N | 7.08 | 6.68 |
-| CK_N | input | CK | 6.00 | 5.88 |
+| D | input | D_N | 3.29 | 3.16 |
+| D_N | input | D | 3.32 | 3.19 |
+| CK | input | CK_N | 7.36 | 6.92 |
+| CK_N | input | CK | 5.52 | 5.44 |
 | Q | output | Q_N |  |  |
 | Q_N | output | Q |  |  |
 | VBN | inout |  |  |  |
@@ -58,14 +58,14 @@ arcs from CK start at its rising edge.
 
 | arc | sense or edge | output edge | delay typ (ps) | delay slow (ps) | slew typ (ps) | slew slow (ps) |
 | --- | --- | --- | --- | --- | --- | --- |
-| D to Q | positive unate | rise | 47.8 | 53.6 | 95.6 | 106.8 |
-| D to Q | positive unate | fall | 47.5 | 55.1 | 90.9 | 101.7 |
-| CK to Q | rising edge | rise | 61.0 | 70.8 | 98.8 | 110.8 |
-| CK to Q | rising edge | fall | 76.7 | 87.5 | 95.1 | 105.1 |
-| D to Q_N | negative unate | rise | 47.5 | 53.3 | 95.6 | 106.8 |
-| D to Q_N | negative unate | fall | 47.3 | 54.8 | 91.4 | 102.2 |
-| CK to Q_N | rising edge | rise | 60.8 | 70.5 | 98.6 | 110.5 |
-| CK to Q_N | rising edge | fall | 76.9 | 87.8 | 95.6 | 105.6 |
+| D to Q | positive unate | rise | 65.8 | 73.8 | 130.5 | 146.0 |
+| D to Q | positive unate | fall | 65.4 | 75.1 | 131.7 | 145.5 |
+| CK to Q | rising edge | rise | 78.6 | 89.6 | 137.5 | 151.9 |
+| CK to Q | rising edge | fall | 103.9 | 118.9 | 134.2 | 148.5 |
+| D to Q_N | negative unate | rise | 65.6 | 73.5 | 130.6 | 146.1 |
+| D to Q_N | negative unate | fall | 65.4 | 75.0 | 132.5 | 146.2 |
+| CK to Q_N | rising edge | rise | 78.1 | 88.9 | 137.3 | 151.6 |
+| CK to Q_N | rising edge | fall | 104.5 | 119.5 | 134.9 | 149.2 |
 
 Setup and hold are given at a slew of 25 ps on both the clock and the constrained pin, the point of
 the $setuphold checks in the Verilog models, with the delay threshold above on both pins. The data
@@ -73,20 +73,20 @@ edge is the constrained pin's own edge.
 
 | pin | clock edge | data edge | setup typ (ps) | setup slow (ps) | hold typ (ps) | hold slow (ps) |
 | --- | --- | --- | --- | --- | --- | --- |
-| D | CK fall | rise | 31.2 | 35.9 | 7.8 | 3.1 |
-| D | CK fall | fall | 30.5 | 28.1 | 18.8 | 28.1 |
-| D_N | CK fall | rise | 30.5 | 28.1 | 18.8 | 28.1 |
-| D_N | CK fall | fall | 31.2 | 35.9 | 7.8 | 3.1 |
+| D | CK fall | rise | 47.7 | 55.5 | -4.7 | -17.2 |
+| D | CK fall | fall | 44.5 | 42.2 | 14.1 | 21.9 |
+| D_N | CK fall | rise | 44.5 | 42.2 | 14.1 | 21.9 |
+| D_N | CK fall | fall | 47.7 | 55.5 | -4.7 | -17.2 |
 
 ## Levels and power
 
 | figure | typ | slow |
 | --- | --- | --- |
-| output low (mV) | 772.3 | 713.9 |
-| output high (mV) | 1192.6 | 1071.0 |
-| swing (mV) | 420.3 | 357.1 |
-| static power (uW) | 198.3 | 140.3 |
-| static current (uA) | 165.3 | 129.9 |
+| output low (mV) | 768.1 | 705.3 |
+| output high (mV) | 1194.2 | 1073.5 |
+| swing (mV) | 426.1 | 368.2 |
+| static power (uW) | 200.7 | 144.6 |
+| static current (uA) | 167.2 | 133.9 |
 
 The static power is the Liberty's cell_leakage_power, the cell's own supply current times VDD with
 the bias fixture left out, and the static current is that power divided by the corner's VDD.
@@ -95,10 +95,10 @@ The Liberty's leakage_power groups give the static power in each state of the in
 
 | state | Liberty when | static power typ (uW) | static power slow (uW) |
 | --- | --- | --- | --- |
-| D high, CK high | `D & !D_N & CK & !CK_N` | 195.2 | 134.4 |
-| D low, CK high | `!D & D_N & CK & !CK_N` | 195.2 | 134.4 |
-| D high, CK low | `D & !D_N & !CK & CK_N` | 201.4 | 146.3 |
-| D low, CK low | `!D & D_N & !CK & CK_N` | 201.4 | 146.3 |
+| D high, CK high | `D & !D_N & CK & !CK_N` | 195.2 | 134.5 |
+| D low, CK high | `!D & D_N & CK & !CK_N` | 195.2 | 134.5 |
+| D high, CK low | `D & !D_N & !CK & CK_N` | 206.2 | 154.8 |
+| D low, CK low | `!D & D_N & !CK & CK_N` | 206.1 | 154.7 |
 
 <!-- end of the generated datasheet, the design notes below are written by hand -->
 
@@ -113,20 +113,28 @@ cml_buf. While CK is high the latch is transparent and Q follows D. While CK is 
 keeps the state. VTEST and VDET pass through and touch no device. The netlist is `cml_latch.cdl`,
 written by hand apart from the layout.
 
+The clock pair switches between the same levels as the data, so while CK is low its CK device is
+not fully off. It leaves a share of the tail in the data pair, and when D is against the state
+that share pulls the held high leg down. S2 and TAIL follow that leg down through the on hold
+device and the clock device in triode, which opens the CK device further. The hold pair must win
+this loop at the clock swing that the library's gates give. Its four fingers a side keep its Vgs
+low, so that S2 and TAIL stay high and the CK device stays shut, and give the cross-coupled pair
+the gain to hold against what still passes.
+
 ## Sizes
 
 | part | size | why |
 | --- | --- | --- |
 | tail current | 162.9 uA at typ (IREF 47 uA into one cml_buf tail finger wired as a diode, 1.55 um / 0.26 um) | cml_buf's reference, unchanged. MN_T's width and length set the ratio to it. |
-| data pair MN_D, MN_D_N | w 1.55 um, l 0.13 um, one finger per side | The layout has room for one finger per side beside the two-finger hold pair in the shared run. The on device's Vgs (837.3 mV at slow) sets the tail's headroom, as the hand check below shows. |
-| hold pair MN_H, MN_H_N | w 3.1 um, l 0.13 um, two fingers of 1.55 um per side | With one finger (row wh155 below) the hold swing after D changes falls to 279.4 mV at typ, 162.3 mV at slow and 297.8 mV at fast, out of the window at every corner. |
-| clock pair MN_CK, MN_CK_N | w 3.1 um, l 0.13 um, two fingers of 1.55 um per side | cml_buf's pair. It works as a switch in triode (Vds 67.1 mV at slow). Not swept in this study. |
-| tail MN_T | w 6.2 um, l 0.36 um, four fingers of 1.55 um | The widest the layout allows. Of the three lengths swept with their loads, 0.36 um keeps the most swing at slow (353.6 mV against 328.0 mV at 0.26 um and 343.4 mV at 0.5 um). The tail leaves saturation at slow at every length of the sweep. |
-| loads XR_Q, XR_Q_N | rppd w 0.5 um, l 4.95 um, b 0 | 2.653 kohm at typ, which puts the transparent swing at 417.5 mV, high in the window as cml_buf's 415.1 mV. |
+| data pair MN_D, MN_D_N | w 1.55 um, l 0.13 um, one finger per side | The on device's Vgs (837.0 mV at slow) sets the tail's headroom, as the hand check below shows. Not swept in this study. |
+| hold pair MN_H, MN_H_N | w 6.2 um, l 0.13 um, four fingers of 1.55 um per side | With D against the state and a clock of 300 mV, the least of the window, the hold swing at ff_hot is 291.5 mV with four fingers, 250.6 mV with three (row wh465ck300) and 123.7 mV with two (row wh310ck300). One finger (row wh155) is out of the window at every corner. |
+| clock pair MN_CK, MN_CK_N | w 3.1 um, l 0.13 um, two fingers of 1.55 um per side | cml_buf's pair. It works as a switch in triode (Vds 67.0 mV at slow). Not swept in this study. |
+| tail MN_T | w 6.2 um, l 0.36 um, four fingers of 1.55 um | Of the three lengths swept with their loads, 0.36 um keeps the most transparent swing at slow (349.9 mV against 331.8 mV at 0.26 um and 337.1 mV at 0.5 um). The tail leaves saturation at slow at every length of the sweep. |
+| loads XR_Q, XR_Q_N | rppd w 0.5 um, l 4.95 um, b 0 | 2.653 kohm at typ, which puts the transparent swing at 415.1 mV, high in the window as cml_buf's 415.1 mV. |
 
 The swing is the current into the steered leg times the load, less the off data device's current
-times the load on the other leg. At slow that is (124.9 - 2.4) uA less 2.4 uA, times 2.949 kohm,
-which gives 354.2 mV against the measured 353.6 mV. The tail current falls more from typ to slow
+times the load on the other leg. At slow that is (125.0 - 2.4) uA less 2.4 uA, times 2.949 kohm,
+which gives 354.5 mV against the measured 349.9 mV. The tail current falls more from typ to slow
 than cml_buf's (0.77 of typ against 0.91) because the latch's tail leaves saturation at slow.
 
 ## Study
@@ -143,114 +151,138 @@ diode-connected sg13_lv_nmos of one cml_buf tail finger (1.55 um / 0.26 um) and 
 The transient runs 4 ns at a 1 ps maximum step, and the figures come from its third and fourth
 periods. The transparent levels are the mean over the last 200 ps of the transparent half. The hold
 levels are the mean over the 150 ps before D changes and over the last 100 ps of the hold half,
-after D has changed. Delays run from the crossing of the input pair to the crossing of the output
-pair. CK to Q is taken as the latch opens on new data. The supply current is the latch's own, mean
-and peak to peak over 2 to 4 ns. The operating points are those with the latch transparent and D
-high (the device gated by D on). Steering is the share of the tail current that the on data device
-carries. The models are loaded as the kit loads them, with the kit's `.spiceinit` beside the deck,
-PDK=ihp-sg13g2, `.lib cornerMOSlv.lib` and `.lib cornerRES.lib`. Each corner runs in its own folder
-under build/sizing_latch/ with one ngspice thread. The runner exits 2 when any swing is outside 300
-to 500 mV, and it judges no delay.
+after D has changed. Over that last 100 ps the study also takes the share of the clock pair's
+current that the CK device passes into the data pair, and the mean voltages of S2 and TAIL.
+Delays run from the crossing of the input pair to the crossing of the output pair. CK to Q is
+taken as the latch opens on new data. The supply current is the latch's own, mean and peak to peak
+over 2 to 4 ns. The operating points are those with the latch transparent and D high (the device
+gated by D on). Steering is the share of the tail current that the on data device carries. The
+models are loaded as the kit loads them, with the kit's `.spiceinit` beside the deck,
+PDK=ihp-sg13g2, `.lib cornerMOSlv.lib` and `.lib cornerRES.lib`. Each corner runs in its own
+folder under build/sizing_latch/ with one ngspice thread. The runner exits 2 when any swing is
+outside 300 to 500 mV, and it judges no delay.
 
 Run: `python3 benches/cml_latch_sizing.py`, 2026-12-21, ngspice-45, kit at $PDK_ROOT/ihp-sg13g2.
 
-| figure | typ | slow | fast |
-| --- | --- | --- | --- |
-| corner | tt, res_typ, 1.20 V, 25 C | ss, res_wcs, 1.08 V, 125 C | ff, res_bcs, 1.32 V, -40 C |
-| Q high / low, transparent (mV) | 1192.7 / 775.1 | 1072.7 / 719.2 | 1313.1 / 879.1 |
-| Q_N high / low, transparent (mV) | 1192.7 / 775.1 | 1072.7 / 719.2 | 1313.1 / 879.1 |
-| swing transparent, Q / Q_N (mV) | 417.5 / 417.5 | 353.6 / 353.6 | 434.0 / 434.0 |
-| swing in hold before D changes, Q / Q_N (mV) | 453.9 / 453.9 | 400.7 / 400.7 | 466.0 / 466.0 |
-| swing in hold after D changes, Q / Q_N (mV) | 418.9 / 418.9 | 361.8 / 361.8 | 432.4 / 432.4 |
-| CK to Q, rise / fall (ps) | 53.6 / 53.6 | 60.7 / 60.7 | 49.2 / 49.2 |
-| D to Q transparent, rise / fall (ps) | 37.8 / 37.8 | 42.7 / 42.7 | 34.8 / 34.8 |
-| tail current, operating point (uA) | 162.9 | 124.9 | 187.3 |
-| supply current, mean over two periods (uA) | 165.6 | 131.0 | 189.4 |
-| supply current, peak to peak (uA) | 46.6 | 33.2 | 55.6 |
-| power, mean supply current x VDD (uW) | 198.7 | 141.5 | 250.0 |
-| load resistance (kohm) | 2.653 | 2.949 | 2.390 |
-| data device Vgs / Vds / Vdsat (mV) | 863.4 / 438.6 / 312.3 | 837.3 / 476.1 / 304.1 | 863.7 / 423.0 / 325.2 |
-| clock device Vds / Vdsat (mV) | 67.0 / 353.0 | 67.1 / 339.3 | 68.7 / 372.8 |
-| tail Vds / Vdsat (mV) | 269.6 / 242.2 | 175.6 / 296.1 | 387.6 / 213.9 |
-| steering, on data device (%) | 91.2 | 90.3 | 91.2 |
-| off data device current (uA) | 2.7 | 2.4 | 2.9 |
-| off clock device current (uA) | 11.7 | 9.7 | 13.6 |
+| figure | typ | slow | fast | ff_hot |
+| --- | --- | --- | --- | --- |
+| corner | tt, res_typ, 1.20 V, 25 C | ss, res_wcs, 1.08 V, 125 C | ff, res_bcs, 1.32 V, -40 C | ff, res_bcs, 1.08 V, 125 C |
+| Q high / low, transparent (mV) | 1191.5 / 776.4 | 1070.6 / 720.7 | 1312.4 / 879.9 | 1069.4 / 733.1 |
+| Q_N high / low, transparent (mV) | 1191.5 / 776.4 | 1070.6 / 720.7 | 1312.4 / 879.9 | 1069.4 / 733.1 |
+| swing transparent, Q / Q_N (mV) | 415.1 / 415.1 | 349.9 / 349.9 | 432.5 / 432.5 | 336.3 / 336.3 |
+| swing in hold before D changes, Q / Q_N (mV) | 464.0 / 464.0 | 421.3 / 421.3 | 475.1 / 475.1 | 384.5 / 384.5 |
+| swing in hold after D changes, Q / Q_N (mV) | 444.8 / 444.8 | 407.8 / 407.8 | 455.6 / 455.6 | 359.5 / 359.5 |
+| share of the clock pair's current in the data pair, hold after D changes (%) | 1.0 | 1.6 | 0.8 | 2.5 |
+| S2 / TAIL, hold after D changes (mV) | 482.2 / 353.9 | 378.7 / 245.7 | 604.3 / 475.0 | 466.0 / 332.3 |
+| CK to Q, rise / fall (ps) | 71.6 / 71.6 | 82.5 / 82.5 | 65.9 / 65.9 | 71.2 / 71.2 |
+| D to Q transparent, rise / fall (ps) | 51.6 / 51.6 | 57.6 / 57.6 | 47.8 / 47.8 | 51.2 / 51.2 |
+| tail current, operating point (uA) | 162.9 | 125.0 | 187.3 | 147.2 |
+| supply current, mean over two periods (uA) | 167.3 | 134.5 | 190.9 | 152.6 |
+| supply current, peak to peak (uA) | 59.6 | 42.4 | 72.2 | 56.9 |
+| power, mean supply current x VDD (uW) | 200.7 | 145.3 | 251.9 | 164.8 |
+| load resistance (kohm) | 2.653 | 2.949 | 2.390 | 2.436 |
+| data device Vgs / Vds / Vdsat (mV) | 863.1 / 438.0 / 312.1 | 837.0 / 475.4 / 303.9 | 863.4 / 422.6 / 324.9 | 753.2 / 404.1 / 333.6 |
+| clock device Vds / Vdsat (mV) | 66.9 / 352.8 | 67.0 / 339.1 | 68.6 / 372.6 | 72.4 / 380.1 |
+| tail Vds / Vdsat (mV) | 270.0 / 242.2 | 175.9 / 296.1 | 388.0 / 213.9 | 254.4 / 295.3 |
+| steering, on data device (%) | 90.9 | 90.0 | 91.0 | 86.3 |
+| off data device current (uA) | 2.7 | 2.4 | 2.9 | 3.9 |
+| off clock device current (uA) | 12.1 | 10.1 | 14.1 | 16.3 |
 
 Every swing is inside the 300 to 500 mV window at every corner. Vdsat is the model's own saturation
 voltage (PSP vdss) at the operating point. The hold swing before D changes is the largest of the
-three. In hold the two-finger hold device needs less Vgs than the one-finger data device, which
+three. In hold the four-finger hold device needs less Vgs than the one-finger data device, which
 leaves the tail more Vds and so more current, and the off clock device's current flows through the
 data pair into the held leg while D agrees with the state. Once D has changed, that current goes to
-the other leg, and the hold swing falls back to about the transparent one. The supply current's peak
-to peak comes from the same change of tail current between the two halves of the period.
+the other leg, and the hold swing falls. The supply current's peak to peak comes from the same
+change of tail current between the two halves of the period.
 
 ### Sweep that chose the sizes
 
 Same date and bench. Each row is `python3 benches/cml_latch_sizing.py --out build/sweep_latch/NAME`
 with one --set for each value shown, every other size from `cml_latch.cdl` and IREF 47 uA. The tail
-rows change the load length with the tail length. The layout allows no second data finger, so the
-data pair is not swept.
+rows change the load length with the tail length. The rows ending in ck300 drive CK with a swing of
+300 mV, the least of the window, in place of 410 mV. The data pair is not swept.
 
-| NAME | --set | swing transparent, typ / slow / fast (mV) | swing in hold before D changes, typ / slow / fast (mV) | swing in hold after D changes, typ / slow / fast (mV) | CK to Q typ / slow (ps) | tail typ / slow (uA) | tail Vds / Vdsat at slow (mV) | power typ (uW) |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| lt260 | lt=0.26u lr=4.395u | 370.0 / 333.4 / 368.7 | 400.6 / 374.0 / 393.5 | 369.1 / 328.0 / 367.7 | 50.1 / 54.9 | 160.9 / 132.3 | 167.5 / 273.0 | 196.8 |
-| final | (none) | 417.5 / 353.6 / 434.0 | 453.9 / 400.7 / 466.0 | 418.9 / 361.8 / 432.4 | 53.6 / 60.7 | 162.9 / 124.9 | 175.6 / 296.1 | 198.7 |
-| lt500 | lt=0.5u lr=5.4u | 416.7 / 343.4 / 444.9 | 448.6 / 384.0 / 474.6 | 419.7 / 355.8 / 444.5 | 58.0 / 66.3 | 148.8 / 110.8 | 194.6 / 314.3 | 181.1 |
-| wh155 | wh=1.55u ngh=1 | 419.2 / 354.4 / 435.6 | 420.9 / 323.9 / 442.0 | 279.4 / 162.3 / 297.8 | 34.0 / 27.6 | 162.8 / 124.8 | 175.1 / 296.1 | 194.9 |
+| NAME | --set | swing transparent, typ / slow / fast / ff_hot (mV) | swing in hold after D changes, typ / slow / fast / ff_hot (mV) | share in the data pair after D changes, typ / slow / fast / ff_hot (%) | CK to Q typ / slow (ps) | tail typ / slow (uA) | tail Vds / Vdsat at slow (mV) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| lt260 | lt=0.26u lr=4.395u | 368.9 / 331.8 / 368.0 / 322.7 | 395.5 / 382.1 / 388.0 / 341.9 | 0.9 / 1.8 / 0.6 / 2.9 | 66.7 / 75.5 | 161.0 / 132.4 | 167.9 / 273.0 |
+| final | (none) | 415.1 / 349.9 / 432.5 / 336.3 | 444.8 / 407.8 / 455.6 / 359.5 | 1.0 / 1.6 / 0.8 / 2.5 | 71.6 / 82.5 | 162.9 / 125.0 | 175.9 / 296.1 |
+| lt500 | lt=0.5u lr=5.4u | 412.6 / 337.1 / 442.3 / 317.5 | 440.2 / 392.6 / 464.5 / 336.9 | 0.7 / 1.1 / 0.7 / 1.7 | 76.9 / 89.2 | 148.8 / 110.9 | 194.9 / 314.3 |
+| wh155 | wh=1.55u ngh=1 | 419.2 / 354.4 / 435.6 / 339.2 | 279.4 / 162.3 / 297.8 / 36.1 | 10.5 / 10.0 / 11.2 / 13.9 | 34.0 / 27.6 | 162.8 / 124.8 | 175.1 / 296.1 |
+| wh310 | wh=3.1u ngh=2 | 417.5 / 353.6 / 434.0 / 338.4 | 418.9 / 361.8 / 432.4 / 294.6 | 2.7 / 3.6 / 2.6 / 5.6 | 53.6 / 60.7 | 162.9 / 124.9 | 175.6 / 296.1 |
+| wh465 | wh=4.65u ngh=3 | 416.5 / 352.0 / 433.3 / 337.5 | 437.5 / 394.9 / 449.3 / 343.8 | 1.4 / 2.2 / 1.3 / 3.4 | 63.4 / 72.7 | 162.9 / 125.0 | 175.8 / 296.1 |
+| ck300 | swing=0.3 | 384.0 / 332.9 / 400.0 / 312.0 | 387.6 / 348.9 / 395.0 / 291.5 | 7.6 / 9.0 / 7.7 / 11.0 | 74.6 / 84.7 | 166.2 / 132.5 | 200.4 / 296.1 |
+| wh465ck300 | wh=4.65u ngh=3 swing=0.3 | 385.2 / 334.8 / 400.7 / 312.9 | 363.5 / 320.3 / 369.8 / 250.6 | 9.9 / 11.2 / 10.1 / 13.7 | 64.1 / 72.0 | 166.1 / 132.4 | 200.0 / 296.1 |
+| wh310ck300 | wh=3.1u ngh=2 swing=0.3 | 385.9 / 335.9 / 401.1 / 312.9 | 296.2 / 238.1 / 299.0 / 123.7 | 15.6 / 16.4 / 16.4 / 19.7 | 48.5 / 49.5 | 166.0 / 132.3 | 199.3 / 296.1 |
 
 The tail is out of saturation at slow in all three tail rows. At 0.26 um the slow current is the
-highest (132.3 uA), but cml_buf's shorter load (2.632 kohm at slow) leaves the least swing, 328.0 mV
-at slow after D changes. At 0.36 um the longer load (2.949 kohm at slow) more than makes up for the
-lower current. At 0.5 um the current falls to 110.8 uA at slow, the slow swing to 343.4 mV, and CK
-to Q grows by 5.6 ps at slow. Row wh155 is outside the window at every corner. With one hold finger
-per side, the hold swing after D changes falls to 162.3 mV at slow. Its shorter CK to Q only
-reflects the weaker state that the opening latch has to overturn.
+highest (132.4 uA), but cml_buf's shorter load (2.632 kohm at slow) leaves the least swing, 331.8 mV
+at slow while transparent. At 0.36 um the longer load (2.949 kohm at slow) more than makes up for
+the lower current. At 0.5 um the current falls to 110.9 uA at slow and the slow swing to 337.1 mV,
+and CK to Q grows by 6.7 ps at slow.
+
+The hold rows show the clock pair's share in the data pair and the hold swing it leaves once D has
+changed. Each finger less a side lowers S2 and TAIL and raises the share, most at ff_hot. Row
+wh310, the two-finger hold pair drawn before, keeps 294.6 mV at ff_hot with a 410 mV clock, out of
+the window. With a 300 mV clock the share at ff_hot is 11.0 % with four fingers, 13.7 % with three
+and 19.7 % with two, and the hold swing 291.5, 250.6 and 123.7 mV. The shorter CK to Q of the
+narrower hold pairs comes from the weaker state that the opening latch has to overturn. Row
+wh155 is outside the window at every corner.
+
+On the extracted cells the bench latch_hold (benches/README.md) holds both latches, with CK from
+cml_buf and from an ideal 300 mV pair, in all 10 mismatch samples at typ, slow and both ff dies
+(`make latch-hold` and `signoff sim signoff/cml.toml latch_hold --samples 10`, 2026-12-21). At
+ff, 1.08 V, 125 C the least held difference over the samples is 324.6 mV with CK from cml_buf,
+whose CK swing there is 365.0 to 397.5 mV, and 251.1 mV with the 300 mV clock. The same bench on
+the cells of c99c5f9, with the two-finger hold pair, lost the held state in 3 of the 10 samples at
+that die with CK from cml_buf, and in 26 of the 40 samples over the four dies with the 300 mV
+clock (`signoff sim signoff/detection.toml latch_hold --samples 10`, 2026-12-21).
 
 ## Headroom hand check at slow (the architecture, section 3, Levels)
 
-The values come from the slow column above. VDD is 1080 mV and the swing 353.6 mV (transparent, the
-least of the slow swings). The data device has Vgs 837.3 mV, Vds 476.1 mV and Vdsat 304.1 mV, the
-clock device Vds 67.1 mV and Vdsat 339.3 mV, and the tail Vds 175.6 mV and Vdsat 296.1 mV.
+The values come from the slow column above. VDD is 1080 mV and the swing 349.9 mV (transparent, the
+least of the slow swings). The data device has Vgs 837.0 mV, Vds 475.4 mV and Vdsat 303.9 mV, the
+clock device Vds 67.0 mV and Vdsat 339.1 mV, and the tail Vds 175.9 mV and Vdsat 296.1 mV.
 
 With the upper (data) and lower (clock) devices each at least at its Vdsat, the check needs
 VDD(slow) >= swing + Vds(upper) + Vds(lower) + Vdsat(tail):
 
-    353.6 + 304.1 + 339.3 + 296.1 = 1293.1 mV > 1080 mV
+    349.9 + 303.9 + 339.1 + 296.1 = 1289.0 mV > 1080 mV
 
-The check fails by 213.1 mV, so the latch does not hold with every device saturated at slow.
+The check fails by 209.0 mV, so the latch does not hold with every device saturated at slow.
 
-In the run the data device is saturated with 172.0 mV to spare. The clock pair (the lower pair) runs
-out of saturation, at a Vds of 67.1 mV against its Vdsat of 339.3 mV, and still steers. The on data
-device carries 90.3 % of the tail current at slow. The off clock device passes 9.7 uA (7.8 %) into
+In the run the data device is saturated with 171.5 mV to spare. The clock pair (the lower pair) runs
+out of saturation, at a Vds of 67.0 mV against its Vdsat of 339.1 mV, and still steers. The on data
+device carries 90.0 % of the tail current at slow. The off clock device passes 10.1 uA (8.1 %) into
 the hold pair, which pulls the same leg while it agrees with D. The off data device passes 2.4 uA
-(1.9 %) into the other leg, so 98.1 % of the tail current reaches the steered leg. The 90.3 % is
+(1.9 %) into the other leg, so 98.1 % of the tail current reaches the steered leg. The 90.0 % is
 under the 95 % that the architecture gives as an example for a lower pair out of saturation.
 
-The tail is out of saturation at slow as well, at a Vds of 175.6 mV against its Vdsat of 296.1 mV.
+The tail is out of saturation at slow as well, at a Vds of 175.9 mV against its Vdsat of 296.1 mV.
 Because the data pair's gate sits at VDD, the tail's Vds is VDD - Vgs(data) - Vds(clock) = 1080 -
-837.3 - 67.1 = 175.6 mV whatever the swing, so it is the one-finger data device's Vgs that takes the
-headroom. The cost is the tail current at slow, 124.9 uA or 0.77 of typ.
+837.0 - 67.0 = 176.0 mV whatever the swing, so it is the one-finger data device's Vgs that takes the
+headroom. The cost is the tail current at slow, 125.0 uA or 0.77 of typ.
 
 The run `python3 benches/cml_latch_sizing.py` of 2026-12-21 confirms at least 300 mV of swing at
-slow on both legs, track and hold. It keeps 353.6 mV on Q and on Q_N while transparent, 400.7 mV in
-hold before D changes and 361.8 mV after.
+slow on both legs, track and hold. It keeps 349.9 mV on Q and on Q_N while transparent, 421.3 mV in
+hold before D changes and 407.8 mV after.
 
 ## Layout
 
-Drawn by `cmlgen cell cells/cml_latch` from `cml_latch.sym.toml`: 20.64 x 4.20 um (43 sites),
-86.688 um2 (signoff's lvs figure cml_latch.area_um2, `signoff run signoff/cml.toml`, 2026-12-21),
-1.39 times cml_buf's area. Two shared-diffusion runs of sg13_lv_nmos lie side by side. The first
-holds the data and hold pairs on shared drains (Q_N, MN_H, S2, MN_H, Q_N, MN_D, S1, S1, MN_D_N, Q,
-MN_H_N, S2, MN_H_N, Q), so that the drains of the data and hold devices need no wire between them.
-The second holds the clock pair on the tail, arranged as cml_buf's pair on its tail. The two rppd
-loads lie end to end on one line in the NWell, their near heads under the drains' Metal1 of their
-own net.
+Drawn by `cmlgen cell cells/cml_latch` from `cml_latch.sym.toml`: 22.56 x 4.20 um (47 sites),
+94.752 um2 (signoff's lvs figure cml_latch.area_um2, `signoff run signoff/cml.toml`, 2026-12-21),
+1.52 times cml_buf's area. Two shared-diffusion runs of sg13_lv_nmos lie side by side. The first
+holds the data and hold pairs on shared drains (Q_N, MN_H, S2, MN_H, Q_N, MN_H, S2, MN_H, Q_N,
+MN_D, S1, S1, MN_D_N, Q, MN_H_N, S2, MN_H_N, Q, MN_H_N, S2, MN_H_N, Q), so that the drains of the
+data and hold devices need no wire between them. The second holds the clock pair on the tail,
+arranged as cml_buf's pair on its tail. The two rppd loads lie end to end on one line in the
+NWell, their near heads under the drains' Metal1 of their own net.
 
 | pair | kind | pins (columns) | access (Metal3 tracks) | legs, cmlgen's report |
 | --- | --- | --- | --- | --- |
 | D, D_N | fan | 15, 16 | 3, 4 | 2.16 um each, 1 via each |
-| CK, CK_N | fan | 32, 33 | 3, 4 | 2.16 um each, 1 via each |
-| Q, Q_N | cross | 18, 19 | 3, 4, 9 | 7.74 um each to the far drain, 4 vias each, 1 twist |
+| CK, CK_N | fan | 36, 37 | 3, 4 | 2.16 um each, 1 via each |
+| Q, Q_N | cross | 18, 19 | 3, 4, 9 | 9.66 um each to the farthest drain, 4 vias each, 1 twist |
 
 The hold pair is cross-coupled, so its legs cross by definition. Each leg runs on Metal1 track 8
 over its drains, changes to Metal3 at its column of the twist (Q on column 18, Q_N on column 17) and
@@ -258,20 +290,25 @@ comes down on Metal2 to the other side's gate. Q runs on Metal3 track 7 and Q_N 
 climbs one track less at the twist and one more at its gate, and both legs keep the same length and
 four vias. The two Via2s of the twist sit diagonally, at (18, 7) and (17, 6). The output pins are
 Q's twist column and Q_N's gate column, so Q lies left of Q_N. The pair check (`make check-pairs`,
-2026-12-21) measures 4.140 um from each gate to its near drain and 7.740 um to its far drain, four
-vias on every path and one twist on each leg.
+2026-12-21) measures 4.140, 7.740 and 9.660 um from each gate to its three drains, nearest first,
+four vias on every path and one twist on each leg.
 
 ## Limits
 
 The datasheet above is measured on the extracted cell. The sizing study is not.
 
-- The low level does not follow cml_buf's. At slow the latch's low is 719.2 mV against cml_buf's
-  661.8 mV in the study (57.4 mV above), and 713.9 mV against 662.7 mV on the extracted cells
-  (51.2 mV above, lib/cml_slow_1p08V_125C.lib of 2026-12-21), because its tail leaves saturation.
+- The low level does not follow cml_buf's. At slow the latch's low is 720.7 mV against cml_buf's
+  661.8 mV in the study (58.9 mV above), and 705.3 mV against 662.7 mV on the extracted cells
+  (42.6 mV above, lib/cml_slow_1p08V_125C.lib of 2026-12-21), because its tail leaves saturation.
   In the review run of 2026-12-19 (ss, 1.08 V, 125 C) a detector shared with cml_buf met its
   excursion limit, with no margin left, only for a low from 26 mV below to 46 mV above cml_buf's.
-  At fast the latch's low is 879.1 mV against 916.3 mV in the study. signoff/pending holds it under
+  At fast the latch's low is 879.9 mV against 916.3 mV in the study. signoff/pending holds it under
   review:low_level_band.
+- With a 300 mV clock at ff_hot the latch holds, but its hold swing after D changes is 291.5 mV in
+  the study (row ck300), under the window.
+- The four-finger hold pair costs speed: in the Liberty at typ, D to Q is 65.8 ps and CK to Q
+  78.6 and 103.9 ps, against 47.8, 61.0 and 76.7 ps with two fingers (lib/ of 2026-12-21 before
+  and after the change).
 - The study is schematic only, with an assumed 3 fF of wiring on each output leg and no swing_det
   load on the outputs.
 - The study has no mismatch and no Monte Carlo, no sf or fs corners, and one data pattern at a
