@@ -13,6 +13,7 @@ if __package__ in (None, ""):
     __package__ = "char"
 
 from .config import CharError, load  # noqa: E402
+from .latch import CONSTRAINT_LOAD_FF  # noqa: E402
 from .libparse import LibertyError, parse  # noqa: E402
 from .verilog import LOAD_PF, SLEW_NS, SLOW, TYPICAL, point  # noqa: E402
 
@@ -645,7 +646,8 @@ class Sheet:
                          "delay slow (ps)", "slew typ (ps)", "slew slow (ps)"], rows)]
         if limits:
             lines += ["", *prose(f"Setup and hold are given at a slew of {SLEW_NS * 1e3:g} ps on both the clock "
-                                 "and the constrained pin, the point of the $setuphold checks in the Verilog "
+                                 f"and the constrained pin and a load of {CONSTRAINT_LOAD_FF:g} fF on each "
+                                 "output, the point of the $setuphold checks in the Verilog "
                                  "models, with the delay threshold above on both pins. The data edge is the "
                                  "constrained pin's own edge."), "",
                       *table(["pin", "clock edge", "data edge", "setup typ (ps)", "setup slow (ps)",

@@ -13,6 +13,8 @@ PUSH_OUT = 0.10
 GLITCH = 0.10
 # an output that ends this share of its swing from its level has lost it
 LOST = 0.3
+# setup and hold: the load on each output
+CONSTRAINT_LOAD_FF = 5
 BISECTIONS = 9
 GAP_LOW, GAP_HIGH, GAP_FAR = -150e-12, 250e-12, 1.0e-9
 SETTLE = 0.6e-9
@@ -160,7 +162,7 @@ def constraint(job):
     """The least gap, by bisection, at which the latch stores D (setup) or keeps its value (hold)."""
     cell, corner, con, folder, netlist = job
     clock_ramp, data_ramp = ramp_of(con.clock_ps), ramp_of(con.data_ps)
-    load = 5e-15
+    load = CONSTRAINT_LOAD_FF * 1e-15
     first = 0.2e-9 + clock_ramp + data_ramp
 
     def trial(gap, step):

@@ -303,8 +303,8 @@ class LatchSheet(Case):
             self.assertIn(row + "\n", self.text)
         for transposed in ("31.0", "51.0", "3.0", "-19.0", "131.0", "81.0"):
             self.assertNotIn(f"| {transposed} |", self.text)
-        self.assertIn("Setup and hold are given at a slew of 25 ps on both the clock and the constrained pin",
-                      " ".join(self.text.split()))
+        self.assertIn("Setup and hold are given at a slew of 25 ps on both the clock and the constrained pin "
+                      "and a load of 5 fF on each output", " ".join(self.text.split()))
 
     def test_static_power_by_state(self):
         for row in ("| static power (uW) | 195.0 | 135.0 |", "| static current (uA) | 162.5 | 125.0 |",

@@ -68,10 +68,10 @@ power instead.
 The transparent arc runs from D to Q with CK held high, on the gate's grid. The clock arc runs from
 CK's rising edge to Q, with D set while the latch holds. Setup and hold are measured against CK's
 falling edge, which closes the latch, by bisection over the gap between the two edges, 9 steps from
--150 to 250 ps. The setup time is the least gap at which the latch stores the new D and the D to Q
-delay is at most 10 % longer than at a gap of 1 ns. The hold time is the least gap after the close
-at which D may change while Q keeps its value and moves by at most 10 % of its swing more than at
-a gap of 1 ns. The charge over swing of D depends on the clock's state, so its capacitance is the
+-150 to 250 ps, with 5 fF on each output. The setup time is the least gap at which the latch
+stores the new D and the D to Q delay is at most 10 % longer than at a gap of 1 ns. The hold time
+is the least gap after the close at which D may change while Q keeps its value and moves, from its
+level before CK falls, by at most 10 % of its swing more than at a gap of 1 ns. The charge over swing of D depends on the clock's state, so its capacitance is the
 geometric mean of the two.
 
 ## Bad input

@@ -67,9 +67,9 @@ arcs from CK start at its rising edge.
 | CK to Q_N | rising edge | rise | 78.1 | 88.9 | 137.3 | 151.6 |
 | CK to Q_N | rising edge | fall | 104.5 | 119.5 | 134.9 | 149.2 |
 
-Setup and hold are given at a slew of 25 ps on both the clock and the constrained pin, the point of
-the $setuphold checks in the Verilog models, with the delay threshold above on both pins. The data
-edge is the constrained pin's own edge.
+Setup and hold are given at a slew of 25 ps on both the clock and the constrained pin and a load of
+5 fF on each output, the point of the $setuphold checks in the Verilog models, with the delay
+threshold above on both pins. The data edge is the constrained pin's own edge.
 
 | pin | clock edge | data edge | setup typ (ps) | setup slow (ps) | hold typ (ps) | hold slow (ps) |
 | --- | --- | --- | --- | --- | --- | --- |

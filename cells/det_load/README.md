@@ -131,7 +131,8 @@ held FLAG.
   band around cml_buf's normal low that a gate type may take (the design review, issue 6, case 2).
 - The sharing bench follows the sharing rule in the tiler's description: the smallest N over typ,
   slow and fast, 30 mismatch samples each, clear of the trip points by three standard deviations
-  (the design review, issue 6, case 3).
+  (the design review, issue 6, case 3). The cells as built miss it at 16 (signoff/pending,
+  review:sharing_fast).
 
 ## Layout
 
