@@ -127,7 +127,7 @@ the gain to hold against what still passes.
 | --- | --- | --- |
 | tail current | 162.9 uA at typ (IREF 47 uA into one cml_buf tail finger wired as a diode, 1.55 um / 0.26 um) | cml_buf's reference, unchanged. MN_T's width and length set the ratio to it. |
 | data pair MN_D, MN_D_N | w 1.55 um, l 0.13 um, one finger per side | The on device's Vgs (837.0 mV at slow) sets the tail's headroom, as the hand check below shows. Not swept in this study. |
-| hold pair MN_H, MN_H_N | w 6.2 um, l 0.13 um, four fingers of 1.55 um per side | With D against the state and a clock of 300 mV, the least of the window, the hold swing at ff_hot is 291.5 mV with four fingers, 250.6 mV with three (row wh465ck300) and 123.7 mV with two (row wh310ck300). One finger (row wh155) is out of the window at every corner. |
+| hold pair MN_H, MN_H_N | w 6.2 um, l 0.13 um, four fingers of 1.55 um per side | With D against the state and a clock of 300 mV, the least of the window, the hold swing at ff_hot is 291.5 mV with four fingers (row ck300), 250.6 mV with three (row wh465ck300) and 123.7 mV with two (row wh310ck300). One finger (row wh155) is out of the window at every corner. |
 | clock pair MN_CK, MN_CK_N | w 3.1 um, l 0.13 um, two fingers of 1.55 um per side | cml_buf's pair. It works as a switch in triode (Vds 67.0 mV at slow). Not swept in this study. |
 | tail MN_T | w 6.2 um, l 0.36 um, four fingers of 1.55 um | Of the three lengths swept with their loads, 0.36 um keeps the most transparent swing at slow (349.9 mV against 331.8 mV at 0.26 um and 337.1 mV at 0.5 um). The tail leaves saturation at slow at every length of the sweep. |
 | loads XR_Q, XR_Q_N | rppd w 0.5 um, l 4.95 um, b 0 | 2.653 kohm at typ, which puts the transparent swing at 415.1 mV, high in the window as cml_buf's 415.1 mV. |
