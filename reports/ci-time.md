@@ -29,6 +29,8 @@ environment but PATH, PDK_ROOT and PYTHON_EXE (`.ci/run` sets HOME to a new empt
 | the routed block, 2 cores | 255830d | 2 (cores 0 and 1) | 105.3 | 201.8 | 0 | cml OPEN, chain16 OPEN |
 | the routed block, 8 cores | c6a5bc0 | 8 | 34.0 | 196.2 | 0 | cml OPEN, chain16 OPEN |
 | one reader of the pairs, 8 cores | 58899b2 | 8 | 39.0 | 216.0 | 0 | cml OPEN, chain16 OPEN |
+| the latch's hold, 8 cores | cb2ee0a | 8 | 15.9 | 92.9 | 0 | cml OPEN, chain16 OPEN |
+| the latch's hold, 2 cores | cb2ee0a | 2 (cores 0 and 1) | 44.9 | 86.1 | 0 | cml OPEN, chain16 OPEN |
 
 The first seven runs are of 2026-12-20, all on this project's machine. CPU minutes are user plus system time
 of every process the run waited for (`/usr/bin/time -v`; `.ci/run` of e21a5ab prints the same
@@ -82,43 +84,54 @@ held) had nothing beside it but reading files. It took 39.0 minutes, signoff-cml
 detection 15.8 of them, against 7.9 and 14.5 in the run of c6a5bc0 an hour earlier with the same
 checks and benches, so 39.0 sits just inside the project's 40.
 
+The runs of cb2ee0a (2026-12-21; the latch hold bench, cml_latch's four-finger hold pair and its
+views) had nothing beside them but editing; the 2-core run began after the 8-core one ended. They
+took 15.9 minutes on 8 cores and 44.9 on 2. The new step make latch-hold took 0.3 and 0.8
+minutes, and the latch hold rows run inside signoff-cml at typ and slow. The steps that did not
+change took much less time than in the runs before, make detection 6.0 minutes on 8 cores against
+15.8 for 58899b2 and 21.5 on 2 cores against 55.9 for 255830d, with the same benches and as many
+runs, and the CPU minutes of the whole run fell from 216.0 to 92.9. So the machine that ran these
+differs from the one that ran the earlier runs, and the 2-core figure on a machine like that one
+is not measured.
+
 ## Step minutes
 
-| step | before, 8 | before, 2 | after, 8 | after, 2 | detection, 8 | detection, 8 | detection, 2 | latch, 8 | latch, 8 | latch, 2 | bcs, 8 | bcs, 2 | liberty, 8 | liberty, 2 | output edge, 8 | routed block, 8 | routed block, 2 | routed block, 8 | shared reader, 8 |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| apt packages, tools, python, rust | 0.1 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| make test | 39.9 | 66.0 | 9.6 | 16.1 | 12.1 | 11.4 | 41.5 | 17.0 | 15.5 | 40.3 | 18.2 | 43.3 | 32.7 | 90.5 | 28.6 | 32.6 | 105.3 | 34.0 | 39.0 |
-| make test-rust | 0.4 | 1.5 | 0.5 | 1.3 | 0.3 | 0.3 | 1.2 | 0.4 | 0.5 | 1.4 | 0.4 | 1.3 | 0.6 | 2.0 | 0.6 | 0.8 | 1.8 | 0.6 | 0.6 |
-| make test-checks | 2.1 | 2.1 | 1.3 | 1.3 | 1.0 | 0.9 | 1.4 | 1.3 | 1.3 | 1.7 | 1.5 | 1.6 | 1.6 | 2.2 | 1.5 | 1.8 | 2.3 | 1.5 | 1.9 |
-| make test-removal | 5.6 | 20.6 | 0.4 | 0.9 | 0.4 | 0.3 | 0.9 | 0.4 | 0.4 | 0.8 | 0.4 | 0.9 | 0.4 | 1.2 | 0.5 | 0.5 | 1.4 | 0.5 | 0.5 |
-| make cells | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 | 0.1 | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 | 0.4 | 0.2 | 0.2 | 0.3 | 0.2 | 0.2 |
-| make check-template | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| make check-pairs |  |  |  |  |  |  |  | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| make test-interop | 0.2 | 0.1 | 0.2 | 0.2 | 0.2 | 0.1 | 0.1 | 0.3 | 0.3 | 0.3 | 0.3 | 0.3 | 0.4 | 0.4 | 0.4 | 0.5 | 0.4 | 0.4 | 0.4 |
-| make test-readers | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
-| make test-benches | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
-| make test-bench-cases | 0.4 | 0.3 | 0.3 | 0.5 | 0.5 | 0.4 | 1.0 | 0.6 | 0.6 | 1.1 | 0.6 | 1.6 | 0.8 | 2.5 | 1.0 | 1.1 | 2.8 | 1.0 | 1.0 |
-| make extract |  |  |  |  |  |  |  |  |  |  |  |  | 0.0 | 0.1 | 0.0 | 0.0 | 0.1 | 0.1 | 0.1 |
-| make lib |  |  |  |  |  |  |  |  |  |  |  |  | 4.4 | 14.7 | 4.1 | 4.8 | 15.2 | 4.2 | 4.9 |
-| make verilog |  |  |  |  |  |  |  |  |  |  |  |  | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| make test-char |  |  |  |  |  |  |  |  |  |  |  |  | 2.2 | 2.0 | 1.6 | 2.4 | 2.2 | 2.4 | 2.4 |
-| make datasheets |  |  |  |  |  |  |  |  |  |  |  |  | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| make block |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | 0.1 | 0.1 | 0.1 | 0.1 |
-| make test-block |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | 0.1 | 0.2 | 0.1 | 0.2 |
-| make check-routed |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | 0.0 | 0.0 | 0.0 | 0.0 |
-| make bench-sims | 4.0 | 3.2 |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |
-| make lock | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| make signoff-cml | 26.7 | 37.7 | 6.4 | 11.5 | 3.5 | 3.5 | 9.8 | 5.1 | 4.6 | 10.4 | 5.0 | 10.7 | 8.0 | 18.7 | 6.4 | 6.3 | 22.2 | 7.9 | 10.3 |
-| make signoff-chain16 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| make test-hand | 0.2 | 0.1 | 0.2 | 0.2 | 0.2 | 0.1 | 0.1 | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 | 0.3 | 0.3 |
-| make check-sharing | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| make detection |  |  |  |  | 5.9 | 5.6 | 26.7 | 8.5 | 7.4 | 24.2 | 9.4 | 26.4 | 13.8 | 46.0 | 12.0 | 13.6 | 55.9 | 14.5 | 15.8 |
+| step | before, 8 | before, 2 | after, 8 | after, 2 | detection, 8 | detection, 8 | detection, 2 | latch, 8 | latch, 8 | latch, 2 | bcs, 8 | bcs, 2 | liberty, 8 | liberty, 2 | output edge, 8 | routed block, 8 | routed block, 2 | routed block, 8 | shared reader, 8 | latch hold, 8 | latch hold, 2 |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| apt packages, tools, python, rust | 0.1 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| make test | 39.9 | 66.0 | 9.6 | 16.1 | 12.1 | 11.4 | 41.5 | 17.0 | 15.5 | 40.3 | 18.2 | 43.3 | 32.7 | 90.5 | 28.6 | 32.6 | 105.3 | 34.0 | 39.0 | 15.9 | 44.9 |
+| make test-rust | 0.4 | 1.5 | 0.5 | 1.3 | 0.3 | 0.3 | 1.2 | 0.4 | 0.5 | 1.4 | 0.4 | 1.3 | 0.6 | 2.0 | 0.6 | 0.8 | 1.8 | 0.6 | 0.6 | 0.3 | 0.9 |
+| make test-checks | 2.1 | 2.1 | 1.3 | 1.3 | 1.0 | 0.9 | 1.4 | 1.3 | 1.3 | 1.7 | 1.5 | 1.6 | 1.6 | 2.2 | 1.5 | 1.8 | 2.3 | 1.5 | 1.9 | 0.8 | 1.1 |
+| make test-removal | 5.6 | 20.6 | 0.4 | 0.9 | 0.4 | 0.3 | 0.9 | 0.4 | 0.4 | 0.8 | 0.4 | 0.9 | 0.4 | 1.2 | 0.5 | 0.5 | 1.4 | 0.5 | 0.5 | 0.3 | 0.6 |
+| make cells | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 | 0.1 | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 | 0.4 | 0.2 | 0.2 | 0.3 | 0.2 | 0.2 | 0.1 | 0.2 |
+| make check-template | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| make check-pairs |  |  |  |  |  |  |  | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| make test-interop | 0.2 | 0.1 | 0.2 | 0.2 | 0.2 | 0.1 | 0.1 | 0.3 | 0.3 | 0.3 | 0.3 | 0.3 | 0.4 | 0.4 | 0.4 | 0.5 | 0.4 | 0.4 | 0.4 | 0.2 | 0.2 |
+| make test-readers | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
+| make test-benches | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.0 |
+| make test-bench-cases | 0.4 | 0.3 | 0.3 | 0.5 | 0.5 | 0.4 | 1.0 | 0.6 | 0.6 | 1.1 | 0.6 | 1.6 | 0.8 | 2.5 | 1.0 | 1.1 | 2.8 | 1.0 | 1.0 | 0.5 | 1.2 |
+| make extract |  |  |  |  |  |  |  |  |  |  |  |  | 0.0 | 0.1 | 0.0 | 0.0 | 0.1 | 0.1 | 0.1 | 0.0 | 0.0 |
+| make lib |  |  |  |  |  |  |  |  |  |  |  |  | 4.4 | 14.7 | 4.1 | 4.8 | 15.2 | 4.2 | 4.9 | 2.3 | 7.9 |
+| make verilog |  |  |  |  |  |  |  |  |  |  |  |  | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| make test-char |  |  |  |  |  |  |  |  |  |  |  |  | 2.2 | 2.0 | 1.6 | 2.4 | 2.2 | 2.4 | 2.4 | 1.1 | 1.0 |
+| make datasheets |  |  |  |  |  |  |  |  |  |  |  |  | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| make block |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
+| make test-block |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | 0.1 | 0.2 | 0.1 | 0.2 | 0.1 | 0.1 |
+| make check-routed |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| make bench-sims | 4.0 | 3.2 |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |
+| make lock | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| make signoff-cml | 26.7 | 37.7 | 6.4 | 11.5 | 3.5 | 3.5 | 9.8 | 5.1 | 4.6 | 10.4 | 5.0 | 10.7 | 8.0 | 18.7 | 6.4 | 6.3 | 22.2 | 7.9 | 10.3 | 3.6 | 9.1 |
+| make signoff-chain16 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| make test-hand | 0.2 | 0.1 | 0.2 | 0.2 | 0.2 | 0.1 | 0.1 | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 | 0.3 | 0.3 | 0.1 | 0.1 |
+| make check-sharing | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| make detection |  |  |  |  | 5.9 | 5.6 | 26.7 | 8.5 | 7.4 | 24.2 | 9.4 | 26.4 | 13.8 | 46.0 | 12.0 | 13.6 | 55.9 | 14.5 | 15.8 | 6.0 | 21.5 |
+| make latch-hold |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | 0.3 | 0.8 |
 
 Minutes are to one decimal; 0.0 is under 3 seconds. The detection columns are of 127c343 and
 bf78bec (8 cores), and of bf78bec (2 cores); the latch columns of 4de7ce8 and e70c47d (8 cores),
 and of e70c47d (2 cores); the bcs columns of de2c8da (8 cores) and 164ad3a (2 cores); the liberty columns of
 ad0cfe2 (8 cores) and 1a3ac24 (2 cores); the output edge column of d47f2f1 (8 cores), which had
-nothing beside it but editing. The steps of e21a5ab run in a new order: the
+nothing beside it but editing; the latch hold columns of cb2ee0a (8 and 2 cores). The steps of e21a5ab run in a new order: the
 hand checks and the sharing report come after the signoff runs, whose folders they read, and
 bench-sims is gone.
 
